@@ -1,0 +1,47 @@
+"""Command line: draw cells and write their views.
+
+    python3 -m bowl.build [--only VIEWS] [--out FOLDER] cells/NAME.py ...
+
+Views: gds (FOLDER/gds), schematic (cells/), lef (lef/), verilog (verilog/).
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import describe, layout, lef, schematic, verilog
+
+VIEWS = ("gds", "schematic", "lef", "verilog")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bowl.build")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--only", default=",".join(VIEWS))
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--lef", default="lef")
+    parser.add_argument("--schematics", default="cells")
+    parser.add_argument("--verilog", default="verilog")
+    options = parser.parse_args(argv)
+    views = options.only.split(",")
+    for view in views:
+        if view not in VIEWS:
+            parser.error(f"unknown view {view}; choose from {', '.join(VIEWS)}")
+    for path in options.cells:
+        cell = describe.load(path)
+        gds = Path(options.out) / "gds" / f"{cell.name}.gds"
+        if "gds" in views:
+            layout.write_gds(layout.draw(cell), gds)
+        if "schematic" in views:
+            schematic.write(cell, options.schematics)
+        if "verilog" in views and cell.kind == "logic":
+            verilog.write(cell, options.verilog)
+        if "lef" in views:
+            lef.write(gds, cell, options.lef)
+            lef.write_site(options.lef)
+        print(f"{cell.name}: {', '.join(views)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

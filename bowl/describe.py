@@ -1,0 +1,239 @@
+"""Cell descriptions: the Python modules under cells/, read into one checked form."""
+
+import importlib.util
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import tech
+
+POWER = ["VPWR", "VGND", "VPB", "VNB"]
+DIRECTIONS = ("input", "output", "inout")
+KINDS = ("logic", "tap", "fill")
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    w: float
+    l: float
+    nf: int
+
+    @property
+    def polarity(self):
+        return tech.KINDS[self.kind][0]
+
+    @property
+    def bulk(self):
+        return "VNB" if self.polarity == "n" else "VPB"
+
+    @property
+    def model(self):
+        return tech.model(self.kind, self.w)
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    ports: dict                      # name: direction, signal ports in order
+    power: list                      # supply and body ports
+    function: dict = field(default_factory=dict)
+    legal: str = ""
+    devices: list = field(default_factory=list)
+    rows: dict = field(default_factory=dict)   # 'n' or 'p': list of strips, each a list of tokens
+    sites: int = 0
+    sizes: dict = field(default_factory=dict)
+    pitch: dict = field(default_factory=dict)        # strip number: contact to gate distance, um
+    source: str = ""
+
+    @property
+    def port_order(self):
+        return list(self.ports) + self.power
+
+    @property
+    def inputs(self):
+        return [name for name, direction in self.ports.items() if direction == "input"]
+
+    @property
+    def outputs(self):
+        return [name for name, direction in self.ports.items() if direction == "output"]
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise CellError(f"{self.name}: no device '{name}'")
+
+
+def lines(text):
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if line:
+            yield number, line
+
+
+def parse_ports(name, text):
+    ports = {}
+    for number, line in lines(text):
+        words = line.split()
+        if len(words) != 2 or words[1] not in DIRECTIONS:
+            raise CellError(f"{name}: PORTS line {number} '{line}' must be 'NAME {'|'.join(DIRECTIONS)}'")
+        if words[0] in ports or words[0] in POWER:
+            raise CellError(f"{name}: port {words[0]} is given twice")
+        ports[words[0]] = words[1]
+    return ports
+
+
+def number(name, number_, field_, text, kind):
+    try:
+        value = kind(text)
+    except ValueError:
+        raise CellError(f"{name}: DEVICES line {number_}: {field_} '{text}' is not a number") from None
+    if value <= 0:
+        raise CellError(f"{name}: DEVICES line {number_}: {field_} must be positive")
+    return value
+
+
+def parse_devices(name, text, sizes):
+    devices = []
+    for number_, line in lines(text):
+        try:
+            line = line.format(**sizes)
+        except (KeyError, IndexError, ValueError) as problem:
+            raise CellError(f"{name}: DEVICES line {number_} '{line}' names an unknown size {problem}") from None
+        words = line.split()
+        if len(words) != 8:
+            raise CellError(f"{name}: DEVICES line {number_} '{line}' has {len(words)} fields, "
+                            "not 'name kind drain gate source w l nf'")
+        device_name, kind, drain, gate, source = words[:5]
+        if kind not in tech.KINDS:
+            raise CellError(f"{name}: DEVICES line {number_}: unknown kind '{kind}'")
+        w = number(name, number_, "w", words[5], float)
+        l = number(name, number_, "l", words[6], float)
+        nf = number(name, number_, "nf", words[7], int)
+        try:
+            tech.check_size(kind, w, l, f"{name}/{device_name}")
+        except tech.SizeError as problem:
+            raise CellError(str(problem)) from None
+        if any(device.name == device_name for device in devices):
+            raise CellError(f"{name}: device {device_name} is given twice")
+        devices.append(Device(device_name, kind, drain, gate, source, w, l, nf))
+    return devices
+
+
+def parse_rows(name, text, devices):
+    rows = {}
+    for number_, line in lines(text):
+        match = re.fullmatch(r"([np])\s*:\s*(.*)", line)
+        if not match or match[1] in rows:
+            raise CellError(f"{name}: ROWS line {number_} '{line}' must start with 'n:' or 'p:', once each")
+        rows[match[1]] = [strip.split() for strip in match[2].split("|")]
+    if set(rows) != {"n", "p"}:
+        raise CellError(f"{name}: ROWS needs an 'n:' and a 'p:' line")
+    if len(rows["n"]) != len(rows["p"]):
+        raise CellError(f"{name}: the n and p rows have different numbers of strips")
+    by_name = {device.name: device for device in devices}
+    seen = {device.name: 0 for device in devices}
+    for polarity, strips in rows.items():
+        for index, strip in enumerate(strips):
+            other = rows["p" if polarity == "n" else "n"][index]
+            if len(strip) != len(other) or len(strip) % 2 == 0:
+                raise CellError(f"{name}: strip {index + 1} must have the same odd number of columns in both rows "
+                                "(net device net ... net), with '.' for an empty place")
+            filled = [position for position, token in enumerate(strip) if token != "."]
+            if filled and filled != list(range(filled[0], filled[-1] + 1)):
+                raise CellError(f"{name}: strip {index + 1} of the {polarity} row has a gap; '.' may stand only at its ends")
+            for position in range(1, len(strip), 2):
+                token = strip[position]
+                if token == ".":
+                    continue
+                device = by_name.get(token)
+                if device is None:
+                    raise CellError(f"{name}: ROWS names '{token}', which is not a device")
+                if device.polarity != polarity:
+                    raise CellError(f"{name}: {token} is a {device.polarity}-type device in the {polarity} row")
+                left, right = strip[position - 1], strip[position + 1]
+                if {left, right} != {device.drain, device.source}:
+                    raise CellError(f"{name}: {token} joins {device.drain} and {device.source}, "
+                                    f"but stands between {left} and {right}")
+                seen[token] += 1
+    for device in devices:
+        if seen[device.name] != device.nf:
+            raise CellError(f"{name}: {device.name} has {device.nf} finger(s) but stands {seen[device.name]} time(s) in ROWS")
+    return rows
+
+
+def check_nets(cell):
+    known = set(cell.ports) | set(POWER)
+    for device in cell.devices:
+        for terminal in ("drain", "gate", "source"):
+            net = getattr(device, terminal)
+            if net.upper() == net and net not in known:
+                raise CellError(f"{cell.name}: {device.name}'s {terminal} is on {net}, which is not a port "
+                                "(ports are upper case, inner nets lower case)")
+    used = {getattr(device, terminal) for device in cell.devices for terminal in ("drain", "gate", "source")}
+    for port in cell.ports:
+        if port not in used:
+            raise CellError(f"{cell.name}: port {port} reaches no device")
+    for output, expression in cell.function.items():
+        if cell.ports.get(output) != "output":
+            raise CellError(f"{cell.name}: FUNCTION gives {output}, which is not an output port")
+        for word in re.findall(r"[A-Za-z_][A-Za-z_0-9]*", expression):
+            if cell.ports.get(word) != "input":
+                raise CellError(f"{cell.name}: FUNCTION of {output} reads {word}, which is not an input port")
+    for output in cell.outputs:
+        if output not in cell.function:
+            raise CellError(f"{cell.name}: output {output} has no FUNCTION")
+
+
+def from_module(module, sizes=None):
+    name = getattr(module, "NAME", None)
+    if not name:
+        raise CellError(f"{module.__name__}: no NAME")
+    kind = getattr(module, "KIND", "logic")
+    if kind not in KINDS:
+        raise CellError(f"{name}: KIND must be one of {', '.join(KINDS)}")
+    chosen = dict(getattr(module, "SIZES", {}))
+    for key, value in (sizes or {}).items():
+        if key not in chosen:
+            raise CellError(f"{name}: no size parameter '{key}' (has {', '.join(chosen) or 'none'})")
+        chosen[key] = value
+    cell = Cell(name=name, kind=kind, ports=parse_ports(name, getattr(module, "PORTS", "")),
+                power=list(getattr(module, "POWER", POWER)), sizes=chosen, legal=getattr(module, "LEGAL", ""),
+                function=dict(getattr(module, "FUNCTION", {})), sites=getattr(module, "SITES", 0),
+                pitch=dict(getattr(module, "PITCH", {})))
+    for port in cell.power:
+        if port not in POWER:
+            raise CellError(f"{name}: {port} is not a supply or body port")
+    if kind == "logic":
+        if cell.power != POWER:
+            raise CellError(f"{name}: a logic cell has the ports {' '.join(POWER)}")
+        if not hasattr(module, "DEVICES") or not hasattr(module, "ROWS"):
+            raise CellError(f"{name}: a logic cell needs DEVICES and ROWS")
+        cell.devices = parse_devices(name, module.DEVICES, chosen)
+        cell.rows = parse_rows(name, module.ROWS, cell.devices)
+        check_nets(cell)
+    elif cell.sites <= 0:
+        raise CellError(f"{name}: a {kind} cell needs SITES")
+    return cell
+
+
+def load(path, sizes=None):
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"no cell description at {path}")
+    spec = importlib.util.spec_from_file_location(f"bowl_cell_{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    cell = from_module(module, sizes)
+    cell.source = str(path)
+    return cell

@@ -1,0 +1,338 @@
+"""Cell layout: the template, the placed strips and the routed wiring, written to GDS with gdstk."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from . import place, router, template
+from .geometry import Rect, Shape, groups
+from .tech import LAYERS, RULES
+
+CHANNEL_LOW = RULES["licon.14"] + RULES["licon.1"] // 2
+CHANNEL_HIGH = RULES["licon.9"] + RULES["licon.1"] // 2
+
+
+@dataclass
+class Layout:
+    name: str
+    width: int
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)     # (layer, text, x, y)
+    pins: dict = field(default_factory=dict)       # pin net: [Rect] on li1
+
+    def layer(self, name, net=None):
+        return [shape.rect for shape in self.shapes if shape.layer == name and (net is None or shape.net == net)]
+
+
+def gate_terminals(gate):
+    low = (gate.n_top if gate.n_net is not None else template.N_BOTTOM) + CHANNEL_LOW
+    high = (gate.p_bottom if gate.p_net is not None else template.P_TOP) - CHANNEL_HIGH
+    stubs = gate.base_poly()
+    if gate.continuous:
+        return [router.GateTerminal(gate.x, "both", gate.n_net, gate.length, low, high, stubs[0].rect)]
+    found = []
+    for part, net in (("n", gate.n_net), ("p", gate.p_net)):
+        if net is not None:
+            stub = next(shape.rect for shape in stubs if shape.net == net and
+                        (shape.rect.y0 < template.N_BOTTOM) == (part == "n"))
+            found.append(router.GateTerminal(gate.x, part, net, gate.length, low, high, stub))
+    return found
+
+
+def split_contact(cell, terminal, fixed):
+    """The contact nearest its own diffusion that keeps every spacing to the shapes already placed."""
+    space = {"li1": RULES["li.3"], "poly": RULES["poly.2"], "licon": RULES["licon.2"]}
+    start = terminal.low + (-terminal.low) % 5 if terminal.part == "n" else terminal.high - terminal.high % 5
+    step = 5 if terminal.part == "n" else -5
+    y = start
+    while terminal.low <= y <= terminal.high:
+        for flat in (False, True):
+            shapes = router.contact_shapes(terminal, y, flat)
+            if all(rect.distance(other.rect) >= space[layer] for layer, rect in shapes for other in fixed
+                   if other.layer == layer and (other.net != terminal.net or layer == "licon")) and \
+                    all(shapes[0][1].distance(diff.rect) >= (RULES["licon.14"] if diff.net == "n" else RULES["licon.9"])
+                        for diff in fixed if diff.layer == "diff"):
+                return shapes
+        y += step
+    raise place.PlaceError(f"{cell.name}: no room for a contact on the gate of {terminal.net} at x = {terminal.x / 1000:.3f} um")
+
+
+def problem(cell, placement):
+    """Fixed shapes and nets for the router."""
+    width = placement.width
+    fixed = template.rails(width) + placement.shapes()
+    nets = {}
+
+    def net(name):
+        if name not in nets:
+            nets[name] = router.Net(name, pin=name in cell.ports)
+            if name in ("VGND", "VPWR"):
+                nets[name].stripes = [shape for shape in template.rails(width) if shape.net == name and shape.layer != "mcon"]
+        return nets[name]
+
+    for contact in placement.contacts:
+        net(contact.net).stripes.append(Shape("li1", contact.stripe, contact.net))
+    for gate in placement.gates:
+        terminals = gate_terminals(gate)
+        if gate.continuous:
+            net(terminals[0].net).gates.append(terminals[0])
+            continue
+        # a split column takes its contacts as near each diffusion as they go, as far apart as can be
+        pads = {}
+        for terminal in terminals:
+            pads[terminal.part] = split_contact(cell, terminal, fixed)
+            for layer, rect in pads[terminal.part]:
+                fixed.append(Shape(layer, rect, terminal.net))
+            fixed.append(Shape("npc", pads[terminal.part][0][1].grown(RULES["licon.15"]), ""))
+            net(terminal.net).stripes.append(Shape("li1", pads[terminal.part][1][1], terminal.net))
+        if len(pads) == 2:
+            low = max(rect.y1 for layer, rect in pads["n"] if layer == "poly")
+            high = min(rect.y0 for layer, rect in pads["p"] if layer == "poly")
+            if high - low < RULES["poly.2"]:
+                raise place.PlaceError(f"{cell.name}: the split gate at x = {gate.x / 1000:.3f} um has no room for "
+                                       f"two contacts ({high - low} nm of poly spacing, {RULES['poly.2']} needed)")
+    for name in ("VGND", "VPWR"):
+        if name in nets:
+            rail = nets[name].stripes[:2]
+            tied = [stripe for stripe in nets[name].stripes[2:] if any(stripe.rect.overlaps(r.rect) for r in rail)]
+            loose = [stripe for stripe in nets[name].stripes[2:] if stripe not in tied]
+            nets[name].stripes = rail + tied + loose
+            nets[name].joined = len(rail) + len(tied)
+    wanted = []
+    for item in nets.values():
+        if item.name in ("VGND", "VPWR"):
+            if len(item.stripes) > item.joined or item.gates:
+                wanted.append(item)
+        elif item.pin or len(item.stripes) + len(item.gates) > 1:
+            wanted.append(item)
+    return fixed, wanted
+
+
+def npc_cover(rects, width):
+    """npc boxes merged where closer than npc.2, and run to an edge they come near, so that neighbours merge too."""
+    space = RULES["npc.1"]
+    boxes = list(rects)
+    changed = True
+    while changed:
+        changed = False
+        for first in range(len(boxes)):
+            for second in range(first + 1, len(boxes)):
+                if boxes[first].distance(boxes[second]) < space:
+                    boxes[first] = boxes[first].union(boxes[second])
+                    del boxes[second]
+                    changed = True
+                    break
+            if changed:
+                break
+    edged = []
+    for box in boxes:
+        x0 = 0 if box.x0 < space else box.x0
+        x1 = width if width - box.x1 < space else box.x1
+        edged.append(Rect(x0, box.y0, x1, box.y1))
+    return edged
+
+
+def logic(cell):
+    placement = place.place(cell)
+    fixed, nets = problem(cell, placement)
+    result = router.Router(placement.width, fixed, nets).run()
+    shapes = template.wells(placement.width)
+    shapes += [Shape(shape.layer, shape.rect, "" if shape.layer == "diff" else shape.net)
+               for shape in fixed if shape.layer != "npc"]
+    shapes += [shape for shape in result.shapes if shape.layer != "npc"]
+    npc = [shape.rect for shape in fixed + result.shapes if shape.layer == "npc"]
+    shapes += [Shape("npc", rect) for rect in npc_cover(npc, placement.width)]
+    for rect in (shape.rect for shape in shapes if shape.layer == "licon"):
+        for box in (shape.rect for shape in shapes if shape.layer == "npc"):
+            if rect.overlaps(box) and not any(rect.overlaps(p.rect) for p in shapes if p.layer == "poly"):
+                raise router.RouteError("npc", f"covers a diffusion contact at {rect.microns()}")
+    shapes = tidy(shapes, placement.width)
+    layout = Layout(cell.name, placement.width, shapes)
+    for port in cell.ports:
+        layout.pins[port] = [shape.rect for shape in shapes if shape.layer == "li1" and shape.net == port]
+        x, y = result.access[port]
+        layout.labels.append(("li1", port, x, y))
+    check_areas(layout)
+    return layout
+
+
+def between(pair):
+    """The gap between two parallel edges of a fault, over the length where they face each other."""
+    first, second = pair.first, pair.second
+    if first.x1 == first.x2 and second.x1 == second.x2:
+        low = max(min(first.y1, first.y2), min(second.y1, second.y2))
+        high = min(max(first.y1, first.y2), max(second.y1, second.y2))
+        left, right = sorted((first.x1, second.x1))
+        if high > low and right > left:
+            return Rect(left, low, right, high)
+    if first.y1 == first.y2 and second.y1 == second.y2:
+        low = max(min(first.x1, first.x2), min(second.x1, second.x2))
+        high = min(max(first.x1, first.x2), max(second.x1, second.x2))
+        bottom, top = sorted((first.y1, second.y1))
+        if high > low and top > bottom:
+            return Rect(low, bottom, high, top)
+    return None
+
+
+def patches(box, least):
+    """Boxes that fill a neck or notch: the pair's bounding box as it is, then widened to `least` across
+    one side or both, each way about the box."""
+    def spans(low, high):
+        if high - low >= least:
+            return [(low, high)]
+        extra = least - (high - low)
+        return [(low - extra // 2, low - extra // 2 + least), (low - extra, high), (low, low + least)]
+
+    found = [Rect(box.left, box.bottom, box.right, box.top)]
+    for xs in spans(box.left, box.right):
+        found.append(Rect(xs[0], box.bottom, xs[1], box.top))
+    for ys in spans(box.bottom, box.top):
+        found.append(Rect(box.left, ys[0], box.right, ys[1]))
+    for xs in spans(box.left, box.right):
+        for ys in spans(box.bottom, box.top):
+            found.append(Rect(xs[0], ys[0], xs[1], ys[1]))
+    snapped = []
+    for rect in found:
+        rect = Rect(rect.x0 - rect.x0 % 5, rect.y0 - rect.y0 % 5, rect.x1 + (-rect.x1) % 5, rect.y1 + (-rect.y1) % 5)
+        if rect not in snapped:
+            snapped.append(rect)
+    return snapped
+
+
+def tidy(shapes, width, rounds=8):
+    """Fill the necks and notches where a wire meets a stripe off its axis, then check the spacing between nets."""
+    import klayout.db as db
+    width_rule = {"li1": RULES["li.1"], "met1": RULES["m1.1"]}
+    space_rule = {"li1": RULES["li.3"], "met1": RULES["m1.2"]}
+    out = [shape for shape in shapes if shape.layer not in width_rule or not shape.net]
+
+    def boxes(rects):
+        return db.Region([db.Box(rect.x0, rect.y0, rect.x1, rect.y1) for rect in rects])
+
+    for layer in width_rule:
+        nets = sorted({shape.net for shape in shapes if shape.layer == layer and shape.net})
+        regions = {net: boxes(s.rect for s in shapes if s.layer == layer and s.net == net).merged() for net in nets}
+        margin = template.EDGE_MARGIN[layer]
+        for net in nets:
+            others = db.Region()
+            for other in nets:
+                if other != net:
+                    others += regions[other]
+            region = regions[net]
+            for _ in range(rounds):
+                faults = region.width_check(width_rule[layer]) + region.space_check(space_rule[layer])
+                if faults.is_empty():
+                    break
+                for pair in faults.each():
+                    before = faults.count()
+                    gap = between(pair)
+                    for patch in ([gap] if gap else []) + patches(pair.bbox(), width_rule[layer]):
+                        inside = patch.x0 >= margin and patch.x1 <= width - margin
+                        patch_region = boxes([patch])
+                        if not inside or not patch_region.separation_check(others, space_rule[layer]).is_empty():
+                            continue
+                        trial = (region + patch_region).merged()
+                        if (trial.width_check(width_rule[layer]) + trial.space_check(space_rule[layer])).count() < before:
+                            region = trial
+                            break
+            regions[net] = region
+            left = region.width_check(width_rule[layer]) + region.space_check(space_rule[layer])
+            if not left.is_empty():
+                raise router.RouteError(net, f"{layer} keeps a neck or notch at {next(left.each()).bbox()}")
+            for polygon in region.decompose_trapezoids_to_region().each():
+                box = polygon.bbox()
+                out.append(Shape(layer, Rect(box.left, box.bottom, box.right, box.top), net))
+        for net in nets:
+            others = db.Region()
+            for other in nets:
+                if other != net:
+                    others += regions[other]
+            close = regions[net].separation_check(others, space_rule[layer])
+            if not close.is_empty():
+                raise router.RouteError(net, f"{layer} comes within {space_rule[layer]} nm of another net at "
+                                        f"{next(close.each()).bbox()}")
+    return out
+
+
+def check_areas(layout):
+    from .geometry import merged_area
+    for layer, least in (("li1", RULES["li.6"]), ("met1", RULES["m1.6"])):
+        for group in groups(layout.layer(layer)):
+            if merged_area(group) < least:
+                box = group[0]
+                for rect in group[1:]:
+                    box = box.union(rect)
+                raise router.RouteError(layer, f"a piece at {box.microns()} is under the least area")
+
+
+def tap(cell):
+    width = cell.sites * template.SITE
+    shapes = template.wells(width, implants=False) + template.rails(width)
+    shapes += [
+        Shape("psdm", Rect(0, -template.WELL_OVERHANG, width, template.TAP_PSDM_TOP)),
+        Shape("nsdm", Rect(0, template.TAP_NSDM_BOTTOM, width, template.HEIGHT + template.WELL_OVERHANG)),
+    ]
+    centre = width // 2
+    licon = RULES["licon.1"]
+    pitch = licon + RULES["licon.2"]
+    enclosure = RULES["licon.7"]
+    half = 95                                   # a 190 nm tap clears nsd.10b's area with one licon
+    # substrate tap inside its psdm by nsd.5a; well tap inside its nsdm by nsd.5a and the well by difftap.10
+    low_top = template.TAP_PSDM_TOP - RULES["nsd.5a"]
+    high_bottom = max(template.TAP_NSDM_BOTTOM + RULES["nsd.5a"], template.WELL_EDGE + RULES["difftap.10"])
+    for net, bottom, count in (("VGND", low_top - 2 * enclosure - licon, 1), ("VPWR", high_bottom, 2)):
+        cuts = [Rect.centred(centre, bottom + enclosure + licon // 2 + k * pitch, licon, licon) for k in range(count)]
+        body = Rect(centre - half, bottom, centre + half, cuts[-1].y1 + enclosure)
+        shapes.append(Shape("tap", body, net))
+        shapes += [Shape("licon", cut, net) for cut in cuts]
+        if net == "VGND":
+            shapes.append(Shape("li1", Rect(centre - licon // 2, 0, centre + licon // 2, cuts[-1].y1 + RULES["li.5"]), net))
+        else:
+            shapes.append(Shape("li1", Rect(centre - licon // 2, cuts[0].y0 - RULES["li.5"], centre + licon // 2,
+                                            template.HEIGHT), net))
+    return Layout(cell.name, width, shapes)
+
+
+def fill(cell):
+    width = cell.sites * template.SITE
+    return Layout(cell.name, width, template.wells(width) + template.rails(width))
+
+
+def draw(cell):
+    layout = {"logic": logic, "tap": tap, "fill": fill}[cell.kind](cell)
+    half = template.HEIGHT
+    for rail, y in (("VGND", 0), ("VPWR", half)):
+        layout.labels.append(("met1", rail, layout.width // 2, y))
+    if "VPB" in cell.power:
+        layout.labels.append(("nwell", "VPB", template.SITE // 2, template.HEIGHT))
+    if "VNB" in cell.power:
+        layout.labels.append(("pwell", "VNB", template.SITE // 2, 0))
+    return layout
+
+
+def write_gds(layout, path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = library.new_cell(layout.name)
+    for shape in layout.shapes:
+        layer, datatype = LAYERS[shape.layer]
+        top.add(gdstk.rectangle((shape.rect.x0 / 1000, shape.rect.y0 / 1000),
+                                (shape.rect.x1 / 1000, shape.rect.y1 / 1000), layer=layer, datatype=datatype))
+    for net, rects in layout.pins.items():
+        layer, datatype = LAYERS["li1.pin"]
+        for rect in rects:
+            top.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000),
+                                    layer=layer, datatype=datatype))
+    for rail in ("VGND", "VPWR"):
+        layer, datatype = LAYERS["met1.pin"]
+        for rect in layout.layer("met1", rail):
+            if rect.x0 == 0 and rect.x1 == layout.width:
+                top.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000),
+                                        layer=layer, datatype=datatype))
+    for layer_name, text, x, y in layout.labels:
+        layer, texttype = LAYERS[f"{layer_name}.label"]
+        top.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer, texttype=texttype))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    return path

@@ -1,0 +1,120 @@
+"""LEF abstracts written from the layout's own shapes in its GDS."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+from . import template
+from .tech import LAYERS
+
+HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
+CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+USES = {"VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}
+
+
+def um(value):
+    return f"{value / 1000:.3f}"
+
+
+def rects(region):
+    return [polygon.bbox() for polygon in region.merged().decompose_trapezoids_to_region().each()]
+
+
+def region(cell, name):
+    layer, datatype = LAYERS[name]
+    index = cell.layout().find_layer(layer, datatype)
+    return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+
+
+def port_lines(layer, boxes):
+    lines = ["    PORT", f"      LAYER {layer} ;"]
+    lines += [f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;" for box in boxes]
+    return lines + ["    END"]
+
+
+def label_nets(cell, name):
+    """Pin shapes of one GDS pin layer, by the label text that lies on them."""
+    layer, texttype = LAYERS[f"{name}.label"]
+    index = cell.layout().find_layer(layer, texttype)
+    shapes = region(cell, f"{name}.pin")
+    found = {}
+    if index is None:
+        return found
+    for text in cell.shapes(index).each():
+        if not text.is_text():
+            continue
+        point = db.Point(text.text_trans.disp.x, text.text_trans.disp.y)
+        touched = db.Region([polygon for polygon in shapes.merged().each() if polygon.inside(point) or
+                             polygon.bbox().contains(point)])
+        if touched.is_empty():
+            raise ValueError(f"{cell.name}: the label {text.text_string} lies on no {name} pin shape")
+        found[text.text_string] = touched
+    return found
+
+
+def macro(cell, description):
+    layout = cell.layout()
+    box = region(cell, "prBoundary").bbox()
+    if box.left != 0 or box.bottom != 0 or box.top != template.HEIGHT or box.right % template.SITE:
+        raise ValueError(f"{cell.name}: prBoundary {box} is not the row template's")
+    lines = [f"MACRO {cell.name}", f"  CLASS {CLASSES[description.kind]} ;", f"  FOREIGN {cell.name} ;",
+             "  ORIGIN 0.000 0.000 ;", f"  SIZE {um(box.right)} BY {um(box.top)} ;", "  SYMMETRY X Y ;",
+             f"  SITE {template.SITE_NAME} ;"]
+    signals = label_nets(cell, "li1")
+    rails = label_nets(cell, "met1")
+    pin_li = db.Region()
+    for name, direction in description.ports.items():
+        if name not in signals:
+            raise ValueError(f"{cell.name}: pin {name} has no li1 pin shape")
+        lines += [f"  PIN {name}", f"    DIRECTION {direction.upper()} ;", "    USE SIGNAL ;"]
+        lines += port_lines("li1", rects(signals[name])) + [f"  END {name}"]
+        pin_li += signals[name]
+    for name in description.power:
+        lines += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {USES[name]} ;"]
+        if name in ("VPWR", "VGND"):
+            if name not in rails:
+                raise ValueError(f"{cell.name}: rail {name} has no met1 pin shape")
+            lines += ["    SHAPE ABUTMENT ;"] + port_lines("met1", rects(rails[name]))
+        elif name == "VPB":
+            lines += port_lines("nwell", rects(region(cell, "nwell")))
+        else:
+            lines += port_lines("pwell", [db.Box(0, 0, box.right, template.WELL_EDGE)])
+        lines.append(f"  END {name}")
+    obstruction = []
+    rail_metal = db.Region()
+    for shapes in rails.values():
+        rail_metal += shapes
+    for layer, rest in (("li1", region(cell, "li1") - pin_li), ("met1", region(cell, "met1") - rail_metal)):
+        if not rest.is_empty():
+            obstruction += [f"      LAYER {layer} ;"]
+            obstruction += [f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rects(rest)]
+    if obstruction:
+        lines += ["  OBS"] + obstruction + ["  END"]
+    lines.append(f"END {cell.name}")
+    return "\n".join(lines) + "\n"
+
+
+def site():
+    return (HEADER + f"SITE {template.SITE_NAME}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+            f"  SIZE {um(template.SITE)} BY {um(template.HEIGHT)} ;\nEND {template.SITE_NAME}\n\nEND LIBRARY\n")
+
+
+def write(gds, description, folder):
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(description.name)
+    if cell is None:
+        raise ValueError(f"{gds} has no cell {description.name}")
+    text = f"# {description.name}: generated from its GDS by bowl.lef; do not edit\n" + HEADER + "\n" + \
+        macro(cell, description) + "\nEND LIBRARY\n"
+    path = Path(folder) / f"{description.name}.lef"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def write_site(folder):
+    path = Path(folder) / f"{template.SITE_NAME}.lef"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"# {template.SITE_NAME}: generated by bowl.lef; do not edit\n" + site())
+    return path

@@ -1,0 +1,424 @@
+"""In-cell router for li1 and met1, over the channel between the n and p rows and the rows themselves.
+
+The cell is covered by a grid of elements: li1 and met1 squares, mcon vias, poly contacts on the gate
+columns, and the met1 landings where the block's router will reach each pin. Any two elements whose
+shapes would break a spacing rule conflict. Nets are routed by Lee searches and then negotiated: every
+round rips up and reroutes each net, with a rising price on elements that more than one net wants, until
+no two nets conflict. Gate poly stays in its column and carries the gate across the channel, so the
+router only chooses where a net first contacts it. A net that can reach none of its terminals, or a
+conflict left after the last round, is raised with the net's name.
+"""
+
+import heapq
+import itertools
+from dataclasses import dataclass, field
+
+from . import template
+from .geometry import Rect, Shape
+from .tech import RULES
+
+LI = RULES["li.1"]
+M1 = 170                                   # met1 wire
+MCON = RULES["ct.1"]
+VIA_PAD = (MCON + 2 * RULES["m1.5"], MCON + 2 * RULES["m1.4"])   # met1 over an mcon, long side either way
+LICON = RULES["licon.1"]
+PAD_X = LICON + 2 * RULES["licon.8a"]      # poly over a gate contact
+PAD_Y = LICON + 2 * RULES["licon.8"]
+LI_PAD_Y = LICON + 2 * RULES["li.5"]
+LANDING = VIA_PAD                          # met1 of an mcon dropped on a pin from a track
+
+SPACING = {"li1": RULES["li.3"], "met1": RULES["m1.2"], "mcon": RULES["ct.2"],
+           "licon": RULES["licon.2"], "poly": RULES["poly.2"]}
+# cuts keep their spacing from cuts of the same net too
+CUTS = ("mcon", "licon")
+
+STEP_X = 115
+STEP_Y = 85
+CONTACT_STEP = 5
+PAD_REACH = (LI_PAD_Y - LI) // 2            # a li1 square lies inside a contact's pad this far off its centre
+VIA_COST = 600
+CONTACT_COST = 300
+LANDING_COST = 200
+BEND_COST = 150
+MET1_FACTOR = 1.5
+ROUNDS = 100
+HISTORY_STEP = 300
+PRESENT_START = 200
+PRESENT_GROWTH = 1.2
+
+
+class RouteError(RuntimeError):
+    def __init__(self, net, reason):
+        super().__init__(f"net {net}: {reason}")
+        self.net = net
+
+
+@dataclass
+class GateTerminal:
+    """Gate poly of one column part ('n', 'p' or 'both') that a net must reach through a poly contact."""
+    x: int
+    part: str
+    net: str
+    length: int
+    low: int                  # lowest licon centre that clears the n diffusion
+    high: int                 # highest licon centre that clears the p diffusion
+    stub: Rect                # the part's poly before routing
+
+
+@dataclass
+class Net:
+    name: str
+    stripes: list = field(default_factory=list)     # li1 or met1 shapes that must be joined
+    gates: list = field(default_factory=list)
+    pin: bool = False
+    joined: int = 0                                 # leading stripes already joined, such as a rail and its li1
+
+
+@dataclass
+class Result:
+    shapes: list                  # routed li1, met1, mcon, licon, poly and npc
+    access: dict                  # pin net: (x, y) of its landing
+    rounds: int
+
+
+def contact_shapes(gate, y, flat=False):
+    """licon, li1 pad and poly of a contact to a gate part at height y, with poly joining the part's stub.
+
+    The li1 pad takes li.5 above and below the licon, or beside it where `flat`."""
+    pad = Rect.centred(gate.x, y, PAD_X, PAD_Y)
+    li_pad = Rect.centred(gate.x, y, LI_PAD_Y, LI) if flat else Rect.centred(gate.x, y, LI, LI_PAD_Y)
+    found = [("licon", Rect.centred(gate.x, y, LICON, LICON)), ("li1", li_pad), ("poly", pad)]
+    if gate.part == "n" and pad.y1 > gate.stub.y1:
+        found.append(("poly", Rect(gate.stub.x0, gate.stub.y1 - 5, gate.stub.x1, pad.y1)))
+    if gate.part == "p" and pad.y0 < gate.stub.y0:
+        found.append(("poly", Rect(gate.stub.x0, pad.y0, gate.stub.x1, gate.stub.y0 + 5)))
+    return found
+
+
+class Router:
+    def __init__(self, width, fixed, nets, height=template.HEIGHT, tracks=template.TRACKS):
+        self.width = width
+        self.height = height
+        self.tracks = tracks
+        self.fixed = {}
+        for shape in fixed:
+            self.fixed.setdefault(shape.layer, []).append(shape)
+        self.nets = {net.name: net for net in nets}
+        self.gates = [gate for net in nets for gate in net.gates]
+        xs = set(range(STEP_X, width - STEP_X + 1, STEP_X)) | {gate.x for gate in self.gates}
+        xs |= {stripe.rect.centre[0] for net in nets for stripe in net.stripes if stripe.rect.width < width}
+        self.xs = sorted(xs)
+        self.ys = list(range(STEP_Y, height - STEP_Y + 1, STEP_Y))
+        self.shapes = {}
+        self.build()
+
+    # elements and their shapes
+    def footprint(self, element):
+        kind = element[0]
+        if kind == "li":
+            x, y = self.xs[element[1]], self.ys[element[2]]
+            return [("li1", Rect.centred(x, y, LI, LI))]
+        if kind == "m1":
+            x, y = self.xs[element[1]], self.ys[element[2]]
+            return [("met1", Rect.centred(x, y, M1, M1))]
+        if kind in ("via", "land"):
+            x, y = self.xs[element[1]], self.ys[element[2]]
+            size = VIA_PAD if element[3] == "h" else VIA_PAD[::-1]
+            return [("mcon", Rect.centred(x, y, MCON, MCON)), ("met1", Rect.centred(x, y, *size))]
+        return contact_shapes(self.gates[element[1]], element[2])
+
+    def allowed(self, element, shapes):
+        """The net this element must belong to, '' for any, or None where it can't be drawn at all."""
+        margin = template.EDGE_MARGIN
+        owner = ""
+        for layer, rect in shapes:
+            if rect.x0 < margin.get(layer, 0) or rect.x1 > self.width - margin.get(layer, 0):
+                return None
+            for fixed in self.fixed.get(layer, ()):
+                gap = rect.distance(fixed.rect)
+                if layer in CUTS and gap < SPACING[layer] and rect != fixed.rect:
+                    return None
+                if gap < SPACING.get(layer, 0) and fixed.net:
+                    if owner and owner != fixed.net:
+                        return None
+                    owner = fixed.net
+        if element[0] == "ct":
+            gate, y = self.gates[element[1]], element[2]
+            if not gate.low <= y <= gate.high:
+                return None
+            licon = shapes[0][1]
+            for diff in self.fixed.get("diff", ()):
+                if licon.distance(diff.rect) < (RULES["licon.14"] if diff.net == "n" else RULES["licon.9"]):
+                    return None
+            if owner and owner != gate.net:
+                return None
+            owner = gate.net
+        if element[0] == "land" and self.ys[element[2]] not in self.tracks:
+            return None
+        return owner
+
+    def build(self):
+        elements = []
+        for ix in range(len(self.xs)):
+            for iy in range(len(self.ys)):
+                elements += [("li", ix, iy), ("m1", ix, iy), ("via", ix, iy, "h"), ("via", ix, iy, "v")]
+                if self.ys[iy] in self.tracks:
+                    elements += [("land", ix, iy, "h"), ("land", ix, iy, "v")]
+        for index, gate in enumerate(self.gates):
+            for y in range(gate.low - gate.low % CONTACT_STEP, gate.high + 1, CONTACT_STEP):
+                if gate.low <= y <= gate.high:
+                    elements.append(("ct", index, y))
+        self.owner, self.shapes = {}, {}
+        for element in elements:
+            shapes = self.footprint(element)
+            owner = self.allowed(element, shapes)
+            if owner is not None:
+                self.owner[element] = owner
+                self.shapes[element] = shapes
+        # conflicts between elements, found through coarse buckets
+        bucket = 500
+        reach = max(SPACING.values()) + max(VIA_PAD)
+        cells = {}
+        for element, shapes in self.shapes.items():
+            for layer, rect in shapes:
+                for bx in range((rect.x0 - reach) // bucket, (rect.x1 + reach) // bucket + 1):
+                    for by in range((rect.y0 - reach) // bucket, (rect.y1 + reach) // bucket + 1):
+                        cells.setdefault((layer, bx, by), set()).add(element)
+        self.conflicts = {element: set() for element in self.shapes}
+        self.cut_conflicts = {element: set() for element in self.shapes}
+        for element, shapes in self.shapes.items():
+            for layer, rect in shapes:
+                near = set()
+                for bx in range(rect.x0 // bucket, rect.x1 // bucket + 1):
+                    for by in range(rect.y0 // bucket, rect.y1 // bucket + 1):
+                        near |= cells.get((layer, bx, by), set())
+                for other in near:
+                    if other == element or other in self.conflicts[element]:
+                        continue
+                    for other_layer, other_rect in self.shapes[other]:
+                        if other_layer != layer:
+                            continue
+                        gap = rect.distance(other_rect)
+                        if gap < SPACING[layer]:
+                            self.conflicts[element].add(other)
+                            self.conflicts[other].add(element)
+                            if layer in CUTS and rect != other_rect:
+                                self.cut_conflicts[element].add(other)
+                                self.cut_conflicts[other].add(element)
+                            break
+        self.finish()
+
+    def finish(self):
+        self.near = {element: list(self.conflicts[element] | {element}) for element in self.shapes}
+
+    def usable(self, element, net):
+        owner = self.owner.get(element)
+        return owner is not None and owner in ("", net)
+
+    # one net
+    def overlaps_tree(self, element, tree):
+        shapes = self.shapes[element]
+        layer, rect = shapes[0]
+        return any(t_layer == layer and t_rect.overlaps(rect) for t_layer, t_rect in tree)
+
+    def price(self, element, net, use, history, present):
+        others = sum(1 for other in self.near[element] for name in use.get(other, ()) if name != net)
+        same_cut = sum(1 for other in self.cut_conflicts[element] if net in use.get(other, ()))
+        return history.get(element, 0) + present * (others + same_cut)
+
+    def contacts_at(self, index, y):
+        """Contacts of gate `index` whose li1 pad holds the li1 square centred at height y."""
+        return [("ct", index, centre) for centre in range(y - PAD_REACH - (y - PAD_REACH) % CONTACT_STEP, y + PAD_REACH + 1,
+                                                           CONTACT_STEP) if ("ct", index, centre) in self.owner]
+
+    def search(self, net, tree, want, starts, use, history, present):
+        queue, best, back = [], {}, {}
+        counter = itertools.count()
+        prices = {}
+
+        def price(element):
+            if element not in prices:
+                prices[element] = self.price(element, net, use, history, present)
+            return prices[element]
+
+        def push(state, cost, previous):
+            if cost < best.get(state, float("inf")):
+                best[state] = cost
+                back[state] = previous
+                heapq.heappush(queue, (cost, next(counter), state))
+
+        for kind in ("li", "m1"):
+            for ix in range(len(self.xs)):
+                for iy in range(len(self.ys)):
+                    element = (kind, ix, iy)
+                    if self.usable(element, net) and self.overlaps_tree(element, tree):
+                        push((kind, ix, iy, None), 0, None)
+        for state, cost in starts:
+            push(state, cost, None)
+        while queue:
+            cost, _, state = heapq.heappop(queue)
+            if cost > best.get(state, float("inf")):
+                continue
+            kind, ix, iy, heading = state
+            if heading in ("h", "v"):
+                heading = None
+            goal = want(kind, ix, iy, price)
+            if goal is not None:
+                path = [state]
+                while back.get(path[-1]) is not None:
+                    path.append(back[path[-1]])
+                return path[::-1], goal
+            for dx, dy, direction in ((1, 0, "x"), (-1, 0, "x"), (0, 1, "y"), (0, -1, "y")):
+                jx, jy = ix + dx, iy + dy
+                if not (0 <= jx < len(self.xs) and 0 <= jy < len(self.ys)):
+                    continue
+                element = (kind, jx, jy)
+                if not self.usable(element, net):
+                    continue
+                step = abs(self.xs[jx] - self.xs[ix]) + abs(self.ys[jy] - self.ys[iy])
+                step *= MET1_FACTOR if kind == "m1" else 1
+                if heading is not None and heading != direction:
+                    step += BEND_COST
+                push((kind, jx, jy, direction), cost + step + price(element), state)
+            other = "m1" if kind == "li" else "li"
+            if self.usable((other, ix, iy), net):
+                for way in "hv":
+                    via = ("via", ix, iy, way)
+                    if self.usable(via, net):
+                        extra = price(via) + price((other, ix, iy))
+                        push((other, ix, iy, way), cost + VIA_COST + extra, state)
+        return None, None
+
+    def route_net(self, net, use, history, present):
+        """Elements of one net, its landing and the poly contacts it chose."""
+        chosen = set()
+        tree = [(shape.layer, shape.rect) for shape in net.stripes[:net.joined]]
+        pending = list(net.stripes[net.joined:])
+        gates = [(self.gates.index(gate), gate) for gate in net.gates]
+        needs_access = net.pin
+        if not tree and pending:
+            first = pending.pop(0)
+            tree.append((first.layer, first.rect))
+
+        def add(element):
+            chosen.add(element)
+            if element[0] != "land":        # a landing is kept clear, not drawn
+                tree.extend(self.shapes[element])
+
+        def absorb():
+            nonlocal pending
+            reached = [s for s in pending if any(layer == s.layer and rect.overlaps(s.rect) for layer, rect in tree)]
+            pending = [s for s in pending if s not in reached]
+            tree.extend((s.layer, s.rect) for s in reached)
+
+        while pending or gates or needs_access:
+            starts, first, opening = [], None, {}
+            if not tree:
+                first, gate = gates[0]
+                ix = self.xs.index(gate.x)
+                for iy, y in enumerate(self.ys):
+                    if not self.usable(("li", ix, iy), net.name):
+                        continue
+                    choices = [contact for contact in self.contacts_at(first, y) if self.usable(contact, net.name)]
+                    if choices:
+                        contact = min(choices, key=lambda item: self.price(item, net.name, use, history, present))
+                        opening[("li", ix, iy, None)] = contact
+                        starts.append((("li", ix, iy, None), CONTACT_COST + self.price(contact, net.name, use, history, present)))
+
+            def want(kind, ix, iy, price):
+                if kind == "li":
+                    square = self.shapes[("li", ix, iy)][0][1]
+                    for stripe in pending:
+                        if stripe.layer == "li1" and stripe.rect.overlaps(square):
+                            return ("stripe",)
+                    for index, gate in gates:
+                        if index != first and self.xs[ix] == gate.x:
+                            choices = [c for c in self.contacts_at(index, self.ys[iy]) if self.usable(c, net.name)]
+                            if choices:
+                                return ("gate", min(choices, key=price))
+                    if needs_access:
+                        for way in "hv":
+                            if self.usable(("land", ix, iy, way), net.name):
+                                return ("land", ix, iy, way)
+                else:
+                    square = self.shapes[("m1", ix, iy)][0][1]
+                    for stripe in pending:
+                        if stripe.layer == "met1" and stripe.rect.overlaps(square):
+                            return ("stripe",)
+                return None
+
+            path, goal = self.search(net.name, tree, want, starts, use, history, present)
+            if path is None:
+                missing = ([f"the {s.layer} at {s.rect.microns()}" for s in pending]
+                           + [f"the gate at x = {gate.x / 1000:.3f} um" for _, gate in gates]
+                           + (["a met1 track for its pin"] if needs_access else []))
+                raise RouteError(net.name, "can't reach " + ", ".join(missing))
+            if not tree:
+                gates.pop(0)
+                add(opening[path[0]])
+            for position, (kind, ix, iy, heading) in enumerate(path):
+                add((kind, ix, iy))
+                if position and path[position - 1][0] != kind:
+                    add(("via", ix, iy, heading))
+                    add(("li", ix, iy))
+                    add(("m1", ix, iy))
+            if goal[0] == "gate":
+                gates = [(index, gate) for index, gate in gates if index != goal[1][1]]
+                add(goal[1])
+            elif goal[0] == "land":
+                needs_access = False
+                add(("land", goal[1], goal[2], goal[3]))
+            absorb()
+        return chosen
+
+    def run(self):
+        use, history, routes = {}, {}, {}
+        present = PRESENT_START
+        order = sorted(self.nets, key=lambda name: (-(len(self.nets[name].stripes) + len(self.nets[name].gates)), name))
+        for round_ in range(1, ROUNDS + 1):
+            for name in order:
+                for element in routes.get(name, ()):
+                    use[element].discard(name)
+                routes[name] = self.route_net(self.nets[name], use, history, present)
+                for element in routes[name]:
+                    use.setdefault(element, set()).add(name)
+            clashes = self.clashes(routes)
+            if not clashes:
+                return self.result(routes, round_)
+            for element in clashes:
+                history[element] = history.get(element, 0) + HISTORY_STEP
+            present *= PRESENT_GROWTH
+        self.last = routes, clashes
+        worst = sorted({name for element in clashes for name in self.users(routes, element)})
+        raise RouteError(worst[0], f"still overlaps {', '.join(worst[1:]) or 'itself'} after {ROUNDS} rounds")
+
+    @staticmethod
+    def users(routes, element):
+        return [name for name, elements in routes.items() if element in elements]
+
+    def clashes(self, routes):
+        owner = {}
+        for name, elements in routes.items():
+            for element in elements:
+                owner.setdefault(element, set()).add(name)
+        found = set()
+        for element, names in owner.items():
+            if len(names) > 1:
+                found.add(element)
+            for other in self.conflicts[element]:
+                if owner.get(other, set()) - names or (other in self.cut_conflicts[element] and owner.get(other)):
+                    found.add(element)
+        return found
+
+    def result(self, routes, rounds):
+        shapes, access = [], {}
+        for name, elements in routes.items():
+            for element in sorted(elements):
+                if element[0] == "land":
+                    access[name] = (self.xs[element[1]], self.ys[element[2]])
+                    continue
+                for layer, rect in self.shapes[element]:
+                    shapes.append(Shape(layer, rect, name))
+                if element[0] == "ct":
+                    shapes.append(Shape("npc", self.shapes[element][0][1].grown(RULES["licon.15"]), ""))
+        return Result(shapes, access, rounds)

@@ -1,0 +1,74 @@
+"""The row template that every cell is drawn on."""
+
+from .geometry import Rect, Shape
+from .tech import RULES
+
+HEIGHT = 2380
+SITE = 460
+SITE_NAME = "bowl_site"
+
+# met1 tracks at 170 + 340 k; the two under the rails are lost
+TRACK_PITCH = 340
+TRACK_OFFSET = 170
+TRACKS = [TRACK_OFFSET + TRACK_PITCH * k for k in range(1, 6)]
+
+# Rails: met1 centred on each edge, li1 under it, mcon at every site centre
+RAIL_HALF = 240
+LI_RAIL_HALF = 85
+
+# Rows: n diffusion rises from N_BOTTOM, p diffusion falls from P_TOP
+N_BOTTOM = 235
+P_TOP = HEIGHT - 235
+WELL_EDGE = 1130
+N_TOP_MAX = WELL_EDGE - RULES["difftap.9"]
+P_BOTTOM_MIN = WELL_EDGE + RULES["difftap.8"]
+WELL_OVERHANG = 190
+# nsdm stops below the well edge and psdm starts above it; a tap turns both about, with nsd.1 between
+NSDM_TOP = N_TOP_MAX + RULES["nsd.5a"]
+PSDM_BOTTOM = P_BOTTOM_MIN - RULES["nsd.5a"]
+TAP_PSDM_TOP = PSDM_BOTTOM - RULES["nsd.1"]
+TAP_NSDM_BOTTOM = NSDM_TOP + RULES["nsd.1"]
+
+# Keep-outs from the left and right edges: half of each layer's spacing
+EDGE_MARGIN = {
+    "diff": 135,
+    "poly": 105,
+    "li1": 85,
+    "met1": 70,
+    "npc": 135,
+}
+
+
+def rails(width):
+    shapes = [
+        Shape("met1", Rect(0, -RAIL_HALF, width, RAIL_HALF), "VGND"),
+        Shape("met1", Rect(0, HEIGHT - RAIL_HALF, width, HEIGHT + RAIL_HALF), "VPWR"),
+        Shape("li1", Rect(0, -LI_RAIL_HALF, width, LI_RAIL_HALF), "VGND"),
+        Shape("li1", Rect(0, HEIGHT - LI_RAIL_HALF, width, HEIGHT + LI_RAIL_HALF), "VPWR"),
+    ]
+    for x in range(SITE // 2, width, SITE):
+        shapes.append(Shape("mcon", Rect.centred(x, 0, 170, 170), "VGND"))
+        shapes.append(Shape("mcon", Rect.centred(x, HEIGHT, 170, 170), "VPWR"))
+    return shapes
+
+
+def wells(width, implants=True):
+    """n-well, implants and hvtp at the template's edges, and the markers."""
+    shapes = [
+        Shape("nwell", Rect(-WELL_OVERHANG, WELL_EDGE, width + WELL_OVERHANG, HEIGHT + WELL_OVERHANG)),
+        Shape("hvtp", Rect(0, WELL_EDGE, width, HEIGHT)),
+        Shape("areaid.standardc", Rect(0, 0, width, HEIGHT)),
+        Shape("prBoundary", Rect(0, 0, width, HEIGHT)),
+    ]
+    if implants:
+        shapes += [
+            Shape("nsdm", Rect(0, -WELL_OVERHANG, width, NSDM_TOP)),
+            Shape("psdm", Rect(0, PSDM_BOTTOM, width, HEIGHT + WELL_OVERHANG)),
+        ]
+    return shapes
+
+
+def sites(width):
+    if width % SITE:
+        raise ValueError(f"cell width {width} nm is not a whole number of {SITE} nm sites")
+    return width // SITE

@@ -1,0 +1,41 @@
+"""Pass-transistor mux with an inverting output: Y = !(S ? A1 : A0)."""
+
+NAME = "bowl_ptm_1"
+
+PORTS = """
+A0   input
+A1   input
+S    input
+S_N  input
+Y    output
+"""
+
+FUNCTION = {"Y": "!(S ? A1 : A0)"}
+LEGAL = "S ^ S_N"
+
+SIZES = {
+    "pass_wn": 0.36,
+    "pass_wp": 0.42,
+    "pass_l": 0.15,
+    "inv_wn": 0.42,
+    "inv_wp": 0.63,
+    "inv_l": 0.15,
+}
+
+DEVICES = """
+# name  kind           drain  gate  source  w          l         nf
+pass0n  nfet_01v8      m      S_N   A0      {pass_wn}  {pass_l}  1
+pass0p  pfet_01v8_hvt  m      S     A0      {pass_wp}  {pass_l}  1
+pass1n  nfet_01v8      m      S     A1      {pass_wn}  {pass_l}  1
+pass1p  pfet_01v8_hvt  m      S_N   A1      {pass_wp}  {pass_l}  1
+invn    nfet_01v8      Y      m     VGND    {inv_wn}   {inv_l}   1
+invp    pfet_01v8_hvt  Y      m     VPWR    {inv_wp}   {inv_l}   1
+"""
+
+ROWS = """
+n: A0 pass0n m pass1n A1 | Y invn VGND
+p: A0 pass0p m pass1p A1 | Y invp VPWR
+"""
+
+# Room between the select columns and the data and mux-node columns for the poly contacts
+PITCH = {1: 0.46}

@@ -1,0 +1,40 @@
+# bowl_tap_1: generated from its GDS by bowl.lef; do not edit
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO bowl_tap_1
+  CLASS CORE WELLTAP ;
+  FOREIGN bowl_tap_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE bowl_site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 0.460 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+        RECT 0.145 0.085 0.315 0.640 ;
+        RECT 0.145 1.460 0.315 2.295 ;
+        RECT 0.000 2.295 0.460 2.465 ;
+  END
+END bowl_tap_1
+
+END LIBRARY
