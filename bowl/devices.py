@@ -17,7 +17,7 @@ LI_CLEAR = template.LI_RAIL_HALF + RULES["li.3"]    # inner li1 to a rail's li1
 def gate_pitch(length):
     """Contact centre to gate centre for a gate of this length, on the 5 nm grid."""
     need = LICON // 2 + RULES["licon.11"] + (length + 1) // 2
-    return max(230, -(-need // 5) * 5)
+    return max(template.SITE // 2, -(-need // 5) * 5)
 
 
 def gate_span(x, length):

@@ -38,7 +38,6 @@ CONTACT_STEP = 5
 PAD_REACH = (LI_PAD_Y - LI) // 2            # a li1 square lies inside a contact's pad this far off its centre
 VIA_COST = 600
 CONTACT_COST = 300
-LANDING_COST = 200
 BEND_COST = 150
 MET1_FACTOR = 1.5
 ROUNDS = 100

@@ -14,11 +14,12 @@ TRACKS = [TRACK_OFFSET + TRACK_PITCH * k for k in range(1, 6)]
 
 # Rails: met1 centred on each edge, li1 under it, mcon at every site centre
 RAIL_HALF = 240
-LI_RAIL_HALF = 85
+LI_RAIL_HALF = RULES["li.1"] // 2
 
-# Rows: n diffusion rises from N_BOTTOM, p diffusion falls from P_TOP
-N_BOTTOM = 235
-P_TOP = HEIGHT - 235
+# Rows: n diffusion rises from N_BOTTOM, p diffusion falls from P_TOP, so that gate endcaps of
+# rows that meet across a rail keep poly.2 apart
+N_BOTTOM = RULES["poly.8"] + RULES["poly.2"] // 2
+P_TOP = HEIGHT - N_BOTTOM
 WELL_EDGE = 1130
 N_TOP_MAX = WELL_EDGE - RULES["difftap.9"]
 P_BOTTOM_MIN = WELL_EDGE + RULES["difftap.8"]
@@ -31,11 +32,11 @@ TAP_NSDM_BOTTOM = NSDM_TOP + RULES["nsd.1"]
 
 # Keep-outs from the left and right edges: half of each layer's spacing
 EDGE_MARGIN = {
-    "diff": 135,
-    "poly": 105,
-    "li1": 85,
-    "met1": 70,
-    "npc": 135,
+    "diff": RULES["difftap.3"] // 2,
+    "poly": RULES["poly.2"] // 2,
+    "li1": RULES["li.3"] // 2,
+    "met1": RULES["m1.2"] // 2,
+    "npc": RULES["npc.1"] // 2,
 }
 
 
