@@ -137,7 +137,7 @@ def logic(cell):
     placement = place.place(cell)
     fixed, nets = problem(cell, placement)
     result = router.Router(placement.width, fixed, nets).run()
-    shapes = template.wells(placement.width)
+    shapes = template.wells(placement.width, standard=place.standard_spans(placement))
     shapes += [Shape(shape.layer, shape.rect, "" if shape.layer == "diff" else shape.net)
                for shape in fixed if shape.layer != "npc"]
     shapes += [shape for shape in result.shapes if shape.layer != "npc"]

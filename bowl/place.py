@@ -112,3 +112,19 @@ def move(placement, dx):
                                   stripe=contact.stripe.moved(dx, 0)) for contact in placement.contacts]
     for gate in placement.gates:
         gate.x += dx
+
+
+def standard_spans(placement):
+    """x spans of the p diffusion strips that hold a standard-threshold pfet, which must stay out of hvtp."""
+    spans = []
+    for diff in placement.diffusions:
+        if diff.net != "p":
+            continue
+        kinds = {gate_device.kind for gate in placement.gates for gate_device in gate.devices
+                 if gate_device.polarity == "p" and diff.rect.x0 < gate.x < diff.rect.x1}
+        if "pfet_01v8" in kinds:
+            if kinds != {"pfet_01v8"}:
+                raise PlaceError(f"{placement.cell.name}: a p strip mixes pfet_01v8 with pfet_01v8_hvt; "
+                                 "give each threshold its own strip")
+            spans.append((diff.rect.x0, diff.rect.x1))
+    return spans

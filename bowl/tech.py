@@ -42,7 +42,8 @@ RULES = {
     "difftap.11": 130,      # p+ tap to nwell
     "nsd.5a": 125,          # implant enclosure of diff
     "nsd.1": 380,           # implant width and spacing
-    "hvtp.1": 380,
+    "hvtp.1": 380,          # hvtp width and spacing
+    "hvtp.4": 360,          # hvtp to a standard-threshold pfet
     "poly.1a": 150,         # gate length floor
     "poly.2": 210,          # poly spacing
     "poly.7": 250,          # diff past the gate, uncontacted

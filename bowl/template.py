@@ -53,14 +53,37 @@ def rails(width):
     return shapes
 
 
-def wells(width, implants=True):
-    """n-well, implants and hvtp at the template's edges, and the markers."""
+def hvtp_spans(width, standard=()):
+    """x spans of hvtp over the p row, kept hvtp.4 from each standard-threshold p diffusion span.
+
+    A gap left at an edge is widened to hvtp.1, so that a neighbour's hvtp keeps its spacing, and a
+    piece narrower than hvtp.1 is dropped."""
+    spans = [(0, width)]
+    for left, right in standard:
+        cut_left, cut_right = left - RULES["hvtp.4"], right + RULES["hvtp.4"]
+        pieces = []
+        for low, high in spans:
+            pieces += [(low, min(high, cut_left)), (max(low, cut_right), high)]
+        spans = [(low, high) for low, high in pieces if high > low]
+    least = RULES["hvtp.1"]
+    kept = []
+    for low, high in spans:
+        low = least if 0 < low < least else low
+        high = width - least if 0 < width - high < least else high
+        if high - low >= least:
+            kept.append((low, high))
+    return kept
+
+
+def wells(width, implants=True, standard=()):
+    """n-well, implants and hvtp at the template's edges, and the markers; `standard` lists the x spans
+    of p diffusion that carries standard-threshold pfets and so lies outside hvtp."""
     shapes = [
         Shape("nwell", Rect(-WELL_OVERHANG, WELL_EDGE, width + WELL_OVERHANG, HEIGHT + WELL_OVERHANG)),
-        Shape("hvtp", Rect(0, WELL_EDGE, width, HEIGHT)),
         Shape("areaid.standardc", Rect(0, 0, width, HEIGHT)),
         Shape("prBoundary", Rect(0, 0, width, HEIGHT)),
     ]
+    shapes += [Shape("hvtp", Rect(low, WELL_EDGE, high, HEIGHT)) for low, high in hvtp_spans(width, standard)]
     if implants:
         shapes += [
             Shape("nsdm", Rect(0, -WELL_OVERHANG, width, NSDM_TOP)),
