@@ -5,11 +5,13 @@ CELLS := $(notdir $(basename $(wildcard cells/bowl_*.py)))
 SOURCES := $(wildcard bowl/*.py)
 JOBS ?= $(shell nproc)
 
-# stage NAME BOUND_SECONDS COMMAND: runs COMMAND and prints its time against the budget
+# stage NAME BOUND_SECONDS COMMAND: runs COMMAND and prints its time against the budget; a stage that
+# fails or overruns its bound fails the target
 define stage
-	@start=$$(date +%s); $(3); status=$$?; \
-	printf 'stage  %-44s %5d s  (bound %4d s)\n' "$(1)" $$(( $$(date +%s) - start )) $(2) | tee -a build/stages.txt; \
-	exit $$status
+	@start=$$(date +%s); $(3); status=$$?; elapsed=$$(( $$(date +%s) - start )); \
+	verdict=$$( [ $$status -ne 0 ] && echo failed || { [ $$elapsed -gt $(2) ] && echo "over budget" || echo ok; } ); \
+	printf 'stage  %-44s %5d s  (bound %4d s)  %s\n' "$(1)" $$elapsed $(2) "$$verdict" | tee -a build/stages.txt; \
+	[ "$$verdict" = ok ]
 endef
 
 .PHONY: library views check test signoff picture clean

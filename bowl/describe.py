@@ -93,13 +93,13 @@ def parse_ports(name, text):
     return ports
 
 
-def number(name, number_, field_, text, kind):
+def number(name, number_, line, field_, text, kind):
     try:
         value = kind(text)
     except ValueError:
-        raise CellError(f"{name}: DEVICES line {number_}: {field_} '{text}' is not a number") from None
+        raise CellError(f"{name}: DEVICES line {number_} '{line}': {field_} '{text}' is not a number") from None
     if value <= 0:
-        raise CellError(f"{name}: DEVICES line {number_}: {field_} must be positive")
+        raise CellError(f"{name}: DEVICES line {number_} '{line}': {field_} must be positive")
     return value
 
 
@@ -116,10 +116,10 @@ def parse_devices(name, text, sizes):
                             "not 'name kind drain gate source w l nf'")
         device_name, kind, drain, gate, source = words[:5]
         if kind not in tech.KINDS:
-            raise CellError(f"{name}: DEVICES line {number_}: unknown kind '{kind}'")
-        w = number(name, number_, "w", words[5], float)
-        l = number(name, number_, "l", words[6], float)
-        nf = number(name, number_, "nf", words[7], int)
+            raise CellError(f"{name}: DEVICES line {number_} '{line}': unknown kind '{kind}'")
+        w = number(name, number_, line, "w", words[5], float)
+        l = number(name, number_, line, "l", words[6], float)
+        nf = number(name, number_, line, "nf", words[7], int)
         try:
             tech.check_size(kind, w, l, f"{name}/{device_name}")
         except tech.SizeError as problem:

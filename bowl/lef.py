@@ -33,22 +33,27 @@ def port_lines(layer, boxes):
 
 
 def label_nets(cell, name):
-    """Pin shapes of one GDS pin layer, by the label text that lies on them."""
+    """Pin shapes of one GDS pin layer, by the label text that lies on them; a label off every shape,
+    or a shape under two nets' labels, is refused."""
     layer, texttype = LAYERS[f"{name}.label"]
     index = cell.layout().find_layer(layer, texttype)
-    shapes = region(cell, f"{name}.pin")
-    found = {}
+    polygons = list(region(cell, f"{name}.pin").merged().each())
+    found, owners = {}, {}
     if index is None:
         return found
     for text in cell.shapes(index).each():
         if not text.is_text():
             continue
         point = db.Point(text.text_trans.disp.x, text.text_trans.disp.y)
-        touched = db.Region([polygon for polygon in shapes.merged().each() if polygon.inside(point) or
-                             polygon.bbox().contains(point)])
-        if touched.is_empty():
+        touched = [number for number, polygon in enumerate(polygons) if polygon.inside(point)]
+        if not touched:
             raise ValueError(f"{cell.name}: the label {text.text_string} lies on no {name} pin shape")
-        found[text.text_string] = touched
+        for number in touched:
+            if owners.setdefault(number, text.text_string) != text.text_string:
+                raise ValueError(f"{cell.name}: one {name} pin shape carries both {owners[number]} and "
+                                 f"{text.text_string}")
+        found.setdefault(text.text_string, db.Region())
+        found[text.text_string] += db.Region([polygons[number] for number in touched])
     return found
 
 

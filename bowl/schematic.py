@@ -1,11 +1,19 @@
 """Cell schematics, written from the description and never from the layout."""
 
+import os
 from pathlib import Path
 
 
+def origin(cell):
+    """The description's path from the working folder, or its file name where it lies outside."""
+    if not cell.source:
+        return "its description"
+    relative = os.path.relpath(cell.source)
+    return Path(cell.source).name if relative.startswith("..") else Path(relative).as_posix()
+
+
 def netlist(cell):
-    lines = [f"* {cell.name}: generated from cells/{Path(cell.source).name} "
-             "by bowl.schematic; do not edit",
+    lines = [f"* {cell.name}: generated from {origin(cell)} by bowl.schematic; do not edit",
              f".subckt {cell.name} {' '.join(cell.port_order)}"]
     for device in cell.devices:
         multiplier = f" m={device.nf}" if device.nf > 1 else ""

@@ -1,0 +1,319 @@
+Design review
+=============
+
+The plan for Bowl (*Bowl architecture*) went through a design review before
+any cell was drawn, and each of the eight findings in *Design review of the
+architecture* changed the plan. The first table keeps those findings with the
+test or run that covers each one today. Where that test belongs to a part that
+is not built yet, the table names the part. The second table holds four cases
+that were filed later against the plan. Each one is decided by a stage count
+from the plan or by one short ngspice run on what exists now.
+
+Runs
+----
+
+Every measured figure on this page comes from one of these runs. All of them
+were made on 2026-12-19 at commit 0fe0c7a, from the repository root except
+run B, which ran in a copy of it. Runs C and D used the GDS that
+``make library`` had drawn into build/gds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 40
+
+   * - Run
+     - Command
+     - Result
+   * - A
+     - ``signoff run signoff/bowl.toml --only faults --out /tmp/faults_out``
+     - ptm_select_data_swap is caught. Logic passes on the clean copy and
+       fails on the planted one at tt and at ss (39 of 96 steps differ).
+   * - B
+     - On a copy of the project with
+       ``patch -p1 < tests/faults/ptm_select_data_swap.patch`` applied:
+       ``python3 -m bowl.build --only gds,schematic cells/bowl_ptm_1.py``,
+       ``make library``, then
+       ``signoff run signoff/bowl.toml --only drc,abutment,lvs,logic --out /tmp/planted_out``
+     - drc, abutment and lvs pass (bowl_ptm_1: 6 devices and 9 ports
+       match). Logic fails at tt and at ss, 39 of 96 steps differ.
+   * - C
+     - ``signoff run signoff/bowl.toml --only drc,abutment,lvs --out /tmp/drawn_out``
+     - All six cells pass drc and lvs, and abutment passes.
+   * - D
+     - ``signoff extract signoff/bowl.toml bowl_ptm_1``, then
+       ``ngspice -b benches/second_review_ptm.sp``
+     - The figures under `The bowl_ptm_1 bench`_.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 30 33
+
+   * - #
+     - Finding and its failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - CI budget broken by the tuning loop. With 64 one-minute candidates in
+       CI and the ranking fault caught by the same command, signoff runs the
+       loop again on a clean and a planted copy. A landing pays for the loop
+       three times and overruns the 60-minute bound on two cores.
+     - high
+     - The full grid runs only in ``make tune``, outside CI. The ranking is a
+       pure function tested on a committed table, and the optimum proof
+       simulates only the chosen point and its neighbours. The budget table
+       has a row for every CI stage.
+     - .ci/run prints the time of each stage that ``make check`` runs (unit
+       tests, drawing every cell, the whole signoff run with its fault
+       copies) against its bound, and lists characterisation, the routed
+       block and ``make check-tune`` as not built. A stage over its bound,
+       or a total over 58 minutes, fails CI. The loop's own stages come
+       with the tuning loop.
+   * - 2
+     - Ranking fault can go uncaught. At tt and ss, ss gave the larger spread
+       for every candidate, so ranking on the least or the greatest spread
+       over corners picks the same candidate and the planted fault passes.
+     - high
+     - A committed table in tests/cases whose corners order the candidates
+       differently. Candidate P has 10 ps at tt and 30 ps at ss, Q has 20 ps
+       and 25 ps. The right ranking picks Q and the planted one picks P.
+     - ``make check-tune`` on that table, clean and planted, in the tuning
+       loop part. Neither the loop nor the table exists yet, and
+       fault:rank_least_spread stands in signoff/pending.
+   * - 3
+     - Mux pin swap cannot fail LVS. The schematic and the layout are both
+       drawn from the cell description, so swapping S and A0 there moves both
+       views and netgen still matches them.
+     - high
+     - The fault expects the logic check to fail, and its build redraws only
+       bowl_ptm_1's GDS and schematic.
+     - The ``[[fault]]`` ptm_select_data_swap in signoff/bowl.toml (patch
+       tests/faults/ptm_select_data_swap.patch, build
+       ``python3 -m bowl.build --only gds,schematic cells/bowl_ptm_1.py``,
+       ``fails = "logic"``). Run A caught it at tt and ss, and in run B the
+       planted copy still passed drc, abutment and lvs.
+   * - 4
+     - Routed block fails DRC without fill cells. Every cell's n-well runs
+       edge to edge, so a gap of one or two sites (0.46 um or 0.92 um) puts
+       two wells closer than nwell.2a allows (1.27 um). A wider gap leaves a
+       well with no tap.
+     - high
+     - bowl_tap_1 and the fill cells come with the first routed block, and
+       the flow's FILL_CELLS names them.
+     - bowl_fill_1, bowl_fill_2, bowl_fill_4 and bowl_tap_1 are drawn and
+       pass drc, abutment and lvs (run C). The block itself is judged by
+       signoff's routed check, which comes with the routed block (pending row
+       bowl:routed).
+   * - 5
+     - The flow rewrites the balanced netlist. With the flow's defaults,
+       timing-driven placement removes buffers, port buffering inserts them
+       and repair resizes and swaps cells. The block loses cells that the
+       routed check needs, and the balanced paths change.
+     - medium
+     - GPL_TIMING_DRIVEN = 0, DONT_BUFFER_PORTS = 1, every instance
+       dont_touch and no repair steps.
+     - A test that compares the instances of the synthesised and the final
+       netlists after every block build, in the routed block part. The block
+       is not built yet.
+   * - 6
+     - The 0.42 um device floor rested on a false model claim. The combined
+       library does model sky130_fd_pr__special_nfet_01v8 at every corner,
+       for W from 0.36 um to 0.42 um and L from 0.15 um to 0.18 um only.
+     - medium
+     - nfet W from 0.36 um, with L at most 0.18 um below 0.42 um. The
+       schematic writes the special device name that Magic extracts, and
+       bowl/tech.py refuses any size outside the model ranges before
+       anything is drawn.
+     - tests/test_tech.py tries a point just past each range (an nfet of
+       0.35 um, one of 0.36 um at L = 0.19 um, a pfet of 0.41 um, L =
+       0.145 um). bowl_ptm_1's pass nfets are 0.36/0.15, Magic extracts them
+       as sky130_fd_pr__special_nfet_01v8 (run D's extraction), and the cell
+       passes lvs (run C).
+   * - 7
+     - Sleep leakage misses the pass-gate path. In half of bowl_ptm_1's
+       legal states (S = 1, A1 = 0, A0 = 1 for example) the largest leakage
+       runs from one held data input to the other through the off
+       transmission gate, and the supplies see none of it.
+     - medium
+     - Sleep leakage is the sum of V times I over every source, held inputs
+       included. Liberty's leakage stays supplies-only, as signoff compares
+       it.
+     - A unit test of the leakage bench against a sum of the device
+       currents worked out apart from it at one state, in the
+       characterisation part, which is not built yet.
+   * - 8
+     - The fourth fine-tuning option was not constant capacitance. Holding W
+       times L does not hold the gate load, because overlap capacitance
+       scales with W alone. From a minimum-size base the option also has no
+       legal second point.
+     - medium
+     - Hold the simulated gate capacitance of the pass devices. Start from a
+       pass width of 0.84 um and step L up until W reaches its minimum.
+     - The study's check that each point's simulated gate capacitance lies
+       within 2% of the base, in the fine-tuning study, which is not built
+       yet.
+
+Cases filed against the plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 32 10
+
+   * - #
+     - Case
+     - Verdict
+     - Rule for the later part
+     - Part
+   * - 1
+     - Chained counters. In a row of (4,2) counters each COUT drives the next
+       column's CIN at the same level. Circuit B pads every path to three
+       stages, so COUT leaves at three stages and the CIN to S and CO paths
+       add three more. Neither vector set moves CIN, so the spread never shows
+       it.
+     - **Holds**, by stage count from the counter table (*Bowl
+       architecture*, The (4,2) counter). A and B reach COUT through t1 as
+       its select (two stages), and A and C enter COUT's mux as data (one
+       stage). CIN is data to the last stage of S and CO (one stage). Padded
+       to three each, the path from one column's inputs through COUT and CIN
+       to the next column's S and CO has six stages, against three for that
+       column's own inputs. No simulation serves, because the counter is not
+       built.
+     - COUT is balanced at exactly two stages (one bowl_dly_1 on each of its
+       data inputs, A and C). CIN drives the S and CO stage with no delay
+       element. Every path from A to D into S and CO has exactly three
+       stages, including the one through a neighbour's COUT and CIN (D
+       reaches CO's data input through two bowl_dly_1). A COUT that leaves
+       the row instead of feeding a CIN takes one bowl_dly_1, so it leaves
+       the level at three stages. The spread is measured on two chained
+       counters, the first one's COUT driving the second one's CIN, with
+       vectors that move the inputs of both, over S and CO of both. The 32
+       one-sided vectors and the 256 transitions with CIN low are kept for
+       the side-by-side with Table 2 (section 3.2) and Table 3 (section 3.3)
+       of *Delay Balancing of Wave Pipelined Multiplier Counter Trees Using
+       Pass Transistor Multiplexers*.
+     - counter
+   * - 2
+     - Ideal held data pins. With A0 = 0 and A1 = 1 held and S rising, the
+       mux node of bowl_ptm_1 charges from A1 through the transmission gate.
+       The bench holds A1 with an ideal source, while in the counter A1 is
+       the previous cell's small inverter, whose resistance belongs in the S
+       to Y delay.
+     - **Holds.** In run D (``ngspice -b benches/second_review_ptm.sp``,
+       2026-12-19) S to Y is 169.4 ps with A1 ideal and 218.2 ps with A1
+       from an inverter of bowl_ptm_1's output sizes with 2 fF on its net,
+       48.8 ps (29%) slower. A1 sags to 1.48 V while the mux node takes its
+       charge.
+     - In every bench behind a project figure (cell spread at the FO4 load,
+       the tuning loop, the optimum proof, the study), every data pin of the
+       cell under test, held or switching, is driven by an inverter of the
+       Bowl output inverter's sizes (nfet_01v8 0.42/0.15, pfet_01v8_hvt
+       0.63/0.15) with 2 fF on its net. A switching pin's inverter takes the
+       straight ramp at its input, and delays and slews are taken at the
+       cell's own pins. Select pins reach only gates and keep the straight
+       ramp at the pin. Liberty tables keep the straight ramp at the pin
+       with ideal held inputs, because signoff's arcs check compares them
+       with straight-ramp simulations of its own.
+     - characterisation, tuning loop
+   * - 3
+     - Energy through held inputs. On the same edge Y falls, and the mux
+       node charges from A1 rather than from VPWR, so an internal energy
+       taken from the supplies leaves that charge out.
+     - **Holds.** In run D (``ngspice -b benches/second_review_ptm.sp``,
+       2026-12-19), from 1 ns to 4 ns, A1 delivers 7.18 fC (12.93 fJ) while
+       bowl_ptm_1's VPWR takes back 0.97 fC (-1.75 fJ). The plan's
+       supplies-only figure for this edge is -1.75 fJ, since Y falls and no
+       load charge is subtracted. With A1 counted and the select pins' own
+       energy taken out, it is 11.18 fJ. The driven bench draws the same
+       7.18 fC through the pin, from the inverter's supply.
+     - A cell's internal energy for the project's figures is the integral of
+       V times I over every source of the bench for the edge (the cell's
+       supplies, the source or driver supply behind each held data pin, and
+       the switching pins' sources), less the energy delivered into the
+       output load and less the energy that the switching pins' capacitance
+       already accounts for. Load cells sit on a supply of their own and are
+       left out. Liberty's internal energy stays supplies-only, as signoff's
+       arcs check compares it. The unit test of this figure takes an edge on
+       which a held pin carries charge (this one) and a sum worked out apart
+       from the bench.
+     - characterisation
+   * - 4
+     - The comparison charges Bowl for cells that are not in the counter.
+       The routed Bowl block also holds one of every other row cell, so its
+       area, and its wiring and energy wherever those cells spread the
+       counter out or hang on its nets, count against Bowl. The
+       sky130_fd_sc_hd block holds the counter alone.
+     - **Holds**, from the plan's text (*Bowl architecture*, The (4,2)
+       counter). One routed block serves both signoff's routed check (every
+       row cell used) and the comparison, which reports area and energy per
+       vector side by side. No simulation serves, because neither block is
+       built.
+     - The comparison uses a Bowl block that holds only the counter, its
+       input inverters, taps and fill, placed at the same core utilisation
+       as the sky130_fd_sc_hd block and simulated with the same input
+       drivers and output loads. The every-cell block stays as signoff's
+       routed check and gives no figure to the comparison.
+     - routed block, comparison
+
+The bowl_ptm_1 bench
+--------------------
+
+benches/second_review_ptm.sp is a plain ngspice deck that shares no code with
+the characteriser. It runs at tt, 1.80 V and 25 C on the netlist that
+``signoff extract`` writes, with the kit's combined models taken through
+``$PDK_ROOT``, in one ngspice process with one thread. S and S_N are
+complementary straight ramps of 100 ps from rail to rail (60 ps from 20% to
+80%) starting at 1 ns, and A0 = 0 and A1 = 1 are held. Y carries the A0 inputs
+of four bowl_ptm_1 whose selects (S = 0, S_N = 1) keep that transmission gate
+on. Their A1 is tied low and they have a supply of their own. The deck holds two copies
+of the bench. In the first A1 is an ideal source. In the second A1 is driven
+by an inverter with its input held low, built from its own two devices
+(sky130_fd_pr__nfet_01v8 0.42/0.15 and sky130_fd_pr__pfet_01v8_hvt 0.63/0.15,
+with the extracted output inverter's junction areas), and 2 fF sit on its net.
+Charge and energy are integrated from 1 ns to 4 ns. A negative figure is
+charge or energy that went back into the source.
+
+.. list-table:: Run D, 2026-12-19
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - A1 ideal
+     - A1 from an inverter
+   * - S to Y delay, 50% to 50%
+     - 169.4 ps
+     - 218.2 ps
+   * - Lowest A1 during the edge
+     - 1.80 V, held
+     - 1.479 V
+   * - Charge into the A1 pin
+     - 7.18 fC
+     - 7.18 fC
+   * - Charge from bowl_ptm_1's VPWR
+     - -0.97 fC
+     - -0.96 fC
+   * - Energy from the A1 source, or from the inverter's supply
+     - 12.93 fJ
+     - 12.92 fJ
+   * - Energy from bowl_ptm_1's VPWR
+     - -1.75 fJ
+     - -1.73 fJ
+   * - Energy from S
+     - 1.51 fJ
+     - 1.47 fJ
+   * - Energy from S_N
+     - -3.63 fJ
+     - -3.56 fJ
+   * - Energy from the load cells' supply
+     - 42.11 fJ
+     - 42.12 fJ
+   * - Energy from every source
+     - 51.16 fJ
+     - 51.23 fJ
+
+The 0 V sources (A0 and the inverter's input) carry no energy. The 11.18 fJ
+under case 3 is the ideal bench's sum over every source, less the load cells'
+supply and the energy of S and S_N.

@@ -1,0 +1,176 @@
+Row template
+============
+
+Every Bowl cell is drawn on one row template. A cell is 2.38 um tall, which
+is seven met1 pitches of 0.34 um, and a whole number of 0.46 um sites wide.
+VGND runs along the bottom edge and VPWR along the top, the n diffusion row
+sits above VGND and the p row hangs below VPWR, and the n-well and implant
+edges are at the same heights in every cell. Any two cells can therefore
+abut, and a row flipped about a rail shares that rail with its neighbour.
+The template is bowl/template.py, with every rule value in bowl/tech.py
+under the kit's rule name. Lengths below are in um, with y measured up from
+the cell's bottom edge. The rail, well and implant values are the code's,
+and they match what we measured with klayout.db on every cell's GDS after
+``make library``.
+
+Site and rails
+--------------
+
+=============  =======================================================  ===================
+Item           Value                                                    Set by
+=============  =======================================================  ===================
+Cell height    2.38                                                     7 x 0.34 met1 pitch
+Site           bowl_site, 0.46 by 2.38, CLASS CORE, SYMMETRY Y          lef/bowl_site.lef
+met1 rail      0.48 wide, centred on y = 0 (VGND) and y = 2.38 (VPWR)   m1.2
+li1 rail       0.17 wide, under each met1 rail                          li.1
+mcon           0.17 square at every site centre, x = 0.23 + 0.46 k      ct.1
+=============  =======================================================  ===================
+
+The rail width comes from the first routing track. A pin landing on the
+track at y = 0.51 is 0.23 tall and reaches down to 0.395, while the rail
+ends at 0.24. The 0.155 between them is just over m1.2 (0.14).
+
+Wells and implants
+------------------
+
+The n-well edge is at y = 1.13, between the widest diffusions the rows
+allow. An n diffusion may rise from 0.235 to 0.79, which keeps difftap.9
+(0.34) from the well, and a p diffusion may reach down from 2.145 to 1.31,
+which keeps it difftap.8 (0.18) inside. The well runs 0.19 past both cell
+sides and past the top, so the wells of abutting cells and of the flipped
+row above overlap into one, and a p diffusion at the end of a row is still
+enclosed by more than difftap.8. sky130_fd_sc_hd has the same 0.19
+overhang and 0.48 rails (measured on sky130_fd_sc_hd__inv_1 in the kit's
+GDS).
+
+==========  ==============================  ==============================  ===========
+Layer       Logic and fill cells            bowl_tap_1                      Rule
+==========  ==============================  ==============================  ===========
+nwell       y 1.13 to 2.57, x -0.19 to      same                            difftap.8,
+            width + 0.19                                                    difftap.9
+nsdm        y -0.19 to 0.915                y 1.295 to 2.57                 nsd.5a, nsd.1
+psdm        y 1.185 to 2.57                 y -0.19 to 0.805                nsd.5a, nsd.1
+no implant  y 0.915 to 1.185                y 0.805 to 1.295
+hvtp        y 1.13 to 2.38                  same
+==========  ==============================  ==============================  ===========
+
+In logic and fill cells nsdm ends nsd.5a (0.125) above the highest n
+diffusion edge, and psdm starts nsd.5a below the lowest p diffusion edge.
+The 0.27 band between them is left without implant so that the tap cell
+can turn both implants about. Where bowl_tap_1 abuts another cell, its nsdm
+starts 0.38 above the neighbour's and its psdm ends 0.38 below the
+neighbour's, so nsd.1 (0.38) holds across the shared side. hvtp covers the
+p row from the well edge to the top edge, so a pfet drawn on the template is
+a pfet_01v8_hvt. A p strip that holds pfet_01v8 devices is cut out of hvtp
+with hvtp.4 (0.36) to spare, and a gap that would end within hvtp.1 (0.38)
+of a cell side is widened to 0.38, so that a neighbour's hvtp keeps its
+spacing.
+
+Because of the overhang, a gap of up to three sites (1.38) between two
+cells leaves their wells only 1.00 apart, under nwell.2a (1.27). Fill cells
+close every gap in a row for this reason.
+
+Taps
+----
+
+Logic cells are tapless. Their VPB and VNB pins are the n-well and the
+substrate, and bowl_tap_1 ties both to the rails. It is one site wide, with
+a p+ substrate tap in psdm (0.19 by 0.41 from y = 0.27, one licon) joined
+by li1 to VGND, and an n+ well tap in nsdm (0.19 by 0.75 from y = 1.42, two
+licons) joined to VPWR. The well tap sits nsd.5a inside its nsdm and
+difftap.10 (0.18) inside the well. bowl_tap_1 is placed at most 14 apart in
+every row, inside the 15 that signoff's tap_distance_um allows for sky130
+and that the kit's latch-up rules LU.2 and LU.3 set from diffusion to tap.
+
+Pins and tracks
+---------------
+
+Pins are drawn in li1, and in-cell wiring uses li1 and met1 only. met1
+tracks sit at y = 0.17 + 0.34 k. The tracks at 0.17 and 2.21 lie under the
+rails and are lost, and five remain: 0.51, 0.85, 1.19, 1.53 and 1.87. The
+in-cell router (bowl/router.py) takes every pin to a point on one of these
+tracks where an mcon fits with a 0.29 by 0.23 met1 landing (ct.1 with m1.5
+at the ends and m1.4 at the sides) that clears all other in-cell met1 by
+m1.2. The landing is kept clear for the block router but not drawn, and
+the pin's label marks it. For bowl_ptm_1 the labels give these landings.
+
+===  ======  =========
+Pin  x       Track y
+===  ======  =========
+A0   0.345   0.51
+S_N  0.805   0.85
+S    0.805   1.53
+A1   2.185   0.51
+Y    2.645   0.51
+===  ======  =========
+
+We measured each of them with klayout.db on build/gds/bowl_ptm_1.gds. Laid
+along its track, every landing is at least m1.2 from each met1 shape of
+the cell that it does not touch.
+
+Device rows
+-----------
+
+===================  ==========================================  =======================
+Item                 Value                                       Rule
+===================  ==========================================  =======================
+n diffusion          from y = 0.235, top at most 0.79 (W up to   poly.8, poly.2,
+                     0.555)                                      difftap.9
+p diffusion          down from y = 2.145, bottom at least 1.31   poly.8, poly.2,
+                     (W up to 0.835)                             difftap.8
+Gate contact         licon centre 0.275 or more above the n      licon.14, licon.9
+                     diffusion, 0.32 or more below the p
+Contact to gate      0.23 for L up to 0.19, so a contacted gate  licon.1, licon.11
+                     takes one site
+Diffusion end        0.125 past the outer contact centre         licon.1, licon.5a
+Diffusion to side    0.135 or more                               difftap.3 / 2
+Strip to strip       0.27                                        difftap.3
+===================  ==========================================  =======================
+
+The n row starts at 0.235 because the poly endcap (poly.8, 0.13) then ends
+at 0.105, and the flipped row below ends its own at -0.105, poly.2 (0.21)
+away. The p row mirrors this at the top. Every gate contact sits in the
+channel between the rows, licon.14 (0.19) from the n diffusion and licon.9
+(0.235) from the p diffusion. A description can widen a strip's
+contact-to-gate distance with PITCH, as bowl_ptm_1 does (0.46 in its first
+strip) to fit the select contacts.
+
+nfets go down to W = 0.36. Inside areaid.standardc, Magic extracts an nfet
+narrower than 0.42 as sky130_fd_pr__special_nfet_01v8 (and a narrow
+pfet_01v8_hvt as sky130_fd_pr__special_pfet_01v8_hvt), so the schematic
+generator writes those names, as for the 0.36 pass nfets in
+cells/bowl_ptm_1.spice. The kit models these devices only for L from 0.15
+to 0.18, and check_size in bowl/tech.py refuses a narrow device outside
+that range.
+
+Markers
+-------
+
+areaid.standardc (81/4) covers the whole cell, and prBoundary (236/0) is its
+outline, both from (0, 0) to (width, 2.38). The LEF writer takes the cell's
+size from prBoundary and refuses a cell whose outline is off the template.
+
+Picture
+-------
+
+.. image:: ../build/doc/bowl_ptm_1.png
+   :width: 100%
+
+The picture is built, not committed. ``make picture`` draws bowl_ptm_1 if
+needed and runs doc/render.py, which renders build/gds/bowl_ptm_1.gds in
+the kit's KLayout colours (sky130A.lyp, every layer shown) into
+build/doc/bowl_ptm_1.png, 1600 px wide. What follows describes the image
+made by ``make picture`` on 2026-12-19.
+
+The cell is eight sites (3.68) wide. The blue met1 rails, labelled VPWR and
+VGND, run along the top and bottom edges with eight mcons each at the site
+centres. The magenta box is the cell outline. The thin green n-well outline
+starts at 1.13 and stands out past both sides and the top, the white hvtp
+dither fills the same upper part inside the cell, and a thin red line at
+0.915 marks the top of nsdm. The green n diffusions lie along the bottom
+(the 0.36 pass strip on the left, the taller 0.42 inverter strip on the
+right) and the p diffusions mirror them along the top. Three red poly
+columns cross the rows. The two select columns are split, each with one
+gate contact in the lower half of the channel and one in the upper half,
+and the inverter's gate is continuous with a single contact. li1 and met1
+(dark blue) carry the signals through the channel.

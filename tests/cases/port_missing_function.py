@@ -1,0 +1,20 @@
+"""Broken: FUNCTION reads B, which PORTS lacks."""
+
+NAME = "port_missing_function"
+
+PORTS = """
+A  input
+Y  output
+"""
+
+FUNCTION = {"Y": "!(A & B)"}
+
+DEVICES = """
+pulldown  nfet_01v8      Y  A  VGND  0.36  0.15  1
+pullup    pfet_01v8_hvt  Y  A  VPWR  0.42  0.15  1
+"""
+
+ROWS = """
+n: Y pulldown VGND
+p: Y pullup   VPWR
+"""

@@ -1,0 +1,20 @@
+"""Broken: ROWS names a device that DEVICES lacks."""
+
+NAME = "rows_unknown_device"
+
+PORTS = """
+A  input
+Y  output
+"""
+
+FUNCTION = {"Y": "!A"}
+
+DEVICES = """
+pulldown  nfet_01v8      Y  A  VGND  0.36  0.15  1
+pullup    pfet_01v8_hvt  Y  A  VPWR  0.42  0.15  1
+"""
+
+ROWS = """
+n: Y pulldown2 VGND
+p: Y pullup    VPWR
+"""

@@ -1,0 +1,33 @@
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from bowl import describe, layout, lef  # noqa: E402
+
+DRAWN = ("bowl_ptm_1", "bowl_dly_1")
+
+
+@pytest.fixture(scope="session")
+def cases():
+    return CASES
+
+
+# Each real cell takes about ten seconds to route, so it is drawn once for the whole session
+@pytest.fixture(scope="session")
+def library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("library")
+    found = {}
+    for name in DRAWN:
+        cell = describe.load(ROOT / "cells" / f"{name}.py")
+        drawing = layout.draw(cell)
+        gds = layout.write_gds(drawing, folder / "gds" / f"{name}.gds")
+        abstract = lef.write(gds, cell, folder / "lef")
+        found[name] = SimpleNamespace(cell=cell, layout=drawing, gds=gds, lef=abstract)
+    return found

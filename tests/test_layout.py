@@ -1,0 +1,307 @@
+import math
+
+import klayout.db as db
+import pytest
+
+from bowl import lef, template
+
+LI1, LI1_LABEL, LI1_PIN = (67, 20), (67, 5), (67, 16)
+MCON, MET1, MET1_LABEL = (67, 44), (68, 20), (68, 5)
+LICON, POLY = (66, 44), (66, 20)
+TRACKS = (510, 850, 1190, 1530, 1870)
+CUT = 170                                # mcon
+LANDING = (290, 230)                     # met1 over an mcon, long side along the track
+MET1_SPACE = 140                         # m1.2
+
+
+# GDS reading
+class Drawing:
+    def __init__(self, path, name):
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        self.cell = self.layout.cell(name)
+        if self.cell is None:
+            raise ValueError(f"{path} has no cell {name}")
+
+    def region(self, layer):
+        index = self.layout.find_layer(*layer)
+        return db.Region(self.cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+
+    def labels(self, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return []
+        return [(shape.text_string, shape.text_trans.disp.x, shape.text_trans.disp.y)
+                for shape in self.cell.shapes(index).each() if shape.is_text()]
+
+    def under(self, layer, text, label_layer):
+        """Polygons of `layer` that hold a label `text`; fails where there is no such label."""
+        points = [(x, y) for name, x, y in self.labels(label_layer) if name == text]
+        if not points:
+            raise ValueError(f"{self.cell.name}: no label {text} on {label_layer}")
+        return db.Region([polygon for polygon in self.region(layer).each()
+                          if any(polygon.inside(db.Point(x, y)) for x, y in points)])
+
+    def net(self, start):
+        """li1 and met1 joined to the li1 region `start` through mcon, and through licon and poly."""
+        li1, met1, mcon = self.region(LI1), self.region(MET1), self.region(MCON)
+        poly, licon = self.region(POLY), self.region(LICON)
+        own_li, own_met1, own_poly = li1.interacting(start), db.Region(), db.Region()
+        while True:
+            size = (own_li.count(), own_met1.count(), own_poly.count())
+            own_met1 = met1.interacting(mcon.interacting(own_li))
+            own_poly = poly.interacting(licon.interacting(own_li))
+            own_li = li1.interacting(mcon.interacting(own_met1)) + li1.interacting(licon.interacting(own_poly)) + own_li
+            own_li = li1.interacting(own_li)
+            if (own_li.count(), own_met1.count(), own_poly.count()) == size:
+                return own_li, own_met1
+
+
+def boxes(region):
+    return [polygon.bbox() for polygon in region.merged().decompose_trapezoids_to_region().each()]
+
+
+def gap(first, second):
+    """Euclidean distance between two boxes, 0 where they touch or overlap."""
+    dx = max(0, second.left - first.right, first.left - second.right)
+    dy = max(0, second.bottom - first.top, first.bottom - second.top)
+    return math.hypot(dx, dy)
+
+
+# pin access
+def access_points(pin, others, tracks=TRACKS):
+    """Centres on a met1 track where an mcon fits inside the pin's li1 and its met1 landing keeps
+    m1.2 from every met1 shape in `others`."""
+    if pin.is_empty():
+        raise ValueError("the pin has no li1")
+    blockers = boxes(others)
+    area = pin.bbox()
+    half = CUT // 2
+    width, height = LANDING
+    found = []
+    for y in tracks:
+        if y - half < area.bottom or y + half > area.top:
+            continue
+        for x in range(area.left + half, area.right - half + 1, 5):
+            square = db.Region(db.Box(x - half, y - half, x + half, y + half))
+            if not (square - pin).is_empty():
+                continue
+            landing = db.Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+            if all(gap(landing, blocker) >= MET1_SPACE for blocker in blockers):
+                found.append((x, y))
+    return found
+
+
+def square_pin(x, y):
+    return db.Region(db.Box(x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2))
+
+
+# the landing around (1000, 850) spans x 855 to 1145 and y 735 to 965
+def test_access_landing_just_clear():
+    pin = square_pin(1000, 850)
+    right, above = db.Box(1285, 700, 1500, 1000), db.Box(800, 1105, 1200, 1300)
+    assert access_points(pin, db.Region([right, above])) == [(1000, 850)]
+    assert access_points(pin, db.Region([above, right])) == [(1000, 850)]
+
+
+@pytest.mark.parametrize("close, clear", [
+    (db.Box(1280, 700, 1500, 1000), db.Box(800, 1105, 1200, 1300)),
+    (db.Box(800, 1100, 1200, 1300), db.Box(1285, 700, 1500, 1000)),
+])
+def test_access_landing_5nm_closer(close, clear):
+    pin = square_pin(1000, 850)
+    assert access_points(pin, db.Region([close, clear])) == []
+    assert access_points(pin, db.Region([clear, close])) == []
+
+
+def test_access_corner_gap_is_euclidean():
+    # 100 nm each way from the landing's corner is 141 nm, 95 nm each way is 134 nm
+    pin = square_pin(1000, 850)
+    assert access_points(pin, db.Region([db.Box(1245, 1065, 1400, 1200)])) == [(1000, 850)]
+    assert access_points(pin, db.Region([db.Box(1240, 1060, 1400, 1200)])) == []
+
+
+def test_access_blocked_by_the_rail():
+    # on the lowest track the landing clears the VGND rail by 155 nm, and by 95 nm once the rail grows
+    pin = square_pin(1000, 510)
+    assert access_points(pin, db.Region([db.Box(0, -240, 2000, 240)])) == [(1000, 510)]
+    assert access_points(pin, db.Region([db.Box(0, -240, 2000, 300)])) == []
+
+
+def test_access_pin_off_every_track():
+    assert access_points(square_pin(1000, 680), db.Region()) == []
+    narrow = db.Region(db.Box(915, 300, 1080, 2000))
+    assert access_points(narrow, db.Region()) == []
+
+
+def test_access_pin_without_li1():
+    with pytest.raises(ValueError, match="no li1"):
+        access_points(db.Region(), db.Region())
+
+
+def test_net_follows_mcon_licon_and_poly(tmp_path):
+    # P's li1 reaches a second li1 over met1, and a third through licon and poly; Q stands apart
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("joined")
+    shapes = [
+        (LI1, (0, 0, 170, 1000)), (LI1_PIN, (0, 0, 170, 1000)), (MCON, (0, 800, 170, 970)),
+        (MET1, (-30, 770, 1200, 1000)), (MCON, (1000, 800, 1170, 970)), (LI1, (1000, 0, 1170, 1000)),
+        (LICON, (1000, 100, 1170, 270)), (POLY, (950, 50, 1620, 320)), (LICON, (1400, 100, 1570, 270)),
+        (LI1, (1400, 0, 1570, 450)), (MCON, (1400, 280, 1570, 450)), (MET1, (1370, 250, 1800, 480)),
+        (LI1, (2000, 0, 2170, 1000)), (MCON, (2000, 600, 2170, 770)), (MET1, (1970, 570, 2400, 800)),
+    ]
+    for layer, box in shapes:
+        cell.shapes(layout.layer(*layer)).insert(db.Box(*box))
+    cell.shapes(layout.layer(*LI1_LABEL)).insert(db.Text("P", db.Trans(db.Point(85, 100))))
+    cell.shapes(layout.layer(*LI1_LABEL)).insert(db.Text("Q", db.Trans(db.Point(2085, 100))))
+    path = tmp_path / "joined.gds"
+    layout.write(str(path))
+
+    drawing = Drawing(path, "joined")
+    own_li, own_met1 = drawing.net(drawing.under(LI1, "P", LI1_LABEL))
+    assert own_li.area() == 170 * 1000 * 2 + 170 * 450
+    assert own_met1.area() == 1230 * 230 + 430 * 230
+    other_li, other_met1 = drawing.net(drawing.under(LI1, "Q", LI1_LABEL))
+    assert other_li.area() == 170 * 1000 and other_met1.area() == 430 * 230
+    with pytest.raises(ValueError, match="no label R"):
+        drawing.under(LI1, "R", LI1_LABEL)
+
+
+@pytest.mark.parametrize("name", ["bowl_ptm_1", "bowl_dly_1"])
+def test_every_signal_pin_has_track_access(library, name):
+    drawing = Drawing(library[name].gds, name)
+    met1 = drawing.region(MET1)
+    missing = []
+    for port in library[name].cell.ports:
+        pin = drawing.under(LI1_PIN, port, LI1_LABEL) & drawing.region(LI1)
+        _, own_met1 = drawing.net(pin)
+        if not access_points(pin, met1 - own_met1):
+            missing.append(port)
+    assert missing == []
+
+
+# LEF against the GDS
+def lef_pins(path):
+    """PIN name: {layer: [db.Box in nm]} from a LEF file."""
+    pins, name, layer = {}, None, None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "PIN" and name is None:
+            name = words[1]
+            pins[name] = {}
+        elif words[0] == "END" and name is not None and words[1:] == [name]:
+            name, layer = None, None
+        elif name is not None and words[0] == "LAYER":
+            layer = words[1]
+        elif name is not None and words[0] == "RECT":
+            if layer is None or len(words) != 5:
+                raise ValueError(f"{path}: line {number} '{line.strip()}' is not a RECT on a layer")
+            left, bottom, right, top = (round(float(word) * 1000) for word in words[1:])
+            pins[name].setdefault(layer, []).append(db.Box(left, bottom, right, top))
+    if name is not None:
+        raise ValueError(f"{path}: PIN {name} has no END")
+    return pins
+
+
+def test_lef_pins_reader(tmp_path):
+    good = tmp_path / "good.lef"
+    good.write_text("MACRO x\n  PIN A\n    PORT\n      LAYER li1 ;\n        RECT 0.100 0.200 0.270 0.370 ;\n"
+                    "    END\n  END A\nEND x\n")
+    assert lef_pins(good) == {"A": {"li1": [db.Box(100, 200, 270, 370)]}}
+    short = tmp_path / "short.lef"
+    short.write_text(good.read_text().replace("0.370 ;", ";"))
+    with pytest.raises(ValueError, match="line 5"):
+        lef_pins(short)
+    open_pin = tmp_path / "open.lef"
+    open_pin.write_text(good.read_text().replace("  END A\n", ""))
+    with pytest.raises(ValueError, match="PIN A has no END"):
+        lef_pins(open_pin)
+
+
+def test_lef_signal_pins_lie_on_their_pin_shapes(library):
+    entry = library["bowl_ptm_1"]
+    drawing = Drawing(entry.gds, entry.cell.name)
+    pins = lef_pins(entry.lef)
+    assert set(entry.cell.ports) <= set(pins)
+    for port in entry.cell.ports:
+        assert set(pins[port]) == {"li1"}, f"{port} has a port off li1"
+        shape = drawing.under(LI1_PIN, port, LI1_LABEL)
+        assert (shape - drawing.region(LI1)).is_empty(), f"{port}: pin shape off li1"
+        for box in pins[port]["li1"]:
+            assert (db.Region(box) - shape).is_empty(), f"{port}: RECT {box} leaves its pin shape"
+
+
+@pytest.mark.parametrize("rail, y", [("VGND", 0), ("VPWR", template.HEIGHT)])
+def test_lef_rails_equal_the_met1_rails(library, rail, y):
+    entry = library["bowl_ptm_1"]
+    drawing = Drawing(entry.gds, entry.cell.name)
+    metal = drawing.under(MET1, rail, MET1_LABEL)
+    width = entry.layout.width
+    assert boxes(metal) == [db.Box(0, y - template.RAIL_HALF, width, y + template.RAIL_HALF)]
+    assert lef_pins(entry.lef)[rail] == {"met1": boxes(metal)}
+
+
+# a GDS with one pin label taken away or moved must not give a LEF
+def relabel(source, target, name, text, point):
+    drawing = Drawing(source, name)
+    index = drawing.layout.find_layer(*LI1_LABEL)
+    moved = 0
+    for shape in list(drawing.cell.shapes(index).each()):
+        if shape.is_text() and shape.text_string == text:
+            if point is None:
+                drawing.cell.shapes(index).erase(shape)
+            else:
+                shape.text = db.Text(text, db.Trans(db.Point(*point)))
+            moved += 1
+    assert moved == 1, f"{name} has {moved} labels {text}"
+    drawing.layout.write(str(target))
+    return target
+
+
+def off_shape_point(drawing, port):
+    """A point inside the bounding box of the port's pin shape but off every li1 pin shape."""
+    shape = drawing.under(LI1_PIN, port, LI1_LABEL)
+    hollow = (db.Region(shape.bbox()) - drawing.region(LI1_PIN)).sized(-20)
+    if hollow.is_empty():
+        return None
+    polygon = next(hollow.each())
+    corner = next(polygon.each_point_hull())
+    return corner.x, corner.y
+
+
+def test_lef_refuses_missing_label(library, tmp_path):
+    entry = library["bowl_ptm_1"]
+    gds = relabel(entry.gds, tmp_path / "bowl_ptm_1.gds", entry.cell.name, "A0", None)
+    with pytest.raises(ValueError, match="A0"):
+        lef.write(gds, entry.cell, tmp_path / "lef")
+
+
+def test_lef_refuses_label_clear_of_every_shape(library, tmp_path):
+    entry = library["bowl_ptm_1"]
+    gds = relabel(entry.gds, tmp_path / "bowl_ptm_1.gds", entry.cell.name, "A0", (10, template.HEIGHT // 2))
+    with pytest.raises(ValueError, match="A0"):
+        lef.write(gds, entry.cell, tmp_path / "lef")
+
+
+def test_lef_refuses_label_inside_its_pin_bbox_but_off_the_shape(library, tmp_path):
+    entry = library["bowl_ptm_1"]
+    drawing = Drawing(entry.gds, entry.cell.name)
+    chosen = [(port, off_shape_point(drawing, port)) for port in entry.cell.ports]
+    chosen = [(port, point) for port, point in chosen if point is not None]
+    assert chosen, "no pin of bowl_ptm_1 has a pin shape that is not a rectangle"
+    port, point = chosen[0]
+    gds = relabel(entry.gds, tmp_path / "bowl_ptm_1.gds", entry.cell.name, port, point)
+    with pytest.raises(ValueError, match=port):
+        lef.write(gds, entry.cell, tmp_path / "lef")
+
+
+def test_lef_refuses_label_on_another_pins_shape(library, tmp_path):
+    entry = library["bowl_ptm_1"]
+    drawing = Drawing(entry.gds, entry.cell.name)
+    _, x, y = next(label for label in drawing.labels(LI1_LABEL) if label[0] == "S")
+    gds = relabel(entry.gds, tmp_path / "bowl_ptm_1.gds", entry.cell.name, "A0", (x, y))
+    with pytest.raises(ValueError, match="A0"):
+        lef.write(gds, entry.cell, tmp_path / "lef")
