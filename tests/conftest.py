@@ -19,7 +19,7 @@ def cases():
     return CASES
 
 
-# Each real cell takes about ten seconds to route, so it is drawn once for the whole session
+# Each real cell takes about ten seconds to route, so it is drawn once for the whole test run
 @pytest.fixture(scope="session")
 def library(tmp_path_factory):
     folder = tmp_path_factory.mktemp("library")
