@@ -1,8 +1,11 @@
-# Bowl: `make library` draws every cell and writes its views into build/; `make check` runs the tests and sign-off.
+# Bowl: `make library` draws every cell, characterises it and writes its views into build/;
+# `make check` runs the tests, the library and sign-off.
 
 PYTHON ?= python3
 CELLS := $(notdir $(basename $(wildcard cells/bowl_*.py)))
+LOGIC := $(shell grep -L '^KIND' cells/bowl_*.py)
 SOURCES := $(wildcard bowl/*.py)
+CORNERS ?= tt,ss
 JOBS ?= $(shell nproc)
 
 # stage NAME BOUND_SECONDS COMMAND: runs COMMAND and prints its time against the budget; a stage that
@@ -14,25 +17,37 @@ define stage
 	[ "$$verdict" = ok ]
 endef
 
-.PHONY: library views check test signoff picture clean
+.PHONY: library drawing liberty views check test signoff figures picture clean
 
-library: $(CELLS:%=build/stamp/%)
+library: drawing liberty
+
+drawing: $(CELLS:%=build/stamp/%)
 
 build/stamp/%: cells/%.py $(SOURCES)
 	@mkdir -p build/stamp
-	$(PYTHON) -m bowl.build --out build --lef build/lef --schematics build/cells --verilog build/verilog $<
+	$(PYTHON) -m bowl.build --only gds,schematic,lef --out build --lef build/lef --schematics build/cells $<
+	@touch $@
+
+# Liberty at every corner and the Verilog models with their delays, from the netlists that signoff extracts
+liberty: build/stamp/liberty
+
+build/stamp/liberty: $(CELLS:%=build/stamp/%)
+	signoff extract signoff/bowl.toml $(notdir $(basename $(LOGIC)))
+	$(PYTHON) -m bowl.characterise --corners $(CORNERS) --out build/lib --verilog build/verilog $(LOGIC)
 	@touch $@
 
 # copy the views just built over the committed ones
 views: library
 	cp build/lef/*.lef lef/
 	cp build/cells/*.spice cells/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
 check:
 	@mkdir -p build && rm -f build/stages.txt
 	$(call stage,unit tests,120,$(PYTHON) -m pytest -q tests)
-	$(call stage,drawing every cell and its views,60,$(MAKE) --no-print-directory -j$(JOBS) library)
+	$(call stage,drawing every cell and its views,60,$(MAKE) --no-print-directory -j$(JOBS) drawing)
+	$(call stage,signoff extract and characterisation at tt and ss,900,$(MAKE) --no-print-directory liberty)
 	$(call stage,signoff run with its faults,1800,signoff run signoff/bowl.toml)
 
 test:
@@ -40,6 +55,10 @@ test:
 
 signoff: library
 	signoff run signoff/bowl.toml
+
+# doc/cells.csv: each cell's figures beside its sky130_fd_sc_hd equivalent, at tt
+figures: library
+	$(PYTHON) -m bowl.figures --out doc/cells.csv $(LOGIC)
 
 # the template drawing for doc/template.rst, rendered by KLayout from bowl_ptm_1's GDS
 picture: build/doc/bowl_ptm_1.png

@@ -53,6 +53,7 @@ class Cell:
     sites: int = 0
     sizes: dict = field(default_factory=dict)
     pitch: dict = field(default_factory=dict)        # strip number: contact to gate distance, um
+    kit: str = ""                                    # the sky130_fd_sc_hd cell set beside it
     source: str = ""
 
     @property
@@ -210,7 +211,7 @@ def from_module(module, sizes=None):
     cell = Cell(name=name, kind=kind, ports=parse_ports(name, getattr(module, "PORTS", "")),
                 power=list(getattr(module, "POWER", POWER)), sizes=chosen, legal=getattr(module, "LEGAL", ""),
                 function=dict(getattr(module, "FUNCTION", {})), sites=getattr(module, "SITES", 0),
-                pitch=dict(getattr(module, "PITCH", {})))
+                pitch=dict(getattr(module, "PITCH", {})), kit=getattr(module, "KIT", ""))
     for port in cell.power:
         if port not in POWER:
             raise CellError(f"{name}: {port} is not a supply or body port")

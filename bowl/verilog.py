@@ -9,7 +9,8 @@ def expression(text):
     return re.sub(r"!", "~", text)
 
 
-def model(cell):
+def model(cell, delays=None):
+    """The module; `delays` maps (input, output) to (rise, fall) in ns for a specify block."""
     signals = list(cell.ports)
     lines = [f"// {cell.name}: generated from its description by bowl.verilog; do not edit",
              "`timescale 1ns / 1ps",
@@ -20,12 +21,16 @@ def model(cell):
     lines += [f"    {cell.ports[port]} wire {port};" for port in signals]
     lines += ["`ifdef USE_POWER_PINS"] + [f"    inout wire {port};" for port in cell.power] + ["`endif"]
     lines += [f"    assign {output} = {expression(function)};" for output, function in cell.function.items()]
+    if delays:
+        lines += ["    specify"]
+        lines += [f"        ({pin} => {output}) = ({rise:.4f}, {fall:.4f});" for (pin, output), (rise, fall) in delays.items()]
+        lines += ["    endspecify"]
     lines += ["endmodule", "`default_nettype wire"]
     return "\n".join(lines) + "\n"
 
 
-def write(cell, folder):
+def write(cell, folder, delays=None):
     path = Path(folder) / f"{cell.name}.v"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(model(cell))
+    path.write_text(model(cell, delays))
     return path

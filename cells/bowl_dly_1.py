@@ -8,6 +8,7 @@ Y  output
 """
 
 FUNCTION = {"Y": "!A"}
+KIT = "sky130_fd_sc_hd__inv_1"
 
 SIZES = {
     "pass_wn": 0.36,

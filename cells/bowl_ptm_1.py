@@ -11,6 +11,7 @@ Y    output
 """
 
 FUNCTION = {"Y": "!(S ? A1 : A0)"}
+KIT = "sky130_fd_sc_hd__mux2i_1"
 LEGAL = "S ^ S_N"
 
 SIZES = {

@@ -20,5 +20,8 @@ module bowl_dly_1 (
     inout wire VNB;
 `endif
     assign Y = ~A;
+    specify
+        (A => Y) = (0.2093, 0.1610);
+    endspecify
 endmodule
 `default_nettype wire

@@ -26,5 +26,10 @@ module bowl_ptm_1 (
     inout wire VNB;
 `endif
     assign Y = ~(S ? A1 : A0);
+    specify
+        (A0 => Y) = (0.1682, 0.1464);
+        (A1 => Y) = (0.1693, 0.1463);
+        (S => Y) = (0.1626, 0.1750);
+    endspecify
 endmodule
 `default_nettype wire
