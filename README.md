@@ -4,22 +4,24 @@ Bowl is a dual-rail pass-transistor standard-cell library for wave-pipelined ari
 together with the Python flow that sizes, draws, extracts and characterises it. Every cell is
 generated from a short description in `cells/`: the same description gives the schematic, the
 layout (our own device strips and in-cell router, written with gdstk), the LEF abstract and the
-Verilog model.
+Verilog model. Liberty at the tt and ss corners comes from ngspice runs on the netlists that
+`signoff extract` writes from the layouts.
 
 ## Set-up and use
 
 On a fresh machine of the project's kind, two commands do everything:
 
 ```
-make library      # draw every cell and write its views into build/
-make check        # unit tests, the drawing, and sign-off
+make library      # draw and characterise every cell, and write its views into build/
+make check        # unit tests, the library, and sign-off
 ```
 
 `make check` needs `gdstk` and `pytest` from PyPI (`python3 -m pip install gdstk pytest`), which
 `.ci/run` installs before it calls `make check`. After a change to a cell or to the generator,
-`make views` copies the views just built over the committed ones in `lef/`, `cells/` and
+`make views` copies the views just built over the committed ones in `lef/`, `cells/`, `lib/` and
 `verilog/`; sign-off's `rebuilt` check fails until they agree. `make picture` renders
-bowl_ptm_1 from its GDS for `doc/template.rst`.
+bowl_ptm_1 from its GDS for `doc/template.rst`, and `make figures` writes `doc/cells.csv`, each
+cell's figures beside its sky130_fd_sc_hd equivalent.
 
 ## Sign-off
 
@@ -39,16 +41,17 @@ which CI prints after every run. The specification's part of the configuration,
 | bowl_fill_1, _2, _4 | wells, implants and rails | 1, 2, 4 |
 
 The row template (2.38 um rows on the 0.46 um `bowl_site`) is described in `doc/template.rst`,
-and the design review of the plan in `doc/design_review.rst`.
+the Liberty views in `doc/characterisation.rst`, and the design review of the plan in
+`doc/design_review.rst`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| bowl/ | the generator: tech, template, devices, placement, router, layout, LEF, schematic, Verilog |
+| bowl/ | the generator: tech, template, devices, placement, router, layout, LEF, schematic, Verilog, characterisation, figures |
 | cells/ | cell descriptions and the schematics generated from them |
-| lef/, verilog/ | committed views, equal to the rebuilt ones |
+| lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
 | benches/ | ngspice benches |
 | signoff/ | bowl.toml, the locked bowl.limits.toml and the open items |
 | tests/ | unit tests, with tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere and tests/faults/ for planted faults |
-| doc/ | template and design review |
+| doc/ | template, characterisation, cell figures and design review |
