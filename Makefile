@@ -45,9 +45,9 @@ views: library
 
 check:
 	@mkdir -p build && rm -f build/stages.txt
-	$(call stage,unit tests,120,$(PYTHON) -m pytest -q tests)
 	$(call stage,drawing every cell and its views,60,$(MAKE) --no-print-directory -j$(JOBS) drawing)
 	$(call stage,signoff extract and characterisation at tt and ss,900,$(MAKE) --no-print-directory liberty)
+	$(call stage,unit tests,120,$(PYTHON) -m pytest -q tests)
 	$(call stage,signoff run with its faults,1800,signoff run signoff/bowl.toml)
 
 test:

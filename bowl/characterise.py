@@ -31,6 +31,7 @@ SETTLE = 15e-9
 RAMP_SHARE = 0.6                 # a straight ramp's 20-80 % time over its whole time
 MAX_STEP = 10e-12
 LIBRARY = "bowl"
+LEAKAGE_GMIN = 1e-15
 
 
 @dataclass
@@ -106,7 +107,7 @@ def kit_grid(kit_cell):
     if not path.is_file():
         raise spice.SpiceError(f"no kit Liberty at {path}")
     text = path.read_text()
-    match = re.search(rf'cell \("{re.escape(kit_cell)}"\) \{{(.*?)\n    cell \(', text, re.S)
+    match = re.search(rf'cell \("{re.escape(kit_cell)}"\) \{{(.*?)(?:\n    cell \(|\Z)', text, re.S)
     if not match:
         raise spice.SpiceError(f"the kit's Liberty has no cell {kit_cell}")
     table = re.search(r'cell_rise \("del_1_7_7"\) \{\s*index_1\("([^"]+)"\);\s*index_2\("([^"]+)"\);', match[1])
@@ -200,9 +201,12 @@ def capacitance_deck(cell, corner, netlist, groups, slew, load):
 
 
 def leakage_deck(cell, corner, netlist, states):
+    """The operating point of each legal state. gmin is lowered from ngspice's 1e-12 S, which alone would put
+    about 2 pA across every reversed junction at 1.8 V and swamp the leakage."""
     ports = subckt_ports(netlist, cell.name)
     vdd = corner.vdd
-    lines = [f"* {cell.name} {corner.name}: leakage", spice.models(corner), f".include {netlist.resolve()}"]
+    lines = [f"* {cell.name} {corner.name}: leakage", spice.models(corner), f".include {netlist.resolve()}",
+             f".option gmin={LEAKAGE_GMIN}"]
     prints = []
     for copy, state in enumerate(states):
         nets = {}

@@ -1,5 +1,6 @@
 """Cell layout: the template, the placed strips and the routed wiring, written to GDS with gdstk."""
 
+import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -47,8 +48,8 @@ def split_contact(cell, terminal, fixed):
     step = 5 if terminal.part == "n" else -5
     y = start
     while terminal.low <= y <= terminal.high:
-        for flat in (False, True):
-            shapes = router.contact_shapes(terminal, y, flat)
+        for shift, flat in itertools.product(router.SHIFTS, (False, True)):
+            shapes = router.contact_shapes(terminal, y, flat, shift)
             if all(rect.distance(other.rect) >= space[layer] for layer, rect in shapes for other in fixed
                    if other.layer == layer and (other.net != terminal.net or layer == "licon")) and \
                     all(shapes[0][1].distance(diff.rect) >= (RULES["licon.14"] if diff.net == "n" else RULES["licon.9"])

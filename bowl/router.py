@@ -34,6 +34,7 @@ CUTS = ("mcon", "licon")
 
 STEP_X = 115
 STEP_Y = 85
+SHIFTS = (0, -STEP_X, STEP_X, -2 * STEP_X, 2 * STEP_X)   # a gate contact beside its column
 CONTACT_STEP = 5
 PAD_REACH = (LI_PAD_Y - LI) // 2            # a li1 square lies inside a contact's pad this far off its centre
 VIA_COST = 600
@@ -44,6 +45,7 @@ ROUNDS = 100
 HISTORY_STEP = 300
 PRESENT_START = 200
 PRESENT_GROWTH = 1.2
+BARRED = 1e12
 
 
 class RouteError(RuntimeError):
@@ -80,13 +82,17 @@ class Result:
     rounds: int
 
 
-def contact_shapes(gate, y, flat=False):
-    """licon, li1 pad and poly of a contact to a gate part at height y, with poly joining the part's stub.
+def contact_shapes(gate, y, flat=False, shift=0):
+    """licon, li1 pad and poly of a contact to a gate part at height y, `shift` beside its column, with poly
+    joining the part's stub.
 
-    The li1 pad takes li.5 above and below the licon, or beside it where `flat`."""
-    pad = Rect.centred(gate.x, y, PAD_X, PAD_Y)
-    li_pad = Rect.centred(gate.x, y, LI_PAD_Y, LI) if flat else Rect.centred(gate.x, y, LI, LI_PAD_Y)
-    found = [("licon", Rect.centred(gate.x, y, LICON, LICON)), ("li1", li_pad), ("poly", pad)]
+    The li1 pad takes li.5 above and below the licon, or beside it where `flat`. A shifted pad's poly
+    runs across to the column at the pad's height."""
+    x = gate.x + shift
+    pad = Rect.centred(x, y, PAD_X, PAD_Y)
+    pad = pad.union(Rect(gate.stub.x0, pad.y0, gate.stub.x1, pad.y1))
+    li_pad = Rect.centred(x, y, LI_PAD_Y, LI) if flat else Rect.centred(x, y, LI, LI_PAD_Y)
+    found = [("licon", Rect.centred(x, y, LICON, LICON)), ("li1", li_pad), ("poly", pad)]
     if gate.part == "n" and pad.y1 > gate.stub.y1:
         found.append(("poly", Rect(gate.stub.x0, gate.stub.y1 - 5, gate.stub.x1, pad.y1)))
     if gate.part == "p" and pad.y0 < gate.stub.y0:
@@ -104,7 +110,8 @@ class Router:
             self.fixed.setdefault(shape.layer, []).append(shape)
         self.nets = {net.name: net for net in nets}
         self.gates = [gate for net in nets for gate in net.gates]
-        xs = set(range(STEP_X, width - STEP_X + 1, STEP_X)) | {gate.x for gate in self.gates}
+        xs = set(range(STEP_X, width - STEP_X + 1, STEP_X)) | {gate.x + shift for gate in self.gates for shift in SHIFTS}
+        xs = {x for x in xs if 0 < x < width}
         xs |= {stripe.rect.centre[0] for net in nets for stripe in net.stripes if stripe.rect.width < width}
         self.xs = sorted(xs)
         self.ys = list(range(STEP_Y, height - STEP_Y + 1, STEP_Y))
@@ -124,7 +131,7 @@ class Router:
             x, y = self.xs[element[1]], self.ys[element[2]]
             size = VIA_PAD if element[3] == "h" else VIA_PAD[::-1]
             return [("mcon", Rect.centred(x, y, MCON, MCON)), ("met1", Rect.centred(x, y, *size))]
-        return contact_shapes(self.gates[element[1]], element[2])
+        return contact_shapes(self.gates[element[1]], element[2], shift=element[3])
 
     def allowed(self, element, shapes):
         """The net this element must belong to, '' for any, or None where it can't be drawn at all."""
@@ -162,11 +169,12 @@ class Router:
             for iy in range(len(self.ys)):
                 elements += [("li", ix, iy), ("m1", ix, iy), ("via", ix, iy, "h"), ("via", ix, iy, "v")]
                 if self.ys[iy] in self.tracks:
-                    elements += [("land", ix, iy, "h"), ("land", ix, iy, "v")]
+                    # the landing lies along its track, as a horizontal met1 route drops its mcon
+                    elements.append(("land", ix, iy, "h"))
         for index, gate in enumerate(self.gates):
             for y in range(gate.low - gate.low % CONTACT_STEP, gate.high + 1, CONTACT_STEP):
                 if gate.low <= y <= gate.high:
-                    elements.append(("ct", index, y))
+                    elements += [("ct", index, y, shift) for shift in SHIFTS]
         self.owner, self.shapes = {}, {}
         for element in elements:
             shapes = self.footprint(element)
@@ -225,19 +233,27 @@ class Router:
         same_cut = sum(1 for other in self.cut_conflicts[element] if net in use.get(other, ()))
         return history.get(element, 0) + present * (others + same_cut)
 
-    def contacts_at(self, index, y):
-        """Contacts of gate `index` whose li1 pad holds the li1 square centred at height y."""
-        return [("ct", index, centre) for centre in range(y - PAD_REACH - (y - PAD_REACH) % CONTACT_STEP, y + PAD_REACH + 1,
-                                                           CONTACT_STEP) if ("ct", index, centre) in self.owner]
+    def contacts_at(self, index, x, y):
+        """Contacts of gate `index` whose li1 pad holds the li1 square centred at (x, y)."""
+        shift = x - self.gates[index].x
+        if shift not in SHIFTS:
+            return []
+        return [("ct", index, centre, shift) for centre in range(y - PAD_REACH - (y - PAD_REACH) % CONTACT_STEP,
+                                                                  y + PAD_REACH + 1, CONTACT_STEP)
+                if ("ct", index, centre, shift) in self.owner]
 
-    def search(self, net, tree, want, starts, use, history, present):
+    def search(self, net, tree, want, starts, use, history, present, chosen=()):
+        """Cheapest path from the tree, or from `starts`, to a terminal that `want` offers. A cut too near
+        one that this net has already taken in this round is barred, since no later round would see it."""
         queue, best, back = [], {}, {}
         counter = itertools.count()
         prices = {}
+        taken = set(chosen)
 
         def price(element):
             if element not in prices:
-                prices[element] = self.price(element, net, use, history, present)
+                barred = any(other in taken for other in self.cut_conflicts[element])
+                prices[element] = BARRED if barred else self.price(element, net, use, history, present)
             return prices[element]
 
         def push(state, cost, previous):
@@ -258,15 +274,17 @@ class Router:
             cost, _, state = heapq.heappop(queue)
             if cost > best.get(state, float("inf")):
                 continue
+            if state[0] == "goal":
+                path = [back[state]]
+                while back.get(path[-1]) is not None:
+                    path.append(back[path[-1]])
+                return path[::-1], state[1]
             kind, ix, iy, heading = state
             if heading in ("h", "v"):
                 heading = None
-            goal = want(kind, ix, iy, price)
-            if goal is not None:
-                path = [state]
-                while back.get(path[-1]) is not None:
-                    path.append(back[path[-1]])
-                return path[::-1], goal
+            # a terminal is reached through a last step that carries its element's price
+            for goal, extra in want(kind, ix, iy, price):
+                push(("goal", goal), cost + extra, state)
             for dx, dy, direction in ((1, 0, "x"), (-1, 0, "x"), (0, 1, "y"), (0, -1, "y")):
                 jx, jy = ix + dx, iy + dy
                 if not (0 <= jx < len(self.xs) and 0 <= jy < len(self.ys)):
@@ -314,39 +332,37 @@ class Router:
             starts, first, opening = [], None, {}
             if not tree:
                 first, gate = gates[0]
-                ix = self.xs.index(gate.x)
-                for iy, y in enumerate(self.ys):
-                    if not self.usable(("li", ix, iy), net.name):
-                        continue
-                    choices = [contact for contact in self.contacts_at(first, y) if self.usable(contact, net.name)]
-                    if choices:
-                        contact = min(choices, key=lambda item: self.price(item, net.name, use, history, present))
-                        opening[("li", ix, iy, None)] = contact
-                        starts.append((("li", ix, iy, None), CONTACT_COST + self.price(contact, net.name, use, history, present)))
+                for ix in [self.xs.index(gate.x + shift) for shift in SHIFTS if gate.x + shift in self.xs]:
+                    for iy, y in enumerate(self.ys):
+                        if not self.usable(("li", ix, iy), net.name):
+                            continue
+                        choices = [contact for contact in self.contacts_at(first, self.xs[ix], y)
+                                   if self.usable(contact, net.name)]
+                        if choices:
+                            contact = min(choices, key=lambda item: self.price(item, net.name, use, history, present))
+                            opening[("li", ix, iy, None)] = contact
+                            starts.append((("li", ix, iy, None),
+                                           CONTACT_COST + self.price(contact, net.name, use, history, present)))
 
             def want(kind, ix, iy, price):
+                """Terminals that this node reaches, each with the price of the last step to it."""
+                layer = "li1" if kind == "li" else "met1"
+                square = self.shapes[(kind, ix, iy)][0][1]
+                if any(stripe.layer == layer and stripe.rect.overlaps(square) for stripe in pending):
+                    return [(("stripe",), 0)]
+                found = []
                 if kind == "li":
-                    square = self.shapes[("li", ix, iy)][0][1]
-                    for stripe in pending:
-                        if stripe.layer == "li1" and stripe.rect.overlaps(square):
-                            return ("stripe",)
                     for index, gate in gates:
-                        if index != first and self.xs[ix] == gate.x:
-                            choices = [c for c in self.contacts_at(index, self.ys[iy]) if self.usable(c, net.name)]
-                            if choices:
-                                return ("gate", min(choices, key=price))
+                        if index != first:
+                            found += [(("gate", contact), CONTACT_COST + price(contact))
+                                      for contact in self.contacts_at(index, self.xs[ix], self.ys[iy])
+                                      if self.usable(contact, net.name)]
                     if needs_access:
-                        for way in "hv":
-                            if self.usable(("land", ix, iy, way), net.name):
-                                return ("land", ix, iy, way)
-                else:
-                    square = self.shapes[("m1", ix, iy)][0][1]
-                    for stripe in pending:
-                        if stripe.layer == "met1" and stripe.rect.overlaps(square):
-                            return ("stripe",)
-                return None
+                        if self.usable(("land", ix, iy, "h"), net.name):
+                            found.append((("land", ix, iy, "h"), price(("land", ix, iy, "h"))))
+                return found
 
-            path, goal = self.search(net.name, tree, want, starts, use, history, present)
+            path, goal = self.search(net.name, tree, want, starts, use, history, present, chosen)
             if path is None:
                 missing = ([f"the {s.layer} at {s.rect.microns()}" for s in pending]
                            + [f"the gate at x = {gate.x / 1000:.3f} um" for _, gate in gates]

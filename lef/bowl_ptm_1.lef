@@ -15,9 +15,13 @@ MACRO bowl_ptm_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.345 0.255 0.515 0.425 ;
-        RECT 0.260 0.425 0.515 0.595 ;
-        RECT 0.345 0.595 0.515 2.100 ;
+        RECT 0.345 0.255 0.515 0.445 ;
+        RECT 0.300 0.445 0.515 0.510 ;
+        RECT 0.260 0.510 0.515 0.595 ;
+        RECT 0.260 0.595 0.475 0.660 ;
+        RECT 0.260 0.660 0.430 1.690 ;
+        RECT 0.260 1.690 0.515 1.865 ;
+        RECT 0.345 1.865 0.515 2.100 ;
     END
   END A0
   PIN A1
@@ -47,9 +51,11 @@ MACRO bowl_ptm_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.805 0.705 0.975 0.765 ;
-        RECT 0.720 0.765 0.975 0.935 ;
-        RECT 0.805 0.935 0.975 1.035 ;
+        RECT 1.725 1.240 1.895 1.420 ;
+        RECT 1.680 1.420 1.895 1.530 ;
+        RECT 1.640 1.530 1.895 1.570 ;
+        RECT 1.640 1.570 1.855 1.680 ;
+        RECT 1.640 1.680 1.810 1.955 ;
     END
   END S_N
   PIN Y
@@ -58,7 +64,7 @@ MACRO bowl_ptm_1
     PORT
       LAYER li1 ;
         RECT 2.705 0.280 2.875 0.425 ;
-        RECT 2.560 0.425 2.875 0.595 ;
+        RECT 2.705 0.425 2.990 0.595 ;
         RECT 2.705 0.595 2.875 0.610 ;
     END
   END Y
@@ -100,21 +106,33 @@ MACRO bowl_ptm_1
       LAYER li1 ;
         RECT 0.000 -0.085 3.680 0.085 ;
         RECT 3.165 0.085 3.335 0.610 ;
-        RECT 1.725 0.705 1.895 0.850 ;
-        RECT 1.640 0.850 1.895 1.020 ;
-        RECT 1.725 1.020 1.895 1.035 ;
-        RECT 2.935 0.945 3.105 1.105 ;
-        RECT 2.100 1.105 3.105 1.275 ;
-        RECT 2.100 1.275 2.270 1.360 ;
-        RECT 1.725 1.240 1.895 1.955 ;
-        RECT 2.790 1.445 2.960 1.550 ;
-        RECT 2.745 1.550 2.960 1.665 ;
-        RECT 2.705 1.665 2.960 1.700 ;
-        RECT 2.705 1.700 2.920 1.815 ;
-        RECT 2.705 1.815 2.875 1.995 ;
-        RECT 1.265 0.255 1.435 1.445 ;
-        RECT 1.265 1.445 1.465 1.615 ;
-        RECT 1.265 1.615 1.435 2.100 ;
+        RECT 0.805 0.705 0.975 0.850 ;
+        RECT 0.605 0.850 0.975 1.020 ;
+        RECT 0.805 1.020 0.975 1.035 ;
+        RECT 1.640 0.425 1.810 0.650 ;
+        RECT 1.640 0.650 1.885 0.705 ;
+        RECT 1.640 0.705 1.895 0.765 ;
+        RECT 1.650 0.765 1.895 0.820 ;
+        RECT 1.725 0.820 1.895 1.035 ;
+        RECT 2.705 0.780 2.875 0.850 ;
+        RECT 2.100 0.850 2.875 1.020 ;
+        RECT 2.705 1.020 2.875 1.110 ;
+        RECT 2.820 1.360 2.990 1.535 ;
+        RECT 2.760 1.535 2.990 1.665 ;
+        RECT 2.705 1.665 2.990 1.700 ;
+        RECT 2.705 1.700 2.935 1.830 ;
+        RECT 2.705 1.830 2.875 1.995 ;
+        RECT 1.265 0.255 1.435 0.435 ;
+        RECT 1.220 0.435 1.435 0.510 ;
+        RECT 1.180 0.510 1.435 0.585 ;
+        RECT 1.180 0.585 1.395 0.660 ;
+        RECT 1.180 0.660 1.350 0.850 ;
+        RECT 1.180 0.850 1.465 1.020 ;
+        RECT 1.180 1.020 1.350 1.690 ;
+        RECT 1.180 1.690 1.435 1.865 ;
+        RECT 1.265 1.865 1.435 2.100 ;
+        RECT 2.330 1.275 2.615 1.445 ;
+        RECT 2.330 1.445 2.500 1.615 ;
         RECT 2.255 1.615 2.500 1.770 ;
         RECT 2.185 1.770 2.500 1.785 ;
         RECT 2.185 1.785 2.430 1.940 ;
@@ -122,35 +140,30 @@ MACRO bowl_ptm_1
         RECT 3.165 1.495 3.335 2.295 ;
         RECT 0.000 2.295 3.680 2.465 ;
       LAYER met1 ;
-        RECT 1.580 0.820 1.870 0.850 ;
-        RECT 1.525 0.850 1.870 1.050 ;
-        RECT 1.525 1.050 1.695 1.105 ;
-        RECT 0.720 1.105 1.695 1.275 ;
-        RECT 0.720 1.275 0.890 1.415 ;
-        RECT 0.660 1.415 0.950 1.645 ;
-        RECT 2.070 1.130 2.300 1.190 ;
-        RECT 1.870 1.190 2.300 1.420 ;
-        RECT 1.235 1.415 1.525 1.445 ;
-        RECT 1.870 1.420 2.040 1.445 ;
-        RECT 1.235 1.445 2.040 1.615 ;
-        RECT 1.235 1.615 1.525 1.645 ;
-        RECT 2.500 0.395 2.790 0.425 ;
-        RECT 2.500 0.425 2.960 0.625 ;
-        RECT 2.790 0.625 2.960 1.385 ;
-        RECT 2.760 1.385 2.990 1.675 ;
-        RECT 2.040 0.395 2.330 0.625 ;
-        RECT 2.100 0.625 2.270 0.765 ;
-        RECT 2.100 0.765 2.615 0.935 ;
-        RECT 2.445 0.935 2.615 1.585 ;
-        RECT 2.270 1.585 2.615 1.785 ;
-        RECT 2.270 1.785 2.560 1.815 ;
-        RECT 0.660 0.735 0.950 0.765 ;
-        RECT 0.345 0.765 0.950 0.935 ;
-        RECT 0.660 0.935 0.950 0.965 ;
-        RECT 0.345 0.935 0.515 1.785 ;
-        RECT 1.665 1.755 1.955 1.785 ;
-        RECT 0.345 1.785 1.955 1.955 ;
-        RECT 1.665 1.955 1.955 1.985 ;
+        RECT 1.265 0.790 1.495 0.850 ;
+        RECT 2.070 0.790 2.300 0.850 ;
+        RECT 1.265 0.850 2.300 1.020 ;
+        RECT 1.265 1.020 1.495 1.080 ;
+        RECT 2.070 1.020 2.300 1.080 ;
+        RECT 2.040 0.395 2.330 0.425 ;
+        RECT 2.040 0.425 2.615 0.625 ;
+        RECT 2.445 0.625 2.615 1.215 ;
+        RECT 2.415 1.215 2.645 1.505 ;
+        RECT 2.760 0.395 3.050 0.625 ;
+        RECT 2.820 0.625 2.990 1.300 ;
+        RECT 2.790 1.300 3.020 1.590 ;
+        RECT 1.580 0.395 1.870 0.425 ;
+        RECT 0.950 0.425 1.870 0.595 ;
+        RECT 1.580 0.595 1.870 0.625 ;
+        RECT 0.950 0.595 1.120 1.415 ;
+        RECT 0.660 1.415 1.120 1.615 ;
+        RECT 0.660 1.615 0.950 1.645 ;
+        RECT 0.575 0.790 0.805 0.850 ;
+        RECT 0.345 0.850 0.805 1.080 ;
+        RECT 0.345 1.080 0.515 1.785 ;
+        RECT 1.580 1.755 1.870 1.785 ;
+        RECT 0.345 1.785 1.870 1.955 ;
+        RECT 1.580 1.955 1.870 1.985 ;
   END
 END bowl_ptm_1
 

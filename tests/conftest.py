@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -19,15 +20,19 @@ def cases():
     return CASES
 
 
-# Each real cell takes about ten seconds to route, so it is drawn once for the whole test run
+def draw(name, folder):
+    cell = describe.load(ROOT / "cells" / f"{name}.py")
+    drawing = layout.draw(cell)
+    gds = layout.write_gds(drawing, folder / "gds" / f"{name}.gds")
+    abstract = lef.write(gds, cell, folder / "lef")
+    return SimpleNamespace(cell=cell, layout=drawing, gds=gds, lef=abstract)
+
+
+# Each real cell takes several seconds to route, so the cells are drawn once for the whole test run,
+# side by side
 @pytest.fixture(scope="session")
 def library(tmp_path_factory):
     folder = tmp_path_factory.mktemp("library")
-    found = {}
-    for name in DRAWN:
-        cell = describe.load(ROOT / "cells" / f"{name}.py")
-        drawing = layout.draw(cell)
-        gds = layout.write_gds(drawing, folder / "gds" / f"{name}.gds")
-        abstract = lef.write(gds, cell, folder / "lef")
-        found[name] = SimpleNamespace(cell=cell, layout=drawing, gds=gds, lef=abstract)
-    return found
+    with ProcessPoolExecutor(len(DRAWN)) as pool:
+        drawn = list(pool.map(draw, DRAWN, [folder] * len(DRAWN)))
+    return dict(zip(DRAWN, drawn))

@@ -27,9 +27,9 @@ module bowl_ptm_1 (
 `endif
     assign Y = ~(S ? A1 : A0);
     specify
-        (A0 => Y) = (0.1682, 0.1464);
-        (A1 => Y) = (0.1693, 0.1463);
-        (S => Y) = (0.1626, 0.1750);
+        (A0 => Y) = (0.1675, 0.1457);
+        (A1 => Y) = (0.1685, 0.1457);
+        (S => Y) = (0.1625, 0.1749);
     endspecify
 endmodule
 `default_nettype wire
