@@ -59,12 +59,13 @@ internal energy     energy from VPWR over the output edge, less half the load's 
                     the mean over the side states
 pin capacitance     charge into the pin over the swing; the largest over the legal
                     states in which the pin moves
-leakage             the supplies' power in each legal state, and its mean as
-                    cell_leakage_power
+leakage             the supplies' power in each legal state at gmin 1e-15 S, and
+                    its mean as cell_leakage_power
 ==================  ================================================================
 
 Liberty keeps to the supplies for energy and leakage, as signoff's arcs
-check compares them. A data pin of a transmission-gate cell can charge the
+check compares them. The leakage runs lower gmin from ngspice's 1e-12 S,
+which alone would put about 2 pA across every reversed junction at 1.8 V. A data pin of a transmission-gate cell can charge the
 output's node itself, so the supplies see less than the cell really costs.
 The figures that we set beside the kit's (doc/cells.csv, ``make figures``)
 count every source instead, held inputs included, and drive every data pin

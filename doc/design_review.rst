@@ -141,9 +141,15 @@ Findings of the design review
      - Sleep leakage is the sum of V times I over every source, held inputs
        included. Liberty's leakage stays supplies-only, as signoff compares
        it.
-     - A unit test of the leakage bench against a sum of the device
-       currents worked out apart from it at one state, in the
-       characterisation part, which is not built yet.
+     - tests/test_figures.py runs bowl_ptm_1 in the state A0 = 1, A1 = 0,
+       S = 1, S_N = 0 and compares the sleep leakage that doc/cells.csv
+       reports with the V times I of every source, from an operating
+       point written apart in the test, each source within 2 %. That run
+       also showed that most of the held-input current in the finding is
+       ngspice's default gmin (1e-12 S) across reversed junctions: at
+       1e-18 S held A0 carries 0.079 pW of about 4.1 pW. The figures now
+       lower gmin to 1e-18 S, and Liberty's leakage takes 1e-15 S, the
+       value that signoff's arcs check also uses.
    * - 8
      - The fourth fine-tuning option was not constant capacitance. Holding W
        times L does not hold the gate load, because overlap capacitance
@@ -217,7 +223,8 @@ Cases filed against the plan
        ramp at the pin. Liberty tables keep the straight ramp at the pin
        with ideal held inputs, because signoff's arcs check compares them
        with straight-ramp simulations of its own.
-     - characterisation, tuning loop
+     - characterisation, tuning loop. doc/cells.csv (``make figures``,
+       bowl/figures.py) follows the rule.
    * - 3
      - Energy through held inputs. On the same edge Y falls, and the mux
        node charges from A1 rather than from VPWR, so an internal energy
@@ -239,7 +246,9 @@ Cases filed against the plan
        arcs check compares it. The unit test of this figure takes an edge on
        which a held pin carries charge (this one) and a sum worked out apart
        from the bench.
-     - characterisation
+     - characterisation. doc/cells.csv follows the rule (on this edge it
+       gives 11.30 fJ), and tests/test_figures.py recomputes one edge's
+       energy from the written waves.
    * - 4
      - The comparison charges Bowl for cells that are not in the counter.
        The routed Bowl block also holds one of every other row cell, so its
