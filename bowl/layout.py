@@ -5,9 +5,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
+import klayout.db as db
 
 from . import place, router, template
-from .geometry import Rect, Shape, groups
+from .geometry import Rect, Shape, groups, merged_area
 from .tech import LAYERS, RULES
 
 CHANNEL_LOW = RULES["licon.14"] + RULES["licon.1"] // 2
@@ -203,7 +204,6 @@ def patches(box, least):
 
 def tidy(shapes, width, rounds=8):
     """Fill the necks and notches where a wire meets a stripe off its axis, then check the spacing between nets."""
-    import klayout.db as db
     width_rule = {"li1": RULES["li.1"], "met1": RULES["m1.1"]}
     space_rule = {"li1": RULES["li.3"], "met1": RULES["m1.2"]}
     out = [shape for shape in shapes if shape.layer not in width_rule or not shape.net]
@@ -257,7 +257,6 @@ def tidy(shapes, width, rounds=8):
 
 
 def check_areas(layout):
-    from .geometry import merged_area
     for layer, least in (("li1", RULES["li.6"]), ("met1", RULES["m1.6"])):
         for group in groups(layout.layer(layer)):
             if merged_area(group) < least:

@@ -1,6 +1,6 @@
 """Placement: device strips side by side on the site grid, sharing diffusion where ROWS says."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from . import devices, template
 from .geometry import Shape
@@ -106,7 +106,6 @@ def place(cell):
 
 
 def move(placement, dx):
-    from dataclasses import replace
     placement.diffusions = [Shape("diff", diff.rect.moved(dx, 0), diff.net) for diff in placement.diffusions]
     placement.contacts = [replace(contact, x=contact.x + dx, licons=[licon.moved(dx, 0) for licon in contact.licons],
                                   stripe=contact.stripe.moved(dx, 0)) for contact in placement.contacts]
