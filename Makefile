@@ -47,6 +47,7 @@ check:
 	@mkdir -p build && rm -f build/stages.txt
 	$(call stage,drawing every cell and its views,60,$(MAKE) --no-print-directory -j$(JOBS) drawing)
 	$(call stage,signoff extract and characterisation at tt and ss,900,$(MAKE) --no-print-directory liberty)
+	$(call stage,routed block Verilog to GDS,300,$(MAKE) --no-print-directory block)
 	$(call stage,unit tests,120,$(PYTHON) -m pytest -q tests)
 	$(call stage,signoff run with its faults,1800,signoff run signoff/bowl.toml)
 
@@ -69,3 +70,17 @@ build/doc/%.png: build/stamp/% doc/render.py
 
 clean:
 	rm -rf build
+
+.PHONY: platform block
+
+# the OpenROAD platform of our cells in build/platform/bowl, with the kit's technology LEF and the
+# flow's KLayout layer files copied in
+platform: drawing
+	flow/platform/assemble.sh build/platform/bowl
+
+# the block of flow/block, placed and routed by OpenROAD-flow-scripts from Verilog to GDS, afresh
+# into build/block
+block: platform
+	rm -rf build/block
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
+	    WORK_HOME=$(CURDIR)/build/block PLATFORM_DIR=$(CURDIR)/build/platform/bowl NUM_CORES=$(shell nproc)

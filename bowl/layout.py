@@ -22,6 +22,7 @@ class Layout:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)     # (layer, text, x, y)
     pins: dict = field(default_factory=dict)       # pin net: [Rect] on li1
+    pin_metal: dict = field(default_factory=dict)  # pin net: [Rect] on met1, the pin's own wiring
 
     def layer(self, name, net=None):
         return [shape.rect for shape in self.shapes if shape.layer == name and (net is None or shape.net == net)]
@@ -155,6 +156,11 @@ def logic(cell):
         layout.pins[port] = [shape.rect for shape in shapes if shape.layer == "li1" and shape.net == port]
         x, y = result.access[port]
         layout.labels.append(("li1", port, x, y))
+        # the pin's own met1 is part of the pin, so that the block's router may land on it or beside it
+        layout.pin_metal[port] = [shape.rect for shape in shapes if shape.layer == "met1" and shape.net == port]
+        for piece in groups(layout.pin_metal[port]):
+            x, y = piece[0].centre
+            layout.labels.append(("met1", port, x, y))
     check_areas(layout)
     return layout
 
@@ -320,6 +326,11 @@ def write_gds(layout, path):
                                 (shape.rect.x1 / 1000, shape.rect.y1 / 1000), layer=layer, datatype=datatype))
     for net, rects in layout.pins.items():
         layer, datatype = LAYERS["li1.pin"]
+        for rect in rects:
+            top.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000),
+                                    layer=layer, datatype=datatype))
+    for net, rects in layout.pin_metal.items():
+        layer, datatype = LAYERS["met1.pin"]
         for rect in rects:
             top.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000),
                                     layer=layer, datatype=datatype))

@@ -66,14 +66,22 @@ def macro(cell, description):
              "  ORIGIN 0.000 0.000 ;", f"  SIZE {um(box.right)} BY {um(box.top)} ;", "  SYMMETRY X Y ;",
              f"  SITE {template.SITE_NAME} ;"]
     signals = label_nets(cell, "li1")
-    rails = label_nets(cell, "met1")
-    pin_li = db.Region()
+    metals = label_nets(cell, "met1")
+    rails = {name: region for name, region in metals.items() if name in description.power}
+    pin_li, pin_met1 = db.Region(), db.Region()
     for name, direction in description.ports.items():
         if name not in signals:
             raise ValueError(f"{cell.name}: pin {name} has no li1 pin shape")
         lines += [f"  PIN {name}", f"    DIRECTION {direction.upper()} ;", "    USE SIGNAL ;"]
-        lines += port_lines("li1", rects(signals[name])) + [f"  END {name}"]
+        ports = port_lines("li1", rects(signals[name]))
+        if name in metals:
+            ports = ports[:-1] + [f"      LAYER met1 ;"] + port_lines("met1", rects(metals[name]))[2:]
+            pin_met1 += metals[name]
+        lines += ports + [f"  END {name}"]
         pin_li += signals[name]
+    strays = [name for name in metals if name not in description.ports and name not in description.power]
+    if strays:
+        raise ValueError(f"{cell.name}: met1 pin shapes carry {', '.join(strays)}, which is no port")
     for name in description.power:
         lines += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {USES[name]} ;"]
         if name in ("VPWR", "VGND"):
@@ -89,7 +97,7 @@ def macro(cell, description):
     rail_metal = db.Region()
     for shapes in rails.values():
         rail_metal += shapes
-    for layer, rest in (("li1", region(cell, "li1") - pin_li), ("met1", region(cell, "met1") - rail_metal)):
+    for layer, rest in (("li1", region(cell, "li1") - pin_li), ("met1", region(cell, "met1") - rail_metal - pin_met1)):
         if not rest.is_empty():
             obstruction += [f"      LAYER {layer} ;"]
             obstruction += [f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rects(rest)]

@@ -104,9 +104,13 @@ Findings of the design review
      - bowl_tap_1 and the fill cells come with the first routed block, and
        the flow's FILL_CELLS names them.
      - bowl_fill_1, bowl_fill_2, bowl_fill_4 and bowl_tap_1 are drawn and
-       pass drc, abutment and lvs (run C). The block itself is judged by
-       signoff's routed check, which comes with the routed block (pending row
-       bowl:routed).
+       pass drc, abutment and lvs (run C). flow/platform names the fill
+       cells in FILL_CELLS, and signoff's routed check passes on the block
+       of flow/block (``make block``, then ``signoff run
+       signoff/bowl.toml --only routed``, 2026-12-19: Magic and KLayout
+       find no violation and 44 devices match). That block holds the row
+       cells drawn so far. The (4,2) counter's block waits for the
+       dual-rail cells.
    * - 5
      - The flow rewrites the balanced netlist. With the flow's defaults,
        timing-driven placement removes buffers, port buffering inserts them
@@ -115,9 +119,11 @@ Findings of the design review
      - medium
      - GPL_TIMING_DRIVEN = 0, DONT_BUFFER_PORTS = 1, every instance
        dont_touch and no repair steps.
-     - A test that compares the instances of the synthesised and the final
-       netlists after every block build, in the routed block part. The block
-       is not built yet.
+     - flow/platform and flow/block set these, with every repair, resize
+       and tie step off. tests/test_block.py compares the instances of the
+       synthesised and the final netlists of the block after every build,
+       with taps and fills as the only additions, and its own cases fail
+       on a netlist with a cell removed, added or swapped.
    * - 6
      - The 0.42 um device floor rested on a false model claim. The combined
        library does model sky130_fd_pr__special_nfet_01v8 at every corner,

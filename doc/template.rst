@@ -92,19 +92,24 @@ in-cell router (bowl/router.py) takes every pin to a point on one of these
 tracks where an mcon fits with a 0.29 by 0.23 met1 landing (ct.1 with m1.5
 at the ends and m1.4 at the sides) that clears all other in-cell met1 by
 m1.2. The landing is kept clear for the block router but not drawn, and
-the pin's label marks it. For bowl_ptm_1 the labels give these landings.
+the pin's li1 label marks it. The met1 that wires a pin inside the cell
+belongs to the pin too: it carries met1 pin shapes with the pin's label, and
+the LEF lists it in the pin beside the li1, so that the block's router may
+land on it rather than keep its distance. For bowl_ptm_1 the labels give
+these landings.
 
 ===  ======  =========
 Pin  x       Track y
 ===  ======  =========
-A0   0.345   0.51
-S_N  0.805   0.85
-S    0.805   1.53
+A0   0.430   0.51
 A1   2.185   0.51
-Y    2.645   0.51
+S    0.805   1.53
+S_N  1.725   1.87
+Y    2.905   0.51
 ===  ======  =========
 
-We measured each of them with klayout.db on build/gds/bowl_ptm_1.gds. Laid
+We measured each of them with klayout.db on build/gds/bowl_ptm_1.gds
+(``make drawing``, 2026-12-19). Laid
 along its track, every landing is at least m1.2 from each met1 shape of
 the cell that it does not touch.
 

@@ -18,6 +18,12 @@ MACRO bowl_dly_1
         RECT 0.345 0.255 0.515 0.425 ;
         RECT 0.260 0.425 0.515 0.585 ;
         RECT 0.260 0.585 0.430 0.595 ;
+      LAYER met1 ;
+        RECT 0.200 0.395 0.490 0.625 ;
+        RECT 0.260 0.625 0.430 1.700 ;
+        RECT 0.660 1.670 0.950 1.700 ;
+        RECT 0.260 1.700 0.950 1.870 ;
+        RECT 0.660 1.870 0.950 1.900 ;
     END
   END A
   PIN Y
@@ -31,6 +37,10 @@ MACRO bowl_dly_1
         RECT 1.785 0.595 2.040 0.690 ;
         RECT 1.870 0.690 2.040 0.765 ;
         RECT 1.870 0.765 2.070 0.935 ;
+      LAYER met1 ;
+        RECT 1.840 0.735 2.130 0.965 ;
+        RECT 1.900 0.965 2.070 1.415 ;
+        RECT 1.840 1.415 2.130 1.645 ;
     END
   END Y
   PIN VPWR
@@ -105,14 +115,6 @@ MACRO bowl_dly_1
         RECT 2.245 1.495 2.415 2.295 ;
         RECT 0.000 2.295 2.760 2.465 ;
       LAYER met1 ;
-        RECT 1.840 0.735 2.130 0.965 ;
-        RECT 1.900 0.965 2.070 1.415 ;
-        RECT 1.840 1.415 2.130 1.645 ;
-        RECT 0.200 0.395 0.490 0.625 ;
-        RECT 0.260 0.625 0.430 1.700 ;
-        RECT 0.660 1.670 0.950 1.700 ;
-        RECT 0.260 1.700 0.950 1.870 ;
-        RECT 0.660 1.870 0.950 1.900 ;
         RECT 0.890 0.395 1.180 0.425 ;
         RECT 0.890 0.425 1.350 0.625 ;
         RECT 1.180 0.625 1.350 1.105 ;

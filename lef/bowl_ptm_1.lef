@@ -32,6 +32,11 @@ MACRO bowl_ptm_1
         RECT 2.185 0.255 2.355 0.425 ;
         RECT 2.100 0.425 2.355 0.585 ;
         RECT 2.100 0.585 2.270 0.595 ;
+      LAYER met1 ;
+        RECT 2.040 0.395 2.330 0.425 ;
+        RECT 2.040 0.425 2.615 0.625 ;
+        RECT 2.445 0.625 2.615 1.215 ;
+        RECT 2.415 1.215 2.645 1.505 ;
     END
   END A1
   PIN S
@@ -44,6 +49,13 @@ MACRO bowl_ptm_1
         RECT 0.720 1.445 0.975 1.570 ;
         RECT 0.720 1.570 0.935 1.595 ;
         RECT 0.720 1.595 0.890 1.615 ;
+      LAYER met1 ;
+        RECT 1.580 0.395 1.870 0.425 ;
+        RECT 0.950 0.425 1.870 0.595 ;
+        RECT 1.580 0.595 1.870 0.625 ;
+        RECT 0.950 0.595 1.120 1.415 ;
+        RECT 0.660 1.415 1.120 1.615 ;
+        RECT 0.660 1.615 0.950 1.645 ;
     END
   END S
   PIN S_N
@@ -56,6 +68,13 @@ MACRO bowl_ptm_1
         RECT 1.640 1.530 1.895 1.570 ;
         RECT 1.640 1.570 1.855 1.680 ;
         RECT 1.640 1.680 1.810 1.955 ;
+      LAYER met1 ;
+        RECT 0.575 0.790 0.805 0.850 ;
+        RECT 0.345 0.850 0.805 1.080 ;
+        RECT 0.345 1.080 0.515 1.785 ;
+        RECT 1.580 1.755 1.870 1.785 ;
+        RECT 0.345 1.785 1.870 1.955 ;
+        RECT 1.580 1.955 1.870 1.985 ;
     END
   END S_N
   PIN Y
@@ -66,6 +85,10 @@ MACRO bowl_ptm_1
         RECT 2.705 0.280 2.875 0.425 ;
         RECT 2.705 0.425 2.990 0.595 ;
         RECT 2.705 0.595 2.875 0.610 ;
+      LAYER met1 ;
+        RECT 2.760 0.395 3.050 0.625 ;
+        RECT 2.820 0.625 2.990 1.300 ;
+        RECT 2.790 1.300 3.020 1.590 ;
     END
   END Y
   PIN VPWR
@@ -145,25 +168,6 @@ MACRO bowl_ptm_1
         RECT 1.265 0.850 2.300 1.020 ;
         RECT 1.265 1.020 1.495 1.080 ;
         RECT 2.070 1.020 2.300 1.080 ;
-        RECT 2.040 0.395 2.330 0.425 ;
-        RECT 2.040 0.425 2.615 0.625 ;
-        RECT 2.445 0.625 2.615 1.215 ;
-        RECT 2.415 1.215 2.645 1.505 ;
-        RECT 2.760 0.395 3.050 0.625 ;
-        RECT 2.820 0.625 2.990 1.300 ;
-        RECT 2.790 1.300 3.020 1.590 ;
-        RECT 1.580 0.395 1.870 0.425 ;
-        RECT 0.950 0.425 1.870 0.595 ;
-        RECT 1.580 0.595 1.870 0.625 ;
-        RECT 0.950 0.595 1.120 1.415 ;
-        RECT 0.660 1.415 1.120 1.615 ;
-        RECT 0.660 1.615 0.950 1.645 ;
-        RECT 0.575 0.790 0.805 0.850 ;
-        RECT 0.345 0.850 0.805 1.080 ;
-        RECT 0.345 1.080 0.515 1.785 ;
-        RECT 1.580 1.755 1.870 1.785 ;
-        RECT 0.345 1.785 1.870 1.955 ;
-        RECT 1.580 1.955 1.870 1.985 ;
   END
 END bowl_ptm_1
 

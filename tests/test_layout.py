@@ -6,7 +6,7 @@ import pytest
 from bowl import lef, template
 
 LI1, LI1_LABEL, LI1_PIN = (67, 20), (67, 5), (67, 16)
-MCON, MET1, MET1_LABEL = (67, 44), (68, 20), (68, 5)
+MCON, MET1, MET1_LABEL, MET1_PIN = (67, 44), (68, 20), (68, 5), (68, 16)
 LICON, POLY = (66, 44), (66, 20)
 TRACKS = (510, 850, 1190, 1530, 1870)
 CUT = 170                                # mcon
@@ -227,11 +227,19 @@ def test_lef_signal_pins_lie_on_their_pin_shapes(library):
     pins = lef_pins(entry.lef)
     assert set(entry.cell.ports) <= set(pins)
     for port in entry.cell.ports:
-        assert set(pins[port]) == {"li1"}, f"{port} has a port off li1"
+        # a pin is drawn in li1; the met1 that wires it inside the cell is part of it too
+        assert "li1" in pins[port] and set(pins[port]) <= {"li1", "met1"}, f"{port} has a port off li1 and met1"
         shape = drawing.under(LI1_PIN, port, LI1_LABEL)
         assert (shape - drawing.region(LI1)).is_empty(), f"{port}: pin shape off li1"
         for box in pins[port]["li1"]:
             assert (db.Region(box) - shape).is_empty(), f"{port}: RECT {box} leaves its pin shape"
+        if "met1" in pins[port]:
+            metal = drawing.under(MET1_PIN, port, MET1_LABEL)
+            assert (metal - drawing.region(MET1)).is_empty(), f"{port}: met1 pin shape off met1"
+            own_li, own_met1 = drawing.net(shape & drawing.region(LI1))
+            assert (metal - own_met1).is_empty(), f"{port}: met1 pin shape on another net's metal"
+            for box in pins[port]["met1"]:
+                assert (db.Region(box) - metal).is_empty(), f"{port}: RECT {box} leaves its met1 pin shape"
 
 
 @pytest.mark.parametrize("rail, y", [("VGND", 0), ("VPWR", template.HEIGHT)])

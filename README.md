@@ -21,7 +21,9 @@ make check        # unit tests, the library, and sign-off
 `make views` copies the views just built over the committed ones in `lef/`, `cells/`, `lib/` and
 `verilog/`; sign-off's `rebuilt` check fails until they agree. `make picture` renders
 bowl_ptm_1 from its GDS for `doc/template.rst`, and `make figures` writes `doc/cells.csv`, each
-cell's figures beside its sky130_fd_sc_hd equivalent.
+cell's figures beside its sky130_fd_sc_hd equivalent. `make block` places and routes the block in
+`flow/block` with OpenROAD-flow-scripts on our own platform (`flow/platform`, assembled into
+`build/platform/bowl` by `make platform`), and sign-off's `routed` check judges its GDS.
 
 ## Sign-off
 
@@ -52,6 +54,7 @@ the Liberty views in `doc/characterisation.rst`, and the design review of the pl
 | cells/ | cell descriptions and the schematics generated from them |
 | lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
 | benches/ | ngspice benches |
+| flow/ | the OpenROAD platform of our cells and the routed block |
 | signoff/ | bowl.toml, the locked bowl.limits.toml and the open items |
 | tests/ | unit tests, with tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere and tests/faults/ for planted faults |
 | doc/ | template, characterisation, cell figures and design review |
