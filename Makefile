@@ -2,6 +2,9 @@
 # `make check` runs the tests, the library and sign-off.
 
 PYTHON ?= python3
+# where this kind of machine keeps the kit and the flow, unless the environment says otherwise
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 CELLS := $(notdir $(basename $(wildcard cells/bowl_*.py)))
 LOGIC := $(shell grep -L '^KIND' cells/bowl_*.py)
 SOURCES := $(wildcard bowl/*.py)
