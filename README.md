@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, two commands do everything:
 
 ```
 make library      # draw and characterise every cell, and write its views into build/
-make check        # unit tests, the library, and sign-off
+make check        # the library, the routed block, unit tests and sign-off
 ```
 
 `make check` needs `gdstk` and `pytest` from PyPI (`python3 -m pip install gdstk pytest`), which
