@@ -99,18 +99,23 @@ def arcs(cell):
 
 
 # the kit's grid
-def kit_grid(kit_cell):
+def kit_block(kit_cell):
+    """The text of one cell's group in the kit's typical Liberty."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise spice.SpiceError("PDK_ROOT is not set, so the kit's index values can't be read")
+        raise spice.SpiceError("PDK_ROOT is not set, so the kit's Liberty can't be read")
     path = Path(root) / KIT_LIBERTY
     if not path.is_file():
         raise spice.SpiceError(f"no kit Liberty at {path}")
-    text = path.read_text()
-    match = re.search(rf'cell \("{re.escape(kit_cell)}"\) \{{(.*?)(?:\n    cell \(|\Z)', text, re.S)
+    match = re.search(rf'\n    cell \("{re.escape(kit_cell)}"\) \{{(.*?)\n    \}}', path.read_text(), re.S)
     if not match:
         raise spice.SpiceError(f"the kit's Liberty has no cell {kit_cell}")
-    table = re.search(r'cell_rise \("del_1_7_7"\) \{\s*index_1\("([^"]+)"\);\s*index_2\("([^"]+)"\);', match[1])
+    return match[1]
+
+
+def kit_grid(kit_cell):
+    block = kit_block(kit_cell)
+    table = re.search(r'cell_rise \("del_1_7_7"\) \{\s*index_1\("([^"]+)"\);\s*index_2\("([^"]+)"\);', block)
     if not table:
         raise spice.SpiceError(f"{kit_cell} has no 7 by 7 cell_rise table in the kit's Liberty")
     slews, loads = ([float(value) for value in text_.split(",")] for text_ in table.groups())

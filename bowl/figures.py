@@ -6,7 +6,6 @@
 import argparse
 import datetime
 import multiprocessing
-import os
 import re
 import shlex
 import subprocess
@@ -132,13 +131,10 @@ def lef_area(path):
 
 
 def kit_block(name):
-    path = Path(os.environ.get("PDK_ROOT", "")) / characterise.KIT_LIBERTY
-    if not os.environ.get("PDK_ROOT") or not path.is_file():
-        raise FiguresError(f"no kit Liberty at {path}")
-    match = re.search(rf'\n    cell \("{re.escape(name)}"\) \{{(.*?)\n    \}}', path.read_text(), re.S)
-    if not match:
-        raise FiguresError(f"the kit's Liberty has no cell {name}")
-    return match[1]
+    try:
+        return characterise.kit_block(name)
+    except spice.SpiceError as problem:
+        raise FiguresError(str(problem)) from None
 
 
 def kit_cell(name, block=None):
@@ -317,11 +313,7 @@ def deck(bench, slew):
 
 # measurement
 def read_waves(path, names):
-    time, waves = spice.read_columns(path, names)
-    for name, wave in [("time", time)] + list(waves.items()):
-        if not np.all(np.isfinite(wave)):
-            raise spice.SpiceError(f"{path}: {name} holds a value that is not a number")
-    return time, waves
+    return spice.read_columns(path, names)
 
 
 def delay(time, pin, output, vdd, rising, rose, start, end):
@@ -395,7 +387,7 @@ def run_bench(job):
 
 
 def workers(jobs, requested=None, cores=None):
-    cores = cores or os.cpu_count() or 1
+    cores = cores or characterise.cores()
     if requested is not None and requested < 1:
         raise FiguresError(f"{requested} workers")
     return max(1, min(jobs, cores, requested or cores))
