@@ -42,7 +42,7 @@ build/stamp/liberty: $(CELLS:%=build/stamp/%)
 # copy the views just built over the committed ones
 views: library
 	cp build/lef/*.lef lef/
-	cp build/cells/*.spice cells/
+	cp build/cells/*.spice build/cells/*.rows cells/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 

@@ -2,7 +2,8 @@
 
     python3 -m bowl.build [--only VIEWS] [--out FOLDER] cells/NAME.py ...
 
-Views: gds (FOLDER/gds), schematic (cells/), lef (lef/), verilog (verilog/).
+Views: gds (FOLDER/gds, with NAME.rows in the schematics' folder where the order was searched),
+schematic (cells/), lef (lef/), verilog (verilog/).
 """
 
 import argparse
@@ -31,7 +32,10 @@ def main(argv=None):
         cell = describe.load(path)
         gds = Path(options.out) / "gds" / f"{cell.name}.gds"
         if "gds" in views:
-            layout.write_gds(layout.draw(cell), gds)
+            drawn = layout.draw(cell)
+            layout.write_gds(drawn, gds)
+            if drawn.searched:
+                layout.write_rows(drawn, options.schematics)
         if "schematic" in views:
             schematic.write(cell, options.schematics)
         if "verilog" in views and cell.kind == "logic":

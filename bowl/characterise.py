@@ -439,13 +439,15 @@ def cores():
 
 
 def kit(cell):
-    if not cell.kit:
+    """The first KIT cell, whose tables give the index values."""
+    if not cell.kits:
         raise describe.CellError(f"{cell.name}: no KIT cell names the index values for its tables")
-    return cell.kit
+    return cell.kits[0]
 
 
 def cell_area(cell):
-    return place.place(cell).width * template.HEIGHT / 1e6
+    width = cell.sites * template.SITE if cell.sites else place.place(cell).width
+    return width * template.HEIGHT / 1e6
 
 
 def main(argv=None):

@@ -53,8 +53,12 @@ class Cell:
     sites: int = 0
     sizes: dict = field(default_factory=dict)
     pitch: dict = field(default_factory=dict)        # strip number: contact to gate distance, um
-    kit: str = ""                                    # the sky130_fd_sc_hd cell set beside it
+    kit: str = ""                                    # the sky130_fd_sc_hd cells set beside it
     source: str = ""
+
+    @property
+    def kits(self):
+        return self.kit.split()
 
     @property
     def port_order(self):
@@ -218,10 +222,15 @@ def from_module(module, sizes=None):
     if kind == "logic":
         if cell.power != POWER:
             raise CellError(f"{name}: a logic cell has the ports {' '.join(POWER)}")
-        if not hasattr(module, "DEVICES") or not hasattr(module, "ROWS"):
-            raise CellError(f"{name}: a logic cell needs DEVICES and ROWS")
+        if not hasattr(module, "DEVICES"):
+            raise CellError(f"{name}: a logic cell needs DEVICES")
         cell.devices = parse_devices(name, module.DEVICES, chosen)
-        cell.rows = parse_rows(name, module.ROWS, cell.devices)
+        if hasattr(module, "ROWS"):
+            cell.rows = parse_rows(name, module.ROWS, cell.devices)
+        elif not cell.sites:
+            raise CellError(f"{name}: a cell that leaves its order open (no ROWS) must give its SITES")
+        elif cell.pitch:
+            raise CellError(f"{name}: PITCH numbers the strips of ROWS, which this cell leaves open")
         check_nets(cell)
     elif cell.sites <= 0:
         raise CellError(f"{name}: a {kind} cell needs SITES")

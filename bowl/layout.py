@@ -11,6 +11,7 @@ from . import place, router, template
 from .geometry import Rect, Shape, groups, merged_area
 from .tech import LAYERS, RULES
 
+QUICK_ROUNDS = 25
 CHANNEL_LOW = RULES["licon.14"] + RULES["licon.1"] // 2
 CHANNEL_HIGH = RULES["licon.9"] + RULES["licon.1"] // 2
 
@@ -23,6 +24,8 @@ class Layout:
     labels: list = field(default_factory=list)     # (layer, text, x, y)
     pins: dict = field(default_factory=dict)       # pin net: [Rect] on li1
     pin_metal: dict = field(default_factory=dict)  # pin net: [Rect] on met1, the pin's own wiring
+    rows: dict = field(default_factory=dict)       # the device order drawn
+    searched: bool = False                         # the order was chosen here rather than given
 
     def layer(self, name, net=None):
         return [shape.rect for shape in self.shapes if shape.layer == name and (net is None or shape.net == net)]
@@ -137,9 +140,30 @@ def npc_cover(rects, width):
 
 
 def logic(cell):
-    placement = place.place(cell)
+    """The cell in the order that its ROWS give, or else in the first of the least demanding orders that
+    routes."""
+    if cell.rows:
+        return ordered(cell, cell.rows)
+    candidates = place.orders(cell)
+    failures = []
+    # An order that routes at all has routed within a few rounds, so every order gets a short trial
+    # before any gets the whole budget
+    for rounds in (QUICK_ROUNDS, router.ROUNDS):
+        for rows in candidates:
+            try:
+                drawn = ordered(cell, rows, rounds)
+            except (place.PlaceError, router.RouteError) as problem:
+                failures.append(f"{place.rows_text(rows)}\n  {problem}")
+                continue
+            drawn.searched = True
+            return drawn
+    raise router.RouteError("*", f"none of the {len(candidates)} least demanding orders routes:\n" + "\n".join(failures))
+
+
+def ordered(cell, rows, rounds=None):
+    placement = place.place(cell, rows)
     fixed, nets = problem(cell, placement)
-    result = router.Router(placement.width, fixed, nets).run()
+    result = router.Router(placement.width, fixed, nets).run(rounds)
     shapes = template.wells(placement.width, standard=place.standard_spans(placement))
     shapes += [Shape(shape.layer, shape.rect, "" if shape.layer == "diff" else shape.net)
                for shape in fixed if shape.layer != "npc"]
@@ -151,7 +175,7 @@ def logic(cell):
             if rect.overlaps(box) and not any(rect.overlaps(p.rect) for p in shapes if p.layer == "poly"):
                 raise router.RouteError("npc", f"covers a diffusion contact at {rect.microns()}")
     shapes = tidy(shapes, placement.width)
-    layout = Layout(cell.name, placement.width, shapes)
+    layout = Layout(cell.name, placement.width, shapes, rows=rows)
     for port in cell.ports:
         layout.pins[port] = [shape.rect for shape in shapes if shape.layer == "li1" and shape.net == port]
         x, y = result.access[port]
@@ -346,4 +370,13 @@ def write_gds(layout, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
+    return path
+
+
+def write_rows(layout, folder):
+    """The order chosen for a cell that leaves it open, in the form of a description's ROWS."""
+    path = Path(folder) / f"{layout.name}.rows"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"# {layout.name}: device order chosen by bowl.place and routed by bowl.router (generated)\n"
+                    + place.rows_text(layout.rows) + "\n")
     return path

@@ -1,10 +1,14 @@
 """Placement: device strips side by side on the site grid, sharing diffusion where ROWS says."""
 
+import itertools
 from dataclasses import dataclass, field, replace
 
 from . import devices, template
 from .geometry import Shape
 from .tech import RULES, nm
+
+
+SPREAD_STEP = 115                 # the router's x step
 
 
 class PlaceError(ValueError):
@@ -29,12 +33,13 @@ class Placement:
         return found
 
 
-def strip_columns(cell, strip_n, strip_p, least=0):
-    """Distances between neighbouring columns of one strip, from the longest gate at each place."""
+def strip_columns(cell, strip_n, strip_p, least=0, extra=0):
+    """Distances between neighbouring columns of one strip, from the longest gate at each place, each
+    widened by `extra`."""
     steps = []
     for position in range(1, len(strip_n), 2):
         lengths = [nm(cell.device(token).l) for token in (strip_n[position], strip_p[position]) if token != "."]
-        pitch = max(devices.gate_pitch(max(lengths)), least)
+        pitch = max(devices.gate_pitch(max(lengths)), least) + extra
         steps += [pitch, pitch]
     return steps
 
@@ -46,15 +51,37 @@ def row_width(cell, tokens):
     return widths.pop() if widths else None
 
 
-def place(cell):
+def place(cell, rows=None):
+    """Strips at their least pitch. Where the cell gives its sites, the room to spare widens every
+    contact-to-gate step of the strips with more than one gate, by whole steps of the router's grid."""
     if cell.kind != "logic":
         return Placement(cell, cell.sites * template.SITE)
+    rows = rows or cell.rows
+    placement, right_end = lay(cell, rows)
+    width = -(-(right_end + template.EDGE_MARGIN["diff"]) // template.SITE) * template.SITE
+    if cell.sites:
+        if cell.sites * template.SITE < width:
+            raise PlaceError(f"{cell.name}: this order needs {width // template.SITE} sites, not {cell.sites}")
+        width = cell.sites * template.SITE
+        wide = {index for index, strip in enumerate(rows["n"]) if len(strip) > 3} or set(range(len(rows["n"])))
+        steps = sum(len(rows["n"][index]) - 1 for index in wide)
+        room = (width - right_end - template.EDGE_MARGIN["diff"]) // steps
+        placement, right_end = lay(cell, rows, room - room % SPREAD_STEP, wide)
+    shift = (width - right_end - template.EDGE_MARGIN["diff"]) // 2
+    shift -= shift % 5
+    placement.width = width
+    move(placement, shift)
+    return placement
+
+
+def lay(cell, rows, extra=0, wide=()):
+    """Strips left to right, with `extra` added to each step of the strips numbered in `wide`."""
     placement = Placement(cell, 0)
     edge = template.EDGE_MARGIN["diff"] + devices.DIFF_END
     right_end = 0
-    strips = list(zip(cell.rows["n"], cell.rows["p"]))
+    strips = list(zip(rows["n"], rows["p"]))
     for index, (strip_n, strip_p) in enumerate(strips):
-        steps = strip_columns(cell, strip_n, strip_p, nm(cell.pitch.get(index + 1, 0)))
+        steps = strip_columns(cell, strip_n, strip_p, nm(cell.pitch.get(index + 1, 0)), extra if index in wide else 0)
         xs = [edge]
         for step in steps:
             xs.append(xs[-1] + step)
@@ -96,13 +123,7 @@ def place(cell):
                     gate.p_net, gate.p_bottom = device.gate, rect.y0
             placement.gates.append(gate)
         edge = right_end + RULES["difftap.3"] + devices.DIFF_END
-    width = right_end + template.EDGE_MARGIN["diff"]
-    width = -(-width // template.SITE) * template.SITE
-    shift = (width - right_end - template.EDGE_MARGIN["diff"]) // 2
-    shift -= shift % 5
-    placement.width = width
-    move(placement, shift)
-    return placement
+    return placement, right_end
 
 
 def move(placement, dx):
@@ -127,3 +148,180 @@ def standard_spans(placement):
                                  "give each threshold its own strip")
             spans.append((diff.rect.x0, diff.rect.x1))
     return spans
+
+
+# order search
+ROUTED_ORDERS = 6                 # candidate orders routed, least demanding first
+MET1_TRACKS = len(template.TRACKS)
+LI1_ACROSS = {"gap": 3, "open": 2, "contact": 1, "linked": 0, "gate": 2, "half": 1, "split": 0}
+
+
+def fingers(cell, polarity):
+    return [device for device in cell.devices if device.polarity == polarity for _ in range(device.nf)]
+
+
+def pairings(cell):
+    """Every way of standing each n finger over a p finger that shares its gate or both its diffusion nets."""
+    n_side, p_side = fingers(cell, "n"), fingers(cell, "p")
+    if len(n_side) != len(p_side):
+        raise PlaceError(f"{cell.name}: an open order needs as many n as p fingers ({len(n_side)} and {len(p_side)})")
+
+    def fits(n_device, p_device):
+        return n_device.gate == p_device.gate or {n_device.drain, n_device.source} == {p_device.drain, p_device.source}
+
+    found = set()
+
+    def extend(index, used, chosen):
+        if index == len(n_side):
+            found.add(tuple(sorted(chosen)))
+            return
+        for position, p_device in enumerate(p_side):
+            if position not in used and fits(n_side[index], p_device):
+                extend(index + 1, used | {position}, chosen + [(n_side[index].name, p_device.name)])
+
+    extend(0, frozenset(), [])
+    if not found:
+        raise PlaceError(f"{cell.name}: no way to pair every n finger with a p finger on a shared gate or shared nets")
+    return sorted(found)
+
+
+def ends(device, flipped):
+    return (device.source, device.drain) if flipped else (device.drain, device.source)
+
+
+def chain(cell, columns):
+    """Rows for columns in this order. Each column is turned to share diffusion with the one before where it
+    can. A column that starts a strip is turned so that the next can share with it, and otherwise so that
+    the net already standing further left comes first."""
+    turns = [(n_flip, p_flip) for n_flip in (False, True) for p_flip in (False, True)]
+    devices = [(cell.device(n_name), cell.device(p_name)) for n_name, p_name in columns]
+
+    def after_row(n_device, p_device):
+        return [(n_flip, p_flip) for n_flip, p_flip in turns
+                if ends(n_device, n_flip)[0] == n_row[-1][-1] and ends(p_device, p_flip)[0] == p_row[-1][-1]]
+
+    def before(column, following):
+        return [turn for turn in turns if any(ends(column[0], turn[0])[1] == ends(following[0], other[0])[0] and
+                                              ends(column[1], turn[1])[1] == ends(following[1], other[1])[0]
+                                              for other in turns)]
+
+    seen, n_row, p_row = set(), [], []
+    for index, (n_device, p_device) in enumerate(devices):
+        if n_row:
+            shared = after_row(n_device, p_device)
+            if shared:
+                n_flip, p_flip = shared[0]
+                n_row[-1] += [n_device.name, ends(n_device, n_flip)[1]]
+                p_row[-1] += [p_device.name, ends(p_device, p_flip)[1]]
+                seen |= {ends(n_device, n_flip)[1], ends(p_device, p_flip)[1]}
+                continue
+        choices = turns
+        if index + 1 < len(devices):
+            choices = before((n_device, p_device), devices[index + 1]) or turns
+        n_flip, p_flip = min(choices, key=lambda turn: (ends(n_device, turn[0])[0] not in seen,
+                                                        ends(p_device, turn[1])[0] not in seen, turn))
+        n_row.append([ends(n_device, n_flip)[0], n_device.name, ends(n_device, n_flip)[1]])
+        p_row.append([ends(p_device, p_flip)[0], p_device.name, ends(p_device, p_flip)[1]])
+        seen |= set(ends(n_device, n_flip)) | set(ends(p_device, p_flip))
+    return {"n": n_row, "p": p_row}
+
+
+def rows_text(rows):
+    return "\n".join(f"{polarity}: " + " | ".join(" ".join(strip) for strip in rows[polarity]) for polarity in ("n", "p"))
+
+
+def check_order(cell, rows):
+    """Every finger stands exactly once, with its own nets on either side."""
+    placed = {}
+    for polarity in ("n", "p"):
+        for strip in rows[polarity]:
+            for position in range(1, len(strip), 2):
+                token = strip[position]
+                if token == ".":
+                    continue
+                device = cell.device(token)
+                if device.polarity != polarity:
+                    raise PlaceError(f"{cell.name}: {token} stands in the {polarity} row")
+                if {strip[position - 1], strip[position + 1]} != {device.drain, device.source}:
+                    raise PlaceError(f"{cell.name}: {token} stands between {strip[position - 1]} and {strip[position + 1]}")
+                placed[token] = placed.get(token, 0) + 1
+    for device in cell.devices:
+        if placed.get(device.name, 0) != device.nf:
+            raise PlaceError(f"{cell.name}: the order places {device.name} {placed.get(device.name, 0)} time(s), "
+                             f"not {device.nf}")
+
+
+def demand(cell, rows):
+    """(kind, nets wanting to cross, tracks offered) at each place of the row: contacts, gates and the gaps
+    between strips. A net crosses where its terminals lie on both sides, and each pin also takes one track
+    at the terminal place with the most room."""
+    check_order(cell, rows)
+    kinds, terminals = [], {}
+
+    def terminal(net, place):
+        terminals.setdefault(net, set()).add(place)
+
+    for index, (strip_n, strip_p) in enumerate(zip(rows["n"], rows["p"])):
+        if index:
+            kinds.append("gap")
+        for position, (n_token, p_token) in enumerate(zip(strip_n, strip_p)):
+            place = len(kinds)
+            if position % 2 == 0:
+                for token, rail in ((n_token, "VGND"), (p_token, "VPWR")):
+                    if token not in (".", rail):
+                        terminal(token, place)
+                if "." in (n_token, p_token):
+                    kinds.append("open")
+                else:
+                    kinds.append("linked" if n_token == p_token else "contact")
+                continue
+            gates = {cell.device(token).gate for token in (n_token, p_token) if token != "."}
+            for net in gates:
+                terminal(net, place)
+            kinds.append("half" if "." in (n_token, p_token) else "gate" if len(gates) == 1 else "split")
+    wanted = [0] * len(kinds)
+    for places in terminals.values():
+        for place in range(min(places) + 1, max(places)):
+            wanted[place] += 1
+    offered = [MET1_TRACKS + LI1_ACROSS[kind] for kind in kinds]
+    for net in sorted(net for net in terminals if net in cell.ports):
+        place = max(sorted(terminals[net]), key=lambda spot: offered[spot] - wanted[spot])
+        wanted[place] += 1
+    return list(zip(kinds, wanted, offered))
+
+
+def score(cell, rows):
+    """Tracks short over the whole row, the worst shortfall at one place, the split gates, the total demand,
+    then the places. A split gate's two contacts are placed before routing and close the channel."""
+    places = demand(cell, rows)
+    short = [want - offer for _, want, offer in places]
+    return (sum(max(0, value) for value in short), max(short), sum(kind == "split" for kind, _, _ in places),
+            sum(want for _, want, _ in places), len(places))
+
+
+def rank(cell, candidates):
+    """Rows least demanding first, ties broken by their text."""
+    return sorted(candidates, key=lambda rows: (score(cell, rows), rows_text(rows)))
+
+
+def orders(cell, count=ROUTED_ORDERS):
+    """The `count` least demanding rows over every pairing and column order that fit the cell's sites.
+    A mirrored order scores the same, so only one of each pair is kept."""
+    found = {}
+    for pairing in pairings(cell):
+        for columns in itertools.permutations(pairing):
+            if columns[0] < columns[-1]:
+                rows = chain(cell, columns)
+                found.setdefault(rows_text(rows), rows)
+    chosen = []
+    for rows in rank(cell, found.values()):
+        if len(chosen) == count:
+            break
+        if not cell.sites or needed_sites(cell, rows) <= cell.sites:
+            chosen.append(rows)
+    return chosen
+
+
+def needed_sites(cell, rows):
+    _, right_end = lay(cell, rows)
+    return -(-(right_end + template.EDGE_MARGIN["diff"]) // template.SITE)

@@ -9,9 +9,12 @@ router only chooses where a net first contacts it. A net that can reach none of 
 conflict left after the last round, is raised with the net's name.
 """
 
+import bisect
 import heapq
 import itertools
 from dataclasses import dataclass, field
+
+import numpy as np
 
 from . import template
 from .geometry import Rect, Shape
@@ -35,7 +38,7 @@ CUTS = ("mcon", "licon")
 STEP_X = 115
 STEP_Y = 85
 SHIFTS = (0, -STEP_X, STEP_X, -2 * STEP_X, 2 * STEP_X)   # a gate contact beside its column
-CONTACT_STEP = 5
+CONTACT_STEP = 20
 PAD_REACH = (LI_PAD_Y - LI) // 2            # a li1 square lies inside a contact's pad this far off its centre
 VIA_COST = 600
 CONTACT_COST = 300
@@ -44,14 +47,15 @@ MET1_FACTOR = 1.5
 ROUNDS = 100
 HISTORY_STEP = 300
 PRESENT_START = 200
-PRESENT_GROWTH = 1.2
+PRESENT_GROWTH = 1.05
 BARRED = 1e12
 
 
 class RouteError(RuntimeError):
-    def __init__(self, net, reason):
+    def __init__(self, net, reason, clashes=()):
         super().__init__(f"net {net}: {reason}")
         self.net = net
+        self.clashes = list(clashes)        # (net, clashing elements), most first
 
 
 @dataclass
@@ -80,6 +84,11 @@ class Result:
     shapes: list                  # routed li1, met1, mcon, licon, poly and npc
     access: dict                  # pin net: (x, y) of its landing
     rounds: int
+
+
+def ranked(counts):
+    """(net, clashes) pairs, most clashes first and then by name."""
+    return sorted(counts.items(), key=lambda item: (-item[1], item[0]))
 
 
 def contact_shapes(gate, y, flat=False, shift=0):
@@ -182,38 +191,50 @@ class Router:
             if owner is not None:
                 self.owner[element] = owner
                 self.shapes[element] = shapes
-        # conflicts between elements, found through coarse buckets
-        bucket = 500
-        reach = max(SPACING.values()) + max(VIA_PAD)
-        cells = {}
-        for element, shapes in self.shapes.items():
-            for layer, rect in shapes:
-                for bx in range((rect.x0 - reach) // bucket, (rect.x1 + reach) // bucket + 1):
-                    for by in range((rect.y0 - reach) // bucket, (rect.y1 + reach) // bucket + 1):
-                        cells.setdefault((layer, bx, by), set()).add(element)
         self.conflicts = {element: set() for element in self.shapes}
         self.cut_conflicts = {element: set() for element in self.shapes}
-        for element, shapes in self.shapes.items():
-            for layer, rect in shapes:
-                near = set()
-                for bx in range(rect.x0 // bucket, rect.x1 // bucket + 1):
-                    for by in range(rect.y0 // bucket, rect.y1 // bucket + 1):
-                        near |= cells.get((layer, bx, by), set())
-                for other in near:
-                    if other == element or other in self.conflicts[element]:
-                        continue
-                    for other_layer, other_rect in self.shapes[other]:
-                        if other_layer != layer:
-                            continue
-                        gap = rect.distance(other_rect)
-                        if gap < SPACING[layer]:
-                            self.conflicts[element].add(other)
-                            self.conflicts[other].add(element)
-                            if layer in CUTS and rect != other_rect:
-                                self.cut_conflicts[element].add(other)
-                                self.cut_conflicts[other].add(element)
-                            break
+        for first, second, cut in self.close_pairs():
+            self.conflicts[first].add(second)
+            self.conflicts[second].add(first)
+            if cut:
+                self.cut_conflicts[first].add(second)
+                self.cut_conflicts[second].add(first)
         self.finish()
+
+    def close_pairs(self):
+        """Pairs of elements with shapes on one layer closer than its spacing, and whether the pair is two
+        cuts that are not the same cut. Shapes are swept in x order a block at a time."""
+        elements = list(self.shapes)
+        for layer, space in SPACING.items():
+            owners, boxes = [], []
+            for index, element in enumerate(elements):
+                for shape_layer, rect in self.shapes[element]:
+                    if shape_layer == layer:
+                        owners.append(index)
+                        boxes.append((rect.x0, rect.y0, rect.x1, rect.y1))
+            if not boxes:
+                continue
+            owners, boxes = np.array(owners), np.array(boxes, dtype=np.int64)
+            order = np.argsort(boxes[:, 0], kind="stable")
+            owners, boxes = owners[order], boxes[order]
+            widest = int((boxes[:, 2] - boxes[:, 0]).max())
+            for start in range(0, len(boxes), 256):
+                block = boxes[start:start + 256]
+                low = np.searchsorted(boxes[:, 0], block[:, 0].min() - space - widest, "left")
+                high = np.searchsorted(boxes[:, 0], block[:, 2].max() + space, "right")
+                near = boxes[low:high]
+                dx = np.maximum(0, np.maximum(near[None, :, 0] - block[:, None, 2], block[:, None, 0] - near[None, :, 2]))
+                dy = np.maximum(0, np.maximum(near[None, :, 1] - block[:, None, 3], block[:, None, 1] - near[None, :, 3]))
+                rows, columns = np.nonzero(dx * dx + dy * dy < space * space)
+                first, second = owners[start + rows], owners[low + columns]
+                keep = first < second
+                rows, columns, first, second = rows[keep], columns[keep], first[keep], second[keep]
+                if layer in CUTS:
+                    cuts = (block[rows] != near[columns]).any(axis=1).tolist()
+                else:
+                    cuts = [False] * len(rows)
+                for one, other, cut in zip(first.tolist(), second.tolist(), cuts):
+                    yield elements[one], elements[other], cut
 
     def finish(self):
         self.near = {element: list(self.conflicts[element] | {element}) for element in self.shapes}
@@ -223,14 +244,34 @@ class Router:
         return owner is not None and owner in ("", net)
 
     # one net
-    def overlaps_tree(self, element, tree):
-        shapes = self.shapes[element]
-        layer, rect = shapes[0]
-        return any(t_layer == layer and t_rect.overlaps(rect) for t_layer, t_rect in tree)
+    def under(self, tree):
+        """li1 and met1 squares of the grid that overlap a li1 or met1 shape of `tree`."""
+        found = set()
+        for layer, rect in tree:
+            kind = {"li1": "li", "met1": "m1"}.get(layer)
+            if kind is None:
+                continue
+            half = (LI if kind == "li" else M1) // 2
+            for ix in range(bisect.bisect_right(self.xs, rect.x0 - half), bisect.bisect_left(self.xs, rect.x1 + half)):
+                for iy in range(bisect.bisect_right(self.ys, rect.y0 - half), bisect.bisect_left(self.ys, rect.y1 + half)):
+                    if self.shapes.get((kind, ix, iy), [(None, None)])[0][1] is not None and \
+                            self.shapes[(kind, ix, iy)][0][1].overlaps(rect):
+                        found.add((kind, ix, iy))
+        return sorted(found)
 
-    def price(self, element, net, use, history, present):
-        others = sum(1 for other in self.near[element] for name in use.get(other, ()) if name != net)
-        same_cut = sum(1 for other in self.cut_conflicts[element] if net in use.get(other, ()))
+    def occupy(self, net, elements, step):
+        """Add (step 1) or take back (step -1) a net's elements in the counts that prices read."""
+        own, own_cut = self.own.setdefault(net, {}), self.own_cut.setdefault(net, {})
+        for element in elements:
+            for other in self.near[element]:
+                self.total[other] = self.total.get(other, 0) + step
+                own[other] = own.get(other, 0) + step
+            for other in self.cut_conflicts[element]:
+                own_cut[other] = own_cut.get(other, 0) + step
+
+    def price(self, element, net, history, present):
+        others = self.total.get(element, 0) - self.own.get(net, {}).get(element, 0)
+        same_cut = self.own_cut.get(net, {}).get(element, 0)
         return history.get(element, 0) + present * (others + same_cut)
 
     def contacts_at(self, index, x, y):
@@ -242,18 +283,19 @@ class Router:
                                                                   y + PAD_REACH + 1, CONTACT_STEP)
                 if ("ct", index, centre, shift) in self.owner]
 
-    def search(self, net, tree, want, starts, use, history, present, chosen=()):
+    def search(self, net, tree, want, starts, history, present, chosen=()):
         """Cheapest path from the tree, or from `starts`, to a terminal that `want` offers. A cut too near
         one that this net has already taken in this round is barred, since no later round would see it."""
         queue, best, back = [], {}, {}
         counter = itertools.count()
         prices = {}
-        taken = set(chosen)
+        barred = set()
+        for element in chosen:
+            barred |= self.cut_conflicts[element]
 
         def price(element):
             if element not in prices:
-                barred = any(other in taken for other in self.cut_conflicts[element])
-                prices[element] = BARRED if barred else self.price(element, net, use, history, present)
+                prices[element] = BARRED if element in barred else self.price(element, net, history, present)
             return prices[element]
 
         def push(state, cost, previous):
@@ -262,12 +304,9 @@ class Router:
                 back[state] = previous
                 heapq.heappush(queue, (cost, next(counter), state))
 
-        for kind in ("li", "m1"):
-            for ix in range(len(self.xs)):
-                for iy in range(len(self.ys)):
-                    element = (kind, ix, iy)
-                    if self.usable(element, net) and self.overlaps_tree(element, tree):
-                        push((kind, ix, iy, None), 0, None)
+        for element in self.under(tree):
+            if self.usable(element, net):
+                push(element + (None,), 0, None)
         for state, cost in starts:
             push(state, cost, None)
         while queue:
@@ -306,7 +345,7 @@ class Router:
                         push((other, ix, iy, way), cost + VIA_COST + extra, state)
         return None, None
 
-    def route_net(self, net, use, history, present):
+    def route_net(self, net, history, present):
         """Elements of one net, its landing and the poly contacts it chose."""
         chosen = set()
         tree = [(shape.layer, shape.rect) for shape in net.stripes[:net.joined]]
@@ -339,10 +378,10 @@ class Router:
                         choices = [contact for contact in self.contacts_at(first, self.xs[ix], y)
                                    if self.usable(contact, net.name)]
                         if choices:
-                            contact = min(choices, key=lambda item: self.price(item, net.name, use, history, present))
+                            contact = min(choices, key=lambda item: self.price(item, net.name, history, present))
                             opening[("li", ix, iy, None)] = contact
                             starts.append((("li", ix, iy, None),
-                                           CONTACT_COST + self.price(contact, net.name, use, history, present)))
+                                           CONTACT_COST + self.price(contact, net.name, history, present)))
 
             def want(kind, ix, iy, price):
                 """Terminals that this node reaches, each with the price of the last step to it."""
@@ -362,7 +401,7 @@ class Router:
                             found.append((("land", ix, iy, "h"), price(("land", ix, iy, "h"))))
                 return found
 
-            path, goal = self.search(net.name, tree, want, starts, use, history, present, chosen)
+            path, goal = self.search(net.name, tree, want, starts, history, present, chosen)
             if path is None:
                 missing = ([f"the {s.layer} at {s.rect.microns()}" for s in pending]
                            + [f"the gate at x = {gate.x / 1000:.3f} um" for _, gate in gates]
@@ -386,26 +425,34 @@ class Router:
             absorb()
         return chosen
 
-    def run(self):
-        use, history, routes = {}, {}, {}
+    def run(self, rounds=None):
+        """Negotiate until no two nets clash, for at most `rounds` rounds. The history price of a clashing
+        element grows with the present price, so that it keeps steering once sharing has become dear."""
+        rounds = rounds or ROUNDS
+        history, routes = {}, {}
+        self.total, self.own, self.own_cut = {}, {}, {}
         present = PRESENT_START
         order = sorted(self.nets, key=lambda name: (-(len(self.nets[name].stripes) + len(self.nets[name].gates)), name))
-        for round_ in range(1, ROUNDS + 1):
+        for round_ in range(1, rounds + 1):
             for name in order:
-                for element in routes.get(name, ()):
-                    use[element].discard(name)
-                routes[name] = self.route_net(self.nets[name], use, history, present)
-                for element in routes[name]:
-                    use.setdefault(element, set()).add(name)
+                self.occupy(name, routes.get(name, ()), -1)
+                routes[name] = self.route_net(self.nets[name], history, present)
+                self.occupy(name, routes[name], 1)
             clashes = self.clashes(routes)
             if not clashes:
                 return self.result(routes, round_)
             for element in clashes:
-                history[element] = history.get(element, 0) + HISTORY_STEP
+                history[element] = history.get(element, 0) + HISTORY_STEP * present / PRESENT_START
             present *= PRESENT_GROWTH
         self.last = routes, clashes
-        worst = sorted({name for element in clashes for name in self.users(routes, element)})
-        raise RouteError(worst[0], f"still overlaps {', '.join(worst[1:]) or 'itself'} after {ROUNDS} rounds")
+        self.prices = history, present
+        counts = {}
+        for element in clashes:
+            for name in self.users(routes, element):
+                counts[name] = counts.get(name, 0) + 1
+        worst = ranked(counts)
+        raise RouteError(worst[0][0], f"clashes after {rounds} rounds, most first: "
+                         + ", ".join(f"{name} ({count})" for name, count in worst), worst)
 
     @staticmethod
     def users(routes, element):

@@ -33,10 +33,5 @@ invn    nfet_01v8      Y      m     VGND    {inv_wn}   {inv_l}   1
 invp    pfet_01v8_hvt  Y      m     VPWR    {inv_wp}   {inv_l}   1
 """
 
-ROWS = """
-n: A0 pass0n m pass1n A1 | Y invn VGND
-p: A0 pass0p m pass1p A1 | Y invp VPWR
-"""
-
-# Room between the select columns and the data and mux-node columns for the poly contacts
-PITCH = {1: 0.46}
+# the device order is left to the generator
+SITES = 7

@@ -84,7 +84,7 @@ MACRO bowl_dly_1
         RECT 0.805 0.425 1.120 0.585 ;
         RECT 0.915 0.585 1.120 0.590 ;
         RECT 0.950 0.590 1.120 0.595 ;
-        RECT 2.245 0.945 2.415 1.105 ;
+        RECT 2.245 0.935 2.415 1.105 ;
         RECT 1.525 1.105 2.415 1.275 ;
         RECT 0.000 -0.085 2.760 0.085 ;
         RECT 2.245 0.085 2.415 0.610 ;

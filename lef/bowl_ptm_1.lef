@@ -7,7 +7,7 @@ MACRO bowl_ptm_1
   CLASS CORE ;
   FOREIGN bowl_ptm_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.680 BY 2.380 ;
+  SIZE 3.220 BY 2.380 ;
   SYMMETRY X Y ;
   SITE bowl_site ;
   PIN A0
@@ -15,13 +15,22 @@ MACRO bowl_ptm_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.345 0.255 0.515 0.445 ;
-        RECT 0.300 0.445 0.515 0.510 ;
-        RECT 0.260 0.510 0.515 0.595 ;
-        RECT 0.260 0.595 0.475 0.660 ;
-        RECT 0.260 0.660 0.430 1.690 ;
-        RECT 0.260 1.690 0.515 1.865 ;
-        RECT 0.345 1.865 0.515 2.100 ;
+        RECT 2.705 0.255 2.875 0.415 ;
+        RECT 2.630 0.415 2.875 0.425 ;
+        RECT 2.630 0.425 2.960 0.510 ;
+        RECT 2.560 0.510 2.960 0.595 ;
+        RECT 2.560 0.595 2.805 0.680 ;
+        RECT 2.330 0.680 2.730 0.765 ;
+        RECT 2.215 0.765 2.730 0.850 ;
+        RECT 2.215 0.850 2.500 0.935 ;
+        RECT 2.215 0.935 2.385 1.275 ;
+        RECT 2.130 1.275 2.385 1.445 ;
+      LAYER met1 ;
+        RECT 2.100 1.215 2.330 1.505 ;
+        RECT 1.380 1.585 1.670 1.615 ;
+        RECT 2.100 1.505 2.300 1.615 ;
+        RECT 1.380 1.615 2.300 1.785 ;
+        RECT 1.380 1.785 1.670 1.815 ;
     END
   END A0
   PIN A1
@@ -29,14 +38,18 @@ MACRO bowl_ptm_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.185 0.255 2.355 0.425 ;
-        RECT 2.100 0.425 2.355 0.585 ;
-        RECT 2.100 0.585 2.270 0.595 ;
+        RECT 1.325 0.255 1.495 0.415 ;
+        RECT 1.250 0.415 1.495 0.425 ;
+        RECT 1.180 0.425 1.495 0.585 ;
+        RECT 1.180 0.585 1.425 0.595 ;
       LAYER met1 ;
-        RECT 2.040 0.395 2.330 0.425 ;
-        RECT 2.040 0.425 2.615 0.625 ;
-        RECT 2.445 0.625 2.615 1.215 ;
-        RECT 2.415 1.215 2.645 1.505 ;
+        RECT 1.120 0.395 1.410 0.425 ;
+        RECT 1.120 0.425 2.500 0.595 ;
+        RECT 1.120 0.595 1.410 0.625 ;
+        RECT 2.330 0.595 2.500 0.850 ;
+        RECT 2.330 0.850 2.645 1.020 ;
+        RECT 2.475 1.020 2.645 1.640 ;
+        RECT 2.445 1.640 2.675 1.930 ;
     END
   END A1
   PIN S
@@ -44,18 +57,9 @@ MACRO bowl_ptm_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.805 1.240 0.975 1.420 ;
-        RECT 0.760 1.420 0.975 1.445 ;
-        RECT 0.720 1.445 0.975 1.570 ;
-        RECT 0.720 1.570 0.935 1.595 ;
-        RECT 0.720 1.595 0.890 1.615 ;
-      LAYER met1 ;
-        RECT 1.580 0.395 1.870 0.425 ;
-        RECT 0.950 0.425 1.870 0.595 ;
-        RECT 1.580 0.595 1.870 0.625 ;
-        RECT 0.950 0.595 1.120 1.415 ;
-        RECT 0.660 1.415 1.120 1.615 ;
-        RECT 0.660 1.615 0.950 1.645 ;
+        RECT 1.410 1.105 1.580 1.115 ;
+        RECT 1.410 1.115 1.610 1.360 ;
+        RECT 1.440 1.360 1.610 1.445 ;
     END
   END S
   PIN S_N
@@ -63,18 +67,9 @@ MACRO bowl_ptm_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.725 1.240 1.895 1.420 ;
-        RECT 1.680 1.420 1.895 1.530 ;
-        RECT 1.640 1.530 1.895 1.570 ;
-        RECT 1.640 1.570 1.855 1.680 ;
-        RECT 1.640 1.680 1.810 1.955 ;
-      LAYER met1 ;
-        RECT 0.575 0.790 0.805 0.850 ;
-        RECT 0.345 0.850 0.805 1.080 ;
-        RECT 0.345 1.080 0.515 1.785 ;
-        RECT 1.580 1.755 1.870 1.785 ;
-        RECT 0.345 1.785 1.870 1.955 ;
-        RECT 1.580 1.955 1.870 1.985 ;
+        RECT 2.905 1.105 3.075 1.115 ;
+        RECT 2.590 1.115 3.075 1.360 ;
+        RECT 2.590 1.360 2.760 1.445 ;
     END
   END S_N
   PIN Y
@@ -82,13 +77,11 @@ MACRO bowl_ptm_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.705 0.280 2.875 0.425 ;
-        RECT 2.705 0.425 2.990 0.595 ;
-        RECT 2.705 0.595 2.875 0.610 ;
-      LAYER met1 ;
-        RECT 2.760 0.395 3.050 0.625 ;
-        RECT 2.820 0.625 2.990 1.300 ;
-        RECT 2.790 1.300 3.020 1.590 ;
+        RECT 0.345 0.280 0.515 0.425 ;
+        RECT 0.260 0.425 0.515 0.610 ;
+        RECT 0.260 0.610 0.430 1.595 ;
+        RECT 0.260 1.595 0.515 1.770 ;
+        RECT 0.345 1.770 0.515 1.995 ;
     END
   END Y
   PIN VPWR
@@ -97,7 +90,7 @@ MACRO bowl_ptm_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.140 3.680 2.620 ;
+        RECT 0.000 2.140 3.220 2.620 ;
     END
   END VPWR
   PIN VGND
@@ -106,7 +99,7 @@ MACRO bowl_ptm_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.680 0.240 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
     END
   END VGND
   PIN VPB
@@ -114,7 +107,7 @@ MACRO bowl_ptm_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.130 3.870 2.570 ;
+        RECT -0.190 1.130 3.410 2.570 ;
     END
   END VPB
   PIN VNB
@@ -122,52 +115,38 @@ MACRO bowl_ptm_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 3.680 1.130 ;
+        RECT 0.000 0.000 3.220 1.130 ;
     END
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 3.680 0.085 ;
-        RECT 3.165 0.085 3.335 0.610 ;
-        RECT 0.805 0.705 0.975 0.850 ;
-        RECT 0.605 0.850 0.975 1.020 ;
-        RECT 0.805 1.020 0.975 1.035 ;
-        RECT 1.640 0.425 1.810 0.650 ;
-        RECT 1.640 0.650 1.885 0.705 ;
-        RECT 1.640 0.705 1.895 0.765 ;
-        RECT 1.650 0.765 1.895 0.820 ;
-        RECT 1.725 0.820 1.895 1.035 ;
-        RECT 2.705 0.780 2.875 0.850 ;
-        RECT 2.100 0.850 2.875 1.020 ;
-        RECT 2.705 1.020 2.875 1.110 ;
-        RECT 2.820 1.360 2.990 1.535 ;
-        RECT 2.760 1.535 2.990 1.665 ;
-        RECT 2.705 1.665 2.990 1.700 ;
-        RECT 2.705 1.700 2.935 1.830 ;
-        RECT 2.705 1.830 2.875 1.995 ;
-        RECT 1.265 0.255 1.435 0.435 ;
-        RECT 1.220 0.435 1.435 0.510 ;
-        RECT 1.180 0.510 1.435 0.585 ;
-        RECT 1.180 0.585 1.395 0.660 ;
-        RECT 1.180 0.660 1.350 0.850 ;
-        RECT 1.180 0.850 1.465 1.020 ;
-        RECT 1.180 1.020 1.350 1.690 ;
-        RECT 1.180 1.690 1.435 1.865 ;
-        RECT 1.265 1.865 1.435 2.100 ;
-        RECT 2.330 1.275 2.615 1.445 ;
-        RECT 2.330 1.445 2.500 1.615 ;
-        RECT 2.255 1.615 2.500 1.770 ;
-        RECT 2.185 1.770 2.500 1.785 ;
-        RECT 2.185 1.785 2.430 1.940 ;
-        RECT 2.185 1.940 2.355 2.100 ;
-        RECT 3.165 1.495 3.335 2.295 ;
-        RECT 0.000 2.295 3.680 2.465 ;
-      LAYER met1 ;
-        RECT 1.265 0.790 1.495 0.850 ;
-        RECT 2.070 0.790 2.300 0.850 ;
-        RECT 1.265 0.850 2.300 1.020 ;
-        RECT 1.265 1.020 1.495 1.080 ;
-        RECT 2.070 1.020 2.300 1.080 ;
+        RECT 0.000 -0.085 3.220 0.085 ;
+        RECT 0.805 0.085 0.975 0.610 ;
+        RECT 1.440 1.615 1.610 1.620 ;
+        RECT 1.380 1.620 1.610 1.770 ;
+        RECT 1.325 1.770 1.610 1.785 ;
+        RECT 1.325 1.785 1.555 1.935 ;
+        RECT 1.325 1.935 1.495 2.100 ;
+        RECT 2.015 0.255 2.185 0.415 ;
+        RECT 1.870 0.415 2.185 0.585 ;
+        RECT 1.870 0.585 2.040 0.765 ;
+        RECT 1.065 0.765 2.040 0.795 ;
+        RECT 0.805 0.795 2.040 0.935 ;
+        RECT 0.805 0.935 1.235 1.020 ;
+        RECT 0.805 1.020 0.975 1.125 ;
+        RECT 1.785 0.935 1.955 1.700 ;
+        RECT 1.785 1.700 2.040 1.735 ;
+        RECT 1.785 1.735 2.155 1.770 ;
+        RECT 1.785 1.770 2.185 1.870 ;
+        RECT 1.900 1.870 2.185 1.905 ;
+        RECT 2.015 1.905 2.185 2.100 ;
+        RECT 2.475 1.700 2.730 1.735 ;
+        RECT 2.475 1.735 2.845 1.770 ;
+        RECT 2.475 1.770 2.875 1.870 ;
+        RECT 2.590 1.870 2.875 1.905 ;
+        RECT 2.705 1.905 2.875 2.100 ;
+        RECT 0.805 1.495 0.975 2.295 ;
+        RECT 0.000 2.295 3.220 2.465 ;
   END
 END bowl_ptm_1
 

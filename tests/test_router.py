@@ -178,3 +178,59 @@ def test_walled_terminal_escapes_on_met1_without_the_lid():
     assert any(shape.layer == "met1" and shape.net == "a" for shape in result.shapes)
     shapes = [shape for shape in fixed + result.shapes if shape.layer in ("li1", "met1")]
     assert spacing_faults(shapes, "li1", SPACE["li1"]) == []
+
+
+# two nets across a corridor between walls of w's li1 that holds one li1 wire, under a lid of w's met1 or
+# without it
+CORRIDOR_WIDTH = 8 * template.SITE
+
+
+def corridor(lid):
+    wall = [Rect(1400, 255, 2280, 850), Rect(1400, 1360, 2280, 2125)]
+    fixed = [Shape("li1", rect, "w") for rect in wall]
+    if lid:
+        fixed.append(Shape("met1", Rect(1230, 380, 2450, 2000), "w"))
+    nets = [
+        router.Net("p", [stripe("p", 300, 950, 470, 1250), stripe("p", 3200, 950, 3370, 1250)]),
+        router.Net("q", [stripe("q", 900, 1500, 1070, 1900), stripe("q", 2600, 1500, 2770, 1900)]),
+    ]
+    fixed += template.rails(CORRIDOR_WIDTH) + [shape for net in nets for shape in net.stripes]
+    return fixed, nets
+
+
+def test_two_nets_on_one_track_route_with_a_detour():
+    fixed, nets = corridor(lid=False)
+    result = router.Router(CORRIDOR_WIDTH, fixed, nets).run()
+    assert any(shape.layer == "met1" and shape.net in ("p", "q") for shape in result.shapes)
+    shapes = [shape for shape in fixed + result.shapes if shape.layer in ("li1", "met1")]
+    for layer in ("li1", "met1"):
+        assert spacing_faults(shapes, layer, SPACE[layer]) == []
+
+
+def test_two_nets_on_one_track_without_a_detour_name_the_clashes():
+    fixed, nets = corridor(lid=True)
+    with pytest.raises(router.RouteError) as caught:
+        router.Router(CORRIDOR_WIDTH, fixed, nets).run(rounds=8)
+    clashes = caught.value.clashes
+    assert {name for name, _ in clashes} == {"p", "q"}
+    assert clashes == router.ranked(dict(clashes))
+    assert "after 8 rounds" in str(caught.value)
+    assert str(caught.value).index(f"{clashes[0][0]} ({clashes[0][1]})") < str(caught.value).index(f"{clashes[1][0]} (")
+
+
+@pytest.mark.parametrize("counts", [{"a": 2, "b": 5, "c": 2}, {"c": 2, "b": 5, "a": 2}])
+def test_clashes_rank_most_first_then_by_name(counts):
+    assert router.ranked(counts) == [("b", 5), ("a", 2), ("c", 2)]
+
+
+def test_history_keeps_pace_with_the_present_price():
+    fixed, nets = corridor(lid=True)
+    routing = router.Router(CORRIDOR_WIDTH, fixed, nets)
+    with pytest.raises(router.RouteError):
+        routing.run(rounds=30)
+    history, present = routing.prices
+    growth = [router.PRESENT_START * router.PRESENT_GROWTH ** k for k in range(30)]
+    assert present == pytest.approx(growth[-1] * router.PRESENT_GROWTH)
+    # an element that clashed in every round has gathered the step times every round's present price
+    assert max(history.values()) == pytest.approx(router.HISTORY_STEP * sum(growth) / router.PRESENT_START)
+    assert max(history.values()) > present

@@ -1,0 +1,101 @@
+import pytest
+
+from bowl import describe, place
+from conftest import ROOT
+
+
+def rows(text):
+    found = {}
+    for line in text.strip().splitlines():
+        polarity, strips = line.split(":", 1)
+        found[polarity.strip()] = [strip.split() for strip in strips.split("|")]
+    return found
+
+
+@pytest.fixture(scope="module")
+def xor():
+    return describe.load(ROOT / "cells" / "bowl_xor2dr_1.py")
+
+
+# both inverters at one end, or one at each end, with every pass column split
+ONE_END = rows("""
+n: X xinvn VGND yinvn X_N | A x1n mx x0n A_N y1n my y0n A
+p: X xinvp VPWR yinvp X_N | A x1p mx x0p A_N y1p my y0p A
+""")
+EACH_END = rows("""
+n: X xinvn VGND | A x1n mx x0n A_N y1n my y0n A | VGND yinvn X_N
+p: X xinvp VPWR | A x1p mx x0p A_N y1p my y0p A | VPWR yinvp X_N
+""")
+
+
+def test_demand_at_the_middle_data_column(xor):
+    # A, B, B_N and mx cross the linked A_N column, and A_N lands there: 5 of its 5 met1 tracks
+    places = place.demand(xor, ONE_END)
+    assert places[10] == ("linked", 5, 5)
+    assert [kind for kind, _, _ in places[6:15:2]] == ["linked"] * 5
+    assert [kind for kind, _, _ in places[7:15:2]] == ["split"] * 4
+
+
+@pytest.mark.parametrize("candidates", [[ONE_END, EACH_END], [EACH_END, ONE_END]])
+def test_rank_picks_the_less_demanding_order(xor, candidates):
+    assert max(want - offer for _, want, offer in place.demand(xor, ONE_END)) == 0
+    assert max(want - offer for _, want, offer in place.demand(xor, EACH_END)) == -1
+    assert place.rank(xor, candidates)[0] == EACH_END
+
+
+def test_split_gates_rank_behind_shared_ones(cases):
+    cell = describe.load(cases / "open_mux.py")
+    split = rows("n: Y invn VGND | A0 pass0n m pass1n A1\np: Y invp VPWR | A0 pass0p m pass1p A1")
+    shared = rows("n: Y invn VGND | A0 pass0n m pass1n A1\np: Y invp VPWR | A1 pass1p m pass0p A0")
+    assert place.score(cell, split)[2:4] == (2, 11)
+    assert place.score(cell, shared)[2:4] == (0, 15)
+    assert place.rank(cell, [split, shared])[0] == shared
+    assert place.rank(cell, [shared, split])[0] == shared
+
+
+@pytest.mark.parametrize("text, words", [
+    ("n: Y invn VGND | A0 pass0n m pass0n A0\np: Y invp VPWR | A0 pass0p m pass1p A1", "pass0n 2 time(s)"),
+    ("n: Y invn VGND | A0 pass0n m\np: Y invp VPWR | A0 pass0p m", "pass1n 0 time(s)"),
+    ("n: Y invn VGND | A0 pass0n Y\np: Y invp VPWR | A0 pass0p m", "pass0n stands between A0 and Y"),
+])
+def test_order_must_place_each_device_once(cases, text, words):
+    cell = describe.load(cases / "open_mux.py")
+    with pytest.raises(place.PlaceError, match=words.replace("(", r"\(").replace(")", r"\)")):
+        place.demand(cell, rows(text))
+
+
+def test_orders_are_chosen_again_alike(cases):
+    cell = describe.load(cases / "open_mux.py")
+    first = place.orders(cell)
+    assert first == place.orders(cell)
+    assert len(first) == place.ROUTED_ORDERS
+    for found in first:
+        place.check_order(cell, found)
+        assert place.needed_sites(cell, found) <= cell.sites
+
+
+def test_every_pairing_shares_a_gate_or_both_nets(cases):
+    cell = describe.load(cases / "open_mux.py")
+    pairings = place.pairings(cell)
+    assert (("invn", "invp"), ("pass0n", "pass0p"), ("pass1n", "pass1p")) in pairings
+    assert (("invn", "invp"), ("pass0n", "pass1p"), ("pass1n", "pass0p")) in pairings
+    for pairing in pairings:
+        for n_name, p_name in pairing:
+            n_device, p_device = cell.device(n_name), cell.device(p_name)
+            assert n_device.gate == p_device.gate or {n_device.drain, n_device.source} == {p_device.drain, p_device.source}
+
+
+def test_open_order_needs_sites(cases, tmp_path):
+    text = (cases / "open_mux.py").read_text().replace("SITES = 8", "")
+    path = tmp_path / "open_mux.py"
+    path.write_text(text)
+    with pytest.raises(describe.CellError, match="must give its SITES"):
+        describe.load(path)
+
+
+def test_too_few_sites_for_any_order(cases):
+    cell = describe.load(cases / "open_mux.py")
+    cell.sites = 4
+    assert place.orders(cell) == []
+    with pytest.raises(place.PlaceError, match="needs 6 sites, not 4"):
+        place.place(cell, place.rank(cell, [rows("n: Y invn VGND | A0 pass0n m pass1n A1\np: Y invp VPWR | A0 pass0p m pass1p A1")])[0])
