@@ -23,6 +23,7 @@ def main(argv=None):
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--schematics", default="cells")
     parser.add_argument("--verilog", default="verilog")
+    parser.add_argument("--sites", type=int, default=None, help="draw at this width instead of the description's")
     options = parser.parse_args(argv)
     views = options.only.split(",")
     for view in views:
@@ -30,6 +31,8 @@ def main(argv=None):
             parser.error(f"unknown view {view}; choose from {', '.join(VIEWS)}")
     for path in options.cells:
         cell = describe.load(path)
+        if options.sites is not None:
+            cell.sites = options.sites
         gds = Path(options.out) / "gds" / f"{cell.name}.gds"
         if "gds" in views:
             drawn = layout.draw(cell)

@@ -4,7 +4,7 @@ Every arc is simulated in every side state that sensitises it, on the kit's 7 by
 output load, with one copy of the cell for each grid point in a single ngspice run, so that the models
 load once a run. Inputs are straight ramps, and a complementary pair switches together. Delays are taken
 at 50 % and transitions from 20 % to 80 %. A table holds the slowest side state, internal energy is what
-the supplies give less half the load's CV2 on each edge, pin capacitance is charge over swing, and leakage
+the supplies give less the CV2 of each load that rises on the edge, pin capacitance is charge over swing, and leakage
 is the supplies' power in every legal state.
 
     python3 -m bowl.characterise [--corners tt,ss] [--out build/lib] [--verilog build/verilog] cells/NAME.py ...
@@ -244,6 +244,11 @@ def measure_timing(time, waves, vectors, copies, cell, pin, moved, sides, vdd, l
         supply = waves[f"i(vdd{copy})"]
         load = loads[load_index] * 1e-12
         result = {}
+        # the supply charges the load of every output that rises on the edge, whichever output is measured
+        rising = {"rise": sum(expression.value(tree, high_state) > expression.value(tree, low_state)
+                              for tree in functions.values()),
+                  "fall": sum(expression.value(tree, low_state) > expression.value(tree, high_state)
+                              for tree in functions.values())}
         for output in cell.outputs:
             after = waves[f"v(out{copy}_{output})"]
             first = expression.value(functions[output], low_state)
@@ -260,7 +265,8 @@ def measure_timing(time, waves, vectors, copies, cell, pin, moved, sides, vdd, l
                                              f"(side {side}, copy {copy})")
                 delay, transition = spice.edge(time, before, after, vdd, (rising_in, bool(level_after)), start, end)
                 drawn = -vdd * spice.integral(time, supply, start, end)
-                result.setdefault(output, {})[edge] = (delay, transition, drawn - load * vdd ** 2 / 2, bool(level_after))
+                internal = drawn - rising[edge] * load * vdd ** 2
+                result.setdefault(output, {})[edge] = (delay, transition, internal, bool(level_after))
         found[side_index, slew_index, load_index] = result
     return found
 

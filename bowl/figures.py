@@ -399,17 +399,18 @@ def benches(paths):
     if not cells:
         raise FiguresError("no logic cell among the descriptions")
     for cell in cells:
-        if not cell.kit:
+        if not cell.kits:
             raise FiguresError(f"{cell.name}: no KIT names its sky130_fd_sc_hd equivalent")
-    names = [LOAD] + [name for cell in cells for name in (cell.name, cell.kit) if name != LOAD]
+    names = [LOAD] + [name for cell in cells for name in [cell.name] + cell.kits if name != LOAD]
     netlists = extracted(list(dict.fromkeys(names)))
     found = []
     for cell in cells:
         found.append(Bench(cell, netlists[cell.name], netlists[LOAD], data_pins(cell), lef_area(LEF / f"{cell.name}.lef")))
-        kit, area = kit_cell(cell.kit)
-        pins = netlist_data_pins(netlists[cell.kit], cell.kit, kit.inputs)
-        found.append(Bench(kit, netlists[cell.kit], netlists[LOAD], pins, area, beside=cell.name))
-    return found, input_slew([cell.kit for cell in cells])
+        for name in cell.kits:
+            kit, area = kit_cell(name)
+            pins = netlist_data_pins(netlists[name], name, kit.inputs)
+            found.append(Bench(kit, netlists[name], netlists[LOAD], pins, area, beside=cell.name))
+    return found, input_slew([name for cell in cells for name in cell.kits])
 
 
 def figures(paths, requested=None):

@@ -145,6 +145,8 @@ def logic(cell):
     if cell.rows:
         return ordered(cell, cell.rows)
     candidates = place.orders(cell)
+    if not candidates:
+        raise place.PlaceError(f"{cell.name}: no order of its devices fits {cell.sites} sites")
     failures = []
     # An order that routes at all has routed within a few rounds, so every order gets a short trial
     # before any gets the whole budget

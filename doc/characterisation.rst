@@ -55,8 +55,9 @@ Power and capacitance
 ==================  ================================================================
 Figure              Definition in Liberty
 ==================  ================================================================
-internal energy     energy from VPWR over the output edge, less half the load's CV2,
-                    the mean over the side states
+internal energy     energy from VPWR over the input edge, less the CV2 of each output
+                    load that rises on it, the mean over the side states; a dual-rail
+                    cell's two outputs both carry the whole edge's energy
 pin capacitance     charge into the pin over the swing; the largest over the legal
                     states in which the pin moves
 leakage             the supplies' power in each legal state at gmin 1e-15 S, and

@@ -101,15 +101,15 @@ these landings.
 ===  ======  =========
 Pin  x       Track y
 ===  ======  =========
-A0   0.430   0.51
-A1   2.185   0.51
-S    0.805   1.53
-S_N  1.725   1.87
-Y    2.905   0.51
+A0   2.875   0.51
+A1   1.265   0.51
+S    1.495   1.19
+S_N  2.990   1.19
+Y    0.345   0.51
 ===  ======  =========
 
-We measured each of them with klayout.db on build/gds/bowl_ptm_1.gds
-(``make drawing``, 2026-12-19). Laid
+These are the li1 labels of build/gds/bowl_ptm_1.gds as drawn at seven
+sites (``make drawing``, 2026-12-20), read with gdstk. Laid
 along its track, every landing is at least m1.2 from each met1 shape of
 the cell that it does not touch.
 
@@ -136,9 +136,8 @@ The n row starts at 0.235 because the poly endcap (poly.8, 0.13) then ends
 at 0.105, and the flipped row below ends its own at -0.105, poly.2 (0.21)
 away. The p row mirrors this at the top. Every gate contact sits in the
 channel between the rows, licon.14 (0.19) from the n diffusion and licon.9
-(0.235) from the p diffusion. A description can widen a strip's
-contact-to-gate distance with PITCH, as bowl_ptm_1 does (0.46 in its first
-strip) to fit the select contacts.
+(0.235) from the p diffusion. A description that gives its own ROWS can
+widen a strip's contact-to-gate distance with PITCH.
 
 nfets go down to W = 0.36. Inside areaid.standardc, Magic extracts an nfet
 narrower than 0.42 as sky130_fd_pr__special_nfet_01v8 (and a narrow
@@ -147,6 +146,82 @@ generator writes those names, as for the 0.36 pass nfets in
 cells/bowl_ptm_1.spice. The kit models these devices only for L from 0.15
 to 0.18, and check_size in bowl/tech.py refuses a narrow device outside
 that range.
+
+Device order and width
+----------------------
+
+A description either gives the order of its devices in ROWS, as
+bowl_dly_1 does, or leaves it to bowl/place.py and gives only its width in
+SITES. Each n finger is stood over a p finger that shares its gate, which
+makes one continuous poly column with a single contact in the channel, or
+that shares both its diffusion nets, which makes a transmission gate whose
+column is split into two gate parts. For every such pairing, every order
+of the columns is chained left to right. A column is turned to share
+diffusion with the one before wherever it can, and a column that starts a
+strip is turned so that the next one can share with it.
+
+Each order is scored by the tracks it needs at each place of the row (a
+contact column, a gate column or the gap between two strips) against the
+tracks that place offers. A net needs a track wherever it has terminals on
+both sides, and a pin needs one more at the terminal place with the most
+room, for its landing. Every place offers the five met1 tracks and the li1
+tracks that the channel leaves:
+
+=======================================  ==========
+Place                                    li1 tracks
+=======================================  ==========
+gap between strips                       3
+contact column with one row empty        2
+contact column with two nets             1
+contact column linked from n to p        0
+gate column with one net                 2
+gate column with one row empty           1
+split gate column                        0
+=======================================  ==========
+
+A split column's two contacts are placed before routing and close the
+channel, so the orders are ranked by the tracks short over the whole row,
+then the worst shortfall at one place, the split columns, the total demand
+and the number of places, with ties broken by the rows' text. The six best
+orders that fit the cell's sites are routed in turn, each first for 25
+negotiation rounds and then, if none has routed, for the router's full
+budget of 100. An order that routes at all has so far routed within 25. The
+first order that routes is drawn, and it is written in the form of ROWS to
+build/cells/NAME.rows, which ``make views`` copies to cells/NAME.rows beside
+the schematic.
+
+The width is set by SITES. The room that the chosen order leaves over
+goes to every contact-to-gate step of the strips that hold more than one
+gate column, in whole steps of the router's 0.115 grid, and what remains
+centres the strips in the cell. ``python3 -m bowl.build --sites N`` draws a
+cell at another width, which is how the widths below were tried.
+
+The widths were tried with the generator of commit 895d05e, one
+``python3 -m bowl.build --only gds --sites N`` run for each cell and width:
+
+=============  ======  ===========================================================  =====
+Cell           Sites   Result                                                       Drawn
+=============  ======  ===========================================================  =====
+bowl_ptm_1     6       none of the four orders that fit routes
+bowl_ptm_1     7       the second order routes in round 16                          7
+bowl_xor2dr_1  10, 11  none of the six best orders routes
+bowl_xor2dr_1  12, 13  the second order routes in round 92, after the first order
+                       has spent its 100 rounds
+bowl_xor2dr_1  14      the first order routes in round 19                           14
+bowl_and2dr_1  9       no order fits, since the two muxes share no net and need
+                       three strips and ten sites at least
+bowl_and2dr_1  10-12   none of the six best orders routes
+bowl_and2dr_1  13      the first order routes in round 2                            13
+=============  ======  ===========================================================  =====
+
+At 12 and 13 sites the XOR takes about a minute to route on one core,
+which alone fills the drawing stage's 60 s, so it is drawn at 14 for now.
+At 12 and 13 the pass strip gets the same 0.345 contact-to-gate step and
+only the centring differs. The XOR is therefore two sites wider than the
+narrowest width that routes, until the router finds the 12-site route
+within the stage's time. bowl_ptm_1 was drawn at
+8 sites, with its order given and 0.46 steps in the pass strip, before the
+router's history kept pace with the present price.
 
 Markers
 -------
@@ -165,17 +240,17 @@ The picture is built, not committed. ``make picture`` draws bowl_ptm_1 if
 needed and runs doc/render.py, which renders build/gds/bowl_ptm_1.gds in
 the kit's KLayout colours (sky130A.lyp, every layer shown) into
 build/doc/bowl_ptm_1.png, 1600 px wide. What follows describes the image
-made by ``make picture`` on 2026-12-19.
+made by ``make picture`` on 2026-12-20.
 
-The cell is eight sites (3.68) wide. The blue met1 rails, labelled VPWR and
-VGND, run along the top and bottom edges with eight mcons each at the site
+The cell is seven sites (3.22) wide. The blue met1 rails, labelled VPWR and
+VGND, run along the top and bottom edges with seven mcons each at the site
 centres. The magenta box is the cell outline. The thin green n-well outline
 starts at 1.13 and stands out past both sides and the top, the white hvtp
 dither fills the same upper part inside the cell, and a thin red line at
 0.915 marks the top of nsdm. The green n diffusions lie along the bottom
-(the 0.36 pass strip on the left, the taller 0.42 inverter strip on the
+(the taller 0.42 inverter strip on the left, the 0.36 pass strip on the
 right) and the p diffusions mirror them along the top. Three red poly
-columns cross the rows. The two select columns are split, each with one
-gate contact in the lower half of the channel and one in the upper half,
-and the inverter's gate is continuous with a single contact. li1 and met1
+columns cross the rows. The inverter's gate is continuous with a single
+contact, and the two select columns are split, each with one gate contact
+in the lower half of the channel and one in the upper half. li1 and met1
 (dark blue) carry the signals through the channel.

@@ -12,7 +12,7 @@ if str(ROOT) not in sys.path:
 
 from bowl import describe, layout, lef  # noqa: E402
 
-DRAWN = ("bowl_ptm_1", "bowl_dly_1")
+DRAWN = ("bowl_ptm_1", "bowl_xor2dr_1", "bowl_and2dr_1", "bowl_dly_1")
 
 
 @pytest.fixture(scope="session")

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from bowl import characterise, describe, expression, liberty, spice
+from conftest import ROOT
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 NS = 1e-9
@@ -118,10 +119,26 @@ def dly_timing(cell, output):
 def test_measure_timing(dly):
     found = dly_timing(dly, OUTPUT)
     rise, fall = found[0, 0, 0]["Y"]["rise"], found[0, 0, 0]["Y"]["fall"]
-    load_energy = LOAD * 1e-12 * VDD ** 2 / 2
-    # triangles of 1 mA and 2 mA peak over 0.2 ns
-    assert rise == pytest.approx((0.1 * NS, 0.12 * NS, VDD * 1e-13 - load_energy, False), rel=1e-6)
+    load_energy = LOAD * 1e-12 * VDD ** 2
+    # triangles of 1 mA and 2 mA peak over 0.2 ns; the supply charges the load only as Y rises
+    assert rise == pytest.approx((0.1 * NS, 0.12 * NS, VDD * 1e-13, False), rel=1e-6)
     assert fall == pytest.approx((0.1 * NS, 0.12 * NS, VDD * 2e-13 - load_energy, True), rel=1e-6)
+
+
+def test_measure_timing_two_outputs_share_the_edge():
+    cell = describe.load(ROOT / "cells" / "bowl_xor2dr_1.py")
+    time = np.linspace(0, STOP, 4001)
+    falling = [(moment, VDD - volts) for moment, volts in OUTPUT]
+    # with A = 1, X falls and X_N rises as B rises
+    waves = {"v(in0_B)": drawn(time, INPUT), "v(out0_X)": drawn(time, OUTPUT), "v(out0_X_N)": drawn(time, falling),
+             "i(vdd0)": drawn(time, SUPPLY)}
+    found = characterise.measure_timing(time, waves, list(waves), [(0, 0, 0)], cell, "B", ("B", "B_N"),
+                                        [{"A": 1, "A_N": 0}], VDD, [LOAD], BACK, STOP)[0, 0, 0]
+    load_energy = LOAD * 1e-12 * VDD ** 2
+    for output in ("X", "X_N"):
+        assert found[output]["rise"][2] == pytest.approx(VDD * 1e-13 - load_energy, rel=1e-6)
+        assert found[output]["fall"][2] == pytest.approx(VDD * 2e-13 - load_energy, rel=1e-6)
+    assert found["X"]["rise"][3] is False and found["X_N"]["rise"][3] is True
 
 
 @pytest.mark.parametrize("output, words", [

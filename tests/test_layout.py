@@ -1,9 +1,11 @@
 import math
 
+import gdstk
 import klayout.db as db
 import pytest
 
 from bowl import lef, template
+from conftest import draw
 
 LI1, LI1_LABEL, LI1_PIN = (67, 20), (67, 5), (67, 16)
 MCON, MET1, MET1_LABEL, MET1_PIN = (67, 44), (68, 20), (68, 5), (68, 16)
@@ -168,7 +170,7 @@ def test_net_follows_mcon_licon_and_poly(tmp_path):
         drawing.under(LI1, "R", LI1_LABEL)
 
 
-@pytest.mark.parametrize("name", ["bowl_ptm_1", "bowl_dly_1"])
+@pytest.mark.parametrize("name", ["bowl_ptm_1", "bowl_xor2dr_1", "bowl_and2dr_1", "bowl_dly_1"])
 def test_every_signal_pin_has_track_access(library, name):
     drawing = Drawing(library[name].gds, name)
     met1 = drawing.region(MET1)
@@ -313,3 +315,20 @@ def test_lef_refuses_label_on_another_pins_shape(library, tmp_path):
     gds = relabel(entry.gds, tmp_path / "bowl_ptm_1.gds", entry.cell.name, "A0", (x, y))
     with pytest.raises(ValueError, match="A0"):
         lef.write(gds, entry.cell, tmp_path / "lef")
+
+
+# the order search and the negotiation both run in a fixed order, so a cell is drawn alike every time
+def contents(path):
+    cell = gdstk.read_gds(str(path)).top_level()[0]
+    polygons = sorted((polygon.layer, polygon.datatype, tuple(map(tuple, polygon.points.round(4).tolist())))
+                      for polygon in cell.polygons)
+    labels = sorted((label.layer, label.texttype, label.text, tuple(label.origin)) for label in cell.labels)
+    return cell.name, polygons, labels
+
+
+def test_xor_is_drawn_alike_twice(library, tmp_path):
+    again = draw("bowl_xor2dr_1", tmp_path)
+    first = contents(library["bowl_xor2dr_1"].gds)
+    assert first[1] and first[2]
+    assert contents(again.gds) == first
+    assert again.layout.rows == library["bowl_xor2dr_1"].layout.rows

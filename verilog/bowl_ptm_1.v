@@ -27,9 +27,9 @@ module bowl_ptm_1 (
 `endif
     assign Y = ~(S ? A1 : A0);
     specify
-        (A0 => Y) = (0.1675, 0.1457);
-        (A1 => Y) = (0.1685, 0.1457);
-        (S => Y) = (0.1625, 0.1749);
+        (A0 => Y) = (0.1613, 0.1372);
+        (A1 => Y) = (0.1615, 0.1378);
+        (S => Y) = (0.1544, 0.1666);
     endspecify
 endmodule
 `default_nettype wire
