@@ -11,7 +11,6 @@ from . import place, router, template
 from .geometry import Rect, Shape, groups, merged_area
 from .tech import LAYERS, RULES
 
-QUICK_ROUNDS = 25
 CHANNEL_LOW = RULES["licon.14"] + RULES["licon.1"] // 2
 CHANNEL_HIGH = RULES["licon.9"] + RULES["licon.1"] // 2
 
@@ -148,17 +147,14 @@ def logic(cell):
     if not candidates:
         raise place.PlaceError(f"{cell.name}: no order of its devices fits {cell.sites} sites")
     failures = []
-    # An order that routes at all has routed within a few rounds, so every order gets a short trial
-    # before any gets the whole budget
-    for rounds in (QUICK_ROUNDS, router.ROUNDS):
-        for rows in candidates:
-            try:
-                drawn = ordered(cell, rows, rounds)
-            except (place.PlaceError, router.RouteError) as problem:
-                failures.append(f"{place.rows_text(rows)}\n  {problem}")
-                continue
-            drawn.searched = True
-            return drawn
+    for rows in candidates:
+        try:
+            drawn = ordered(cell, rows)
+        except (place.PlaceError, router.RouteError) as problem:
+            failures.append(f"{place.rows_text(rows)}\n  {problem}")
+            continue
+        drawn.searched = True
+        return drawn
     raise router.RouteError("*", f"none of the {len(candidates)} least demanding orders routes:\n" + "\n".join(failures))
 
 

@@ -28,7 +28,10 @@ LICON = RULES["licon.1"]
 PAD_X = LICON + 2 * RULES["licon.8a"]      # poly over a gate contact
 PAD_Y = LICON + 2 * RULES["licon.8"]
 LI_PAD_Y = LICON + 2 * RULES["li.5"]
-LANDING = VIA_PAD                          # met1 of an mcon dropped on a pin from a track
+# A block router reaches a pin by an mcon, often with a via1 stacked on it, so the landing it keeps clear
+# holds the met1 of either, long side along the track
+VIA1_PAD = (RULES["via.1a"] + 2 * RULES["via.5a"], RULES["via.1a"] + 2 * RULES["via.4a"])
+LANDING = (max(VIA_PAD[0], VIA1_PAD[0]), max(VIA_PAD[1], VIA1_PAD[1]))
 
 SPACING = {"li1": RULES["li.3"], "met1": RULES["m1.2"], "mcon": RULES["ct.2"],
            "licon": RULES["licon.2"], "poly": RULES["poly.2"]}
@@ -138,7 +141,7 @@ class Router:
             return [("met1", Rect.centred(x, y, M1, M1))]
         if kind in ("via", "land"):
             x, y = self.xs[element[1]], self.ys[element[2]]
-            size = VIA_PAD if element[3] == "h" else VIA_PAD[::-1]
+            size = LANDING if kind == "land" else VIA_PAD if element[3] == "h" else VIA_PAD[::-1]
             return [("mcon", Rect.centred(x, y, MCON, MCON)), ("met1", Rect.centred(x, y, *size))]
         return contact_shapes(self.gates[element[1]], element[2], shift=element[3])
 
@@ -168,7 +171,10 @@ class Router:
             if owner and owner != gate.net:
                 return None
             owner = gate.net
-        if element[0] == "land" and self.ys[element[2]] not in self.tracks:
+        # a landing sits where a met1 track crosses a met2 track, on a site centre, so that the block's
+        # router can stack its via1 on the mcon
+        if element[0] == "land" and (self.ys[element[2]] not in self.tracks
+                                     or (self.xs[element[1]] - template.SITE // 2) % template.SITE):
             return None
         return owner
 
@@ -238,6 +244,27 @@ class Router:
 
     def finish(self):
         self.near = {element: list(self.conflicts[element] | {element}) for element in self.shapes}
+        # each grid node's moves: to a neighbour on its layer (the state reached, the element, the step and
+        # its direction), and through a via to the other layer
+        self.moves, self.drops = {}, {}
+        for kind in ("li", "m1"):
+            factor = MET1_FACTOR if kind == "m1" else 1
+            for ix in range(len(self.xs)):
+                for iy in range(len(self.ys)):
+                    moves = []
+                    for dx, dy, direction in ((1, 0, "x"), (-1, 0, "x"), (0, 1, "y"), (0, -1, "y")):
+                        jx, jy = ix + dx, iy + dy
+                        element = (kind, jx, jy)
+                        if 0 <= jx < len(self.xs) and 0 <= jy < len(self.ys) and self.owner.get(element) is not None:
+                            step = (abs(self.xs[jx] - self.xs[ix]) + abs(self.ys[jy] - self.ys[iy])) * factor
+                            moves.append((element + (direction,), element, step, direction))
+                    self.moves[kind, ix, iy] = moves
+                    other = ("m1" if kind == "li" else "li", ix, iy)
+                    if self.owner.get(other) is not None:
+                        self.drops[kind, ix, iy] = [(other + (way,), other, ("via", ix, iy, way)) for way in "hv"
+                                                    if self.owner.get(("via", ix, iy, way)) is not None]
+                    else:
+                        self.drops[kind, ix, iy] = []
 
     def usable(self, element, net):
         owner = self.owner.get(element)
@@ -261,18 +288,17 @@ class Router:
 
     def occupy(self, net, elements, step):
         """Add (step 1) or take back (step -1) a net's elements in the counts that prices read."""
-        own, own_cut = self.own.setdefault(net, {}), self.own_cut.setdefault(net, {})
+        own = self.own.setdefault(net, {})
         for element in elements:
             for other in self.near[element]:
                 self.total[other] = self.total.get(other, 0) + step
                 own[other] = own.get(other, 0) + step
-            for other in self.cut_conflicts[element]:
-                own_cut[other] = own_cut.get(other, 0) + step
 
     def price(self, element, net, history, present):
+        """History and the present price of every other net's element that this one would touch. A net's
+        own cuts are kept apart by barring them in its search."""
         others = self.total.get(element, 0) - self.own.get(net, {}).get(element, 0)
-        same_cut = self.own_cut.get(net, {}).get(element, 0)
-        return history.get(element, 0) + present * (others + same_cut)
+        return history.get(element, 0) + present * others
 
     def contacts_at(self, index, x, y):
         """Contacts of gate `index` whose li1 pad holds the li1 square centred at (x, y)."""
@@ -288,6 +314,7 @@ class Router:
         one that this net has already taken in this round is barred, since no later round would see it."""
         queue, best, back = [], {}, {}
         counter = itertools.count()
+        owner = self.owner
         prices = {}
         barred = set()
         for element in chosen:
@@ -298,8 +325,10 @@ class Router:
                 prices[element] = BARRED if element in barred else self.price(element, net, history, present)
             return prices[element]
 
+        inf = float("inf")
+
         def push(state, cost, previous):
-            if cost < best.get(state, float("inf")):
+            if cost < best.get(state, inf):
                 best[state] = cost
                 back[state] = previous
                 heapq.heappush(queue, (cost, next(counter), state))
@@ -324,25 +353,18 @@ class Router:
             # a terminal is reached through a last step that carries its element's price
             for goal, extra in want(kind, ix, iy, price):
                 push(("goal", goal), cost + extra, state)
-            for dx, dy, direction in ((1, 0, "x"), (-1, 0, "x"), (0, 1, "y"), (0, -1, "y")):
-                jx, jy = ix + dx, iy + dy
-                if not (0 <= jx < len(self.xs) and 0 <= jy < len(self.ys)):
+            node = (kind, ix, iy)
+            for following, element, step, direction in self.moves[node]:
+                if owner[element] not in ("", net):
                     continue
-                element = (kind, jx, jy)
-                if not self.usable(element, net):
-                    continue
-                step = abs(self.xs[jx] - self.xs[ix]) + abs(self.ys[jy] - self.ys[iy])
-                step *= MET1_FACTOR if kind == "m1" else 1
                 if heading is not None and heading != direction:
                     step += BEND_COST
-                push((kind, jx, jy, direction), cost + step + price(element), state)
-            other = "m1" if kind == "li" else "li"
-            if self.usable((other, ix, iy), net):
-                for way in "hv":
-                    via = ("via", ix, iy, way)
-                    if self.usable(via, net):
-                        extra = price(via) + price((other, ix, iy))
-                        push((other, ix, iy, way), cost + VIA_COST + extra, state)
+                # a price is never negative, so a step that can't beat the best known skips it
+                if cost + step < best.get(following, inf):
+                    push(following, cost + step + price(element), state)
+            for following, other, via in self.drops[node]:
+                if owner[other] in ("", net) and owner[via] in ("", net) and cost + VIA_COST < best.get(following, inf):
+                    push(following, cost + VIA_COST + price(via) + price(other), state)
         return None, None
 
     def route_net(self, net, history, present):
@@ -383,19 +405,24 @@ class Router:
                             starts.append((("li", ix, iy, None),
                                            CONTACT_COST + self.price(contact, net.name, history, present)))
 
+            stripes = set(self.under([(stripe.layer, stripe.rect) for stripe in pending]))
+            contacts = {}
+            for index, gate in gates:
+                if index != first:
+                    for ix in range(len(self.xs)):
+                        if self.xs[ix] - gate.x in SHIFTS:
+                            for iy in range(len(self.ys)):
+                                contacts.setdefault((ix, iy), []).extend(
+                                    contact for contact in self.contacts_at(index, self.xs[ix], self.ys[iy])
+                                    if self.usable(contact, net.name))
+
             def want(kind, ix, iy, price):
                 """Terminals that this node reaches, each with the price of the last step to it."""
-                layer = "li1" if kind == "li" else "met1"
-                square = self.shapes[(kind, ix, iy)][0][1]
-                if any(stripe.layer == layer and stripe.rect.overlaps(square) for stripe in pending):
+                if (kind, ix, iy) in stripes:
                     return [(("stripe",), 0)]
                 found = []
                 if kind == "li":
-                    for index, gate in gates:
-                        if index != first:
-                            found += [(("gate", contact), CONTACT_COST + price(contact))
-                                      for contact in self.contacts_at(index, self.xs[ix], self.ys[iy])
-                                      if self.usable(contact, net.name)]
+                    found += [(("gate", contact), CONTACT_COST + price(contact)) for contact in contacts.get((ix, iy), ())]
                     if needs_access:
                         if self.usable(("land", ix, iy, "h"), net.name):
                             found.append((("land", ix, iy, "h"), price(("land", ix, iy, "h"))))
@@ -430,14 +457,15 @@ class Router:
         element grows with the present price, so that it keeps steering once sharing has become dear."""
         rounds = rounds or ROUNDS
         history, routes = {}, {}
-        self.total, self.own, self.own_cut = {}, {}, {}
+        self.total, self.own = {}, {}
         present = PRESENT_START
         order = sorted(self.nets, key=lambda name: (-(len(self.nets[name].stripes) + len(self.nets[name].gates)), name))
         for round_ in range(1, rounds + 1):
             for name in order:
-                self.occupy(name, routes.get(name, ()), -1)
+                before = routes.get(name, set())
                 routes[name] = self.route_net(self.nets[name], history, present)
-                self.occupy(name, routes[name], 1)
+                self.occupy(name, before - routes[name], -1)
+                self.occupy(name, routes[name] - before, 1)
             clashes = self.clashes(routes)
             if not clashes:
                 return self.result(routes, round_)

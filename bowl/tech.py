@@ -71,6 +71,9 @@ RULES = {
     "m1.4": 30,             # met1 enclosure of mcon
     "m1.5": 60,             # met1 enclosure of mcon, two opposite sides
     "m1.6": 83000,          # met1 area, nm2
+    "via.1a": 150,          # via1 size
+    "via.4a": 55,           # met1 enclosure of via1
+    "via.5a": 85,           # met1 enclosure of via1, two opposite sides
 }
 
 # Model ranges of the combined library, W and L in um

@@ -42,4 +42,4 @@ yinvp   pfet_01v8_hvt  X_N    my    VPWR    {inv_wp}   {inv_l}   1
 """
 
 # the device order is left to the generator
-SITES = 13
+SITES = 12

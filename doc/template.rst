@@ -27,8 +27,8 @@ mcon           0.17 square at every site centre, x = 0.23 + 0.46 k      ct.1
 =============  =======================================================  ===================
 
 The rail width comes from the first routing track. A pin landing on the
-track at y = 0.51 is 0.23 tall and reaches down to 0.395, while the rail
-ends at 0.24. The 0.155 between them is just over m1.2 (0.14).
+track at y = 0.51 is 0.26 tall and reaches down to 0.38, while the rail
+ends at 0.24. The 0.14 between them is m1.2.
 
 Wells and implants
 ------------------
@@ -89,9 +89,16 @@ Pins are drawn in li1, and in-cell wiring uses li1 and met1 only. met1
 tracks sit at y = 0.17 + 0.34 k. The tracks at 0.17 and 2.21 lie under the
 rails and are lost, and five remain: 0.51, 0.85, 1.19, 1.53 and 1.87. The
 in-cell router (bowl/router.py) takes every pin to a point on one of these
-tracks where an mcon fits with a 0.29 by 0.23 met1 landing (ct.1 with m1.5
-at the ends and m1.4 at the sides) that clears all other in-cell met1 by
-m1.2. The landing is kept clear for the block router but not drawn, and
+tracks, at a site centre (x = 0.23 + 0.46 k) where the block's vertical met2
+tracks run. There an mcon fits with a 0.32 by 0.26 met1 landing that clears
+all other in-cell met1 by m1.2. The landing holds the met1 of an mcon (ct.1
+with m1.5 at the ends and m1.4 at the sides, 0.29 by 0.23) and of a via1
+stacked on it (via.1a with via.5a at the ends and via.4a at the sides, 0.32
+by 0.26), so that the block's router can drop straight from met2 to the
+pin. With the earlier landings (0.29 by 0.23, anywhere along a track),
+OpenROAD's detailed router left 11 to 14 met1 spacing faults and shorts at
+the XOR's inputs in the routed block. The landing is kept clear for the
+block router but not drawn, and
 the pin's li1 label marks it. The met1 that wires a pin inside the cell
 belongs to the pin too: it carries met1 pin shapes with the pin's label, and
 the LEF lists it in the pin beside the li1, so that the block's router may
@@ -183,10 +190,9 @@ A split column's two contacts are placed before routing and close the
 channel, so the orders are ranked by the tracks short over the whole row,
 then the worst shortfall at one place, the split columns, the total demand
 and the number of places, with ties broken by the rows' text. The six best
-orders that fit the cell's sites are routed in turn, each first for 25
-negotiation rounds and then, if none has routed, for the router's full
-budget of 100. An order that routes at all has so far routed within 25. The
-first order that routes is drawn, and it is written in the form of ROWS to
+orders that fit the cell's sites are routed in turn, each with the router's
+budget of 100 negotiation rounds. The first order that routes is drawn, and
+it is written in the form of ROWS to
 build/cells/NAME.rows, which ``make views`` copies to cells/NAME.rows beside
 the schematic.
 
@@ -196,32 +202,7 @@ gate column, in whole steps of the router's 0.115 grid, and what remains
 centres the strips in the cell. ``python3 -m bowl.build --sites N`` draws a
 cell at another width, which is how the widths below were tried.
 
-The widths were tried with the generator of commit 895d05e, one
-``python3 -m bowl.build --only gds --sites N`` run for each cell and width:
-
-=============  ======  ===========================================================  =====
-Cell           Sites   Result                                                       Drawn
-=============  ======  ===========================================================  =====
-bowl_ptm_1     6       none of the four orders that fit routes
-bowl_ptm_1     7       the second order routes in round 16                          7
-bowl_xor2dr_1  10, 11  none of the six best orders routes
-bowl_xor2dr_1  12, 13  the second order routes in round 92, after the first order
-                       has spent its 100 rounds
-bowl_xor2dr_1  14      the first order routes in round 19                           14
-bowl_and2dr_1  9       no order fits, since the two muxes share no net and need
-                       three strips and ten sites at least
-bowl_and2dr_1  10-12   none of the six best orders routes
-bowl_and2dr_1  13      the first order routes in round 2                            13
-=============  ======  ===========================================================  =====
-
-At 12 and 13 sites the XOR takes about a minute to route on one core,
-which alone fills the drawing stage's 60 s, so it is drawn at 14 for now.
-At 12 and 13 the pass strip gets the same 0.345 contact-to-gate step and
-only the centring differs. The XOR is therefore two sites wider than the
-narrowest width that routes, until the router finds the 12-site route
-within the stage's time. bowl_ptm_1 was drawn at
-8 sites, with its order given and 0.46 steps in the pass strip, before the
-router's history kept pace with the present price.
+WIDTHS_TABLE
 
 Markers
 -------

@@ -16,13 +16,13 @@ MACRO bowl_dly_1
     PORT
       LAYER li1 ;
         RECT 0.345 0.255 0.515 0.425 ;
-        RECT 0.260 0.425 0.515 0.585 ;
-        RECT 0.260 0.585 0.430 0.595 ;
+        RECT 0.145 0.425 0.515 0.585 ;
+        RECT 0.145 0.585 0.430 0.595 ;
       LAYER met1 ;
-        RECT 0.200 0.395 0.490 0.625 ;
-        RECT 0.260 0.625 0.430 1.700 ;
+        RECT 0.085 0.395 0.375 0.625 ;
+        RECT 0.145 0.625 0.315 1.700 ;
         RECT 0.660 1.670 0.950 1.700 ;
-        RECT 0.260 1.700 0.950 1.870 ;
+        RECT 0.145 1.700 0.950 1.870 ;
         RECT 0.660 1.870 0.950 1.900 ;
     END
   END A
@@ -32,14 +32,13 @@ MACRO bowl_dly_1
     PORT
       LAYER li1 ;
         RECT 1.785 0.280 1.955 0.425 ;
-        RECT 1.640 0.425 1.955 0.515 ;
-        RECT 1.640 0.515 2.040 0.595 ;
-        RECT 1.785 0.595 2.040 0.690 ;
-        RECT 1.870 0.690 2.040 0.765 ;
-        RECT 1.870 0.765 2.070 0.935 ;
+        RECT 1.525 0.425 1.955 0.515 ;
+        RECT 1.525 0.515 2.070 0.595 ;
+        RECT 1.785 0.595 2.070 0.690 ;
+        RECT 1.900 0.690 2.070 0.765 ;
       LAYER met1 ;
-        RECT 1.840 0.735 2.130 0.965 ;
-        RECT 1.900 0.965 2.070 1.415 ;
+        RECT 1.840 0.565 2.130 0.795 ;
+        RECT 1.900 0.795 2.070 1.415 ;
         RECT 1.840 1.415 2.130 1.645 ;
     END
   END Y
@@ -79,22 +78,13 @@ MACRO bowl_dly_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.805 0.255 0.975 0.420 ;
-        RECT 0.805 0.420 1.010 0.425 ;
-        RECT 0.805 0.425 1.120 0.585 ;
-        RECT 0.915 0.585 1.120 0.590 ;
-        RECT 0.950 0.590 1.120 0.595 ;
-        RECT 2.245 0.935 2.415 1.105 ;
-        RECT 1.525 1.105 2.415 1.275 ;
         RECT 0.000 -0.085 2.760 0.085 ;
         RECT 2.245 0.085 2.415 0.610 ;
-        RECT 1.295 0.085 1.465 0.765 ;
-        RECT 1.180 0.765 1.465 0.935 ;
-        RECT 1.180 0.935 1.350 1.105 ;
-        RECT 1.105 1.105 1.350 1.240 ;
-        RECT 1.035 1.240 1.350 1.275 ;
-        RECT 1.035 1.275 1.280 1.410 ;
-        RECT 1.035 1.410 1.205 1.570 ;
+        RECT 0.950 1.190 1.120 1.215 ;
+        RECT 0.950 1.215 1.155 1.240 ;
+        RECT 0.950 1.240 1.205 1.360 ;
+        RECT 1.000 1.360 1.205 1.385 ;
+        RECT 1.035 1.385 1.205 1.570 ;
         RECT 1.900 1.445 2.070 1.535 ;
         RECT 1.840 1.535 2.070 1.665 ;
         RECT 1.785 1.665 2.070 1.700 ;
@@ -105,9 +95,19 @@ MACRO bowl_dly_1
         RECT 0.720 1.770 0.975 1.870 ;
         RECT 0.750 1.870 0.975 1.905 ;
         RECT 0.805 1.905 0.975 2.100 ;
-        RECT 1.265 1.770 1.435 1.785 ;
-        RECT 1.180 1.785 1.435 1.955 ;
-        RECT 1.265 1.955 1.435 2.100 ;
+        RECT 0.805 0.255 0.975 0.420 ;
+        RECT 0.805 0.420 1.010 0.425 ;
+        RECT 0.805 0.425 1.235 0.585 ;
+        RECT 0.915 0.585 1.235 0.590 ;
+        RECT 0.950 0.590 1.235 0.595 ;
+        RECT 1.065 0.595 1.235 0.850 ;
+        RECT 1.065 0.850 1.580 0.935 ;
+        RECT 1.065 0.935 1.955 1.020 ;
+        RECT 1.410 1.020 1.955 1.105 ;
+        RECT 1.785 1.105 1.955 1.265 ;
+        RECT 1.410 1.105 1.580 1.770 ;
+        RECT 1.265 1.770 1.580 1.940 ;
+        RECT 1.265 1.940 1.435 2.100 ;
         RECT 0.420 0.785 0.825 0.935 ;
         RECT 0.345 0.935 0.825 0.955 ;
         RECT 0.345 0.955 0.590 1.105 ;
@@ -115,14 +115,8 @@ MACRO bowl_dly_1
         RECT 2.245 1.495 2.415 2.295 ;
         RECT 0.000 2.295 2.760 2.465 ;
       LAYER met1 ;
-        RECT 0.890 0.395 1.180 0.425 ;
-        RECT 0.890 0.425 1.350 0.625 ;
-        RECT 1.180 0.625 1.350 1.105 ;
-        RECT 1.495 1.045 1.725 1.105 ;
-        RECT 1.180 1.105 1.725 1.275 ;
-        RECT 1.495 1.275 1.725 1.335 ;
-        RECT 1.180 1.275 1.350 1.755 ;
-        RECT 1.120 1.755 1.410 1.985 ;
+        RECT 0.950 0.240 1.120 1.160 ;
+        RECT 0.890 1.160 1.180 1.390 ;
   END
 END bowl_dly_1
 

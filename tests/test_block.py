@@ -8,8 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "build" / "block"
-RESULTS = BLOCK / "results" / "bowl" / "bowl_mux4" / "base"
-SOURCE = ROOT / "flow" / "block" / "bowl_mux4.v"
+RESULTS = BLOCK / "results" / "bowl" / "bowl_column" / "base"
+SOURCE = ROOT / "flow" / "block" / "bowl_column.v"
 
 # cells that the flow places on its own
 PHYSICAL = ("bowl_tap_1", "bowl_fill_1", "bowl_fill_2", "bowl_fill_4")

@@ -12,7 +12,8 @@ MCON, MET1, MET1_LABEL, MET1_PIN = (67, 44), (68, 20), (68, 5), (68, 16)
 LICON, POLY = (66, 44), (66, 20)
 TRACKS = (510, 850, 1190, 1530, 1870)
 CUT = 170                                # mcon
-LANDING = (290, 230)                     # met1 over an mcon, long side along the track
+LANDING = (320, 260)                     # met1 of an mcon with a via1 on it, long side along the track
+SITE, SITE_CENTRE = 460, 230
 MET1_SPACE = 140                         # m1.2
 
 
@@ -72,7 +73,7 @@ def gap(first, second):
 
 # pin access
 def access_points(pin, others, tracks=TRACKS):
-    """Centres on a met1 track where an mcon fits inside the pin's li1 and its met1 landing keeps
+    """Site centres on a met1 track where an mcon fits inside the pin's li1 and its met1 landing keeps
     m1.2 from every met1 shape in `others`."""
     if pin.is_empty():
         raise ValueError("the pin has no li1")
@@ -84,7 +85,8 @@ def access_points(pin, others, tracks=TRACKS):
     for y in tracks:
         if y - half < area.bottom or y + half > area.top:
             continue
-        for x in range(area.left + half, area.right - half + 1, 5):
+        first = area.left + half + (SITE_CENTRE - area.left - half) % SITE
+        for x in range(first, area.right - half + 1, SITE):
             square = db.Region(db.Box(x - half, y - half, x + half, y + half))
             if not (square - pin).is_empty():
                 continue
@@ -98,42 +100,44 @@ def square_pin(x, y):
     return db.Region(db.Box(x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2))
 
 
-# the landing around (1000, 850) spans x 855 to 1145 and y 735 to 965
+# the landing around (1150, 850) spans x 990 to 1310 and y 720 to 980
 def test_access_landing_just_clear():
-    pin = square_pin(1000, 850)
-    right, above = db.Box(1285, 700, 1500, 1000), db.Box(800, 1105, 1200, 1300)
-    assert access_points(pin, db.Region([right, above])) == [(1000, 850)]
-    assert access_points(pin, db.Region([above, right])) == [(1000, 850)]
+    pin = square_pin(1150, 850)
+    right, above = db.Box(1450, 700, 1700, 1000), db.Box(900, 1120, 1300, 1300)
+    assert access_points(pin, db.Region([right, above])) == [(1150, 850)]
+    assert access_points(pin, db.Region([above, right])) == [(1150, 850)]
 
 
 @pytest.mark.parametrize("close, clear", [
-    (db.Box(1280, 700, 1500, 1000), db.Box(800, 1105, 1200, 1300)),
-    (db.Box(800, 1100, 1200, 1300), db.Box(1285, 700, 1500, 1000)),
+    (db.Box(1445, 700, 1700, 1000), db.Box(900, 1120, 1300, 1300)),
+    (db.Box(900, 1115, 1300, 1300), db.Box(1450, 700, 1700, 1000)),
 ])
 def test_access_landing_5nm_closer(close, clear):
-    pin = square_pin(1000, 850)
+    pin = square_pin(1150, 850)
     assert access_points(pin, db.Region([close, clear])) == []
     assert access_points(pin, db.Region([clear, close])) == []
 
 
 def test_access_corner_gap_is_euclidean():
     # 100 nm each way from the landing's corner is 141 nm, 95 nm each way is 134 nm
-    pin = square_pin(1000, 850)
-    assert access_points(pin, db.Region([db.Box(1245, 1065, 1400, 1200)])) == [(1000, 850)]
-    assert access_points(pin, db.Region([db.Box(1240, 1060, 1400, 1200)])) == []
+    pin = square_pin(1150, 850)
+    assert access_points(pin, db.Region([db.Box(1410, 1080, 1600, 1200)])) == [(1150, 850)]
+    assert access_points(pin, db.Region([db.Box(1405, 1075, 1600, 1200)])) == []
 
 
 def test_access_blocked_by_the_rail():
-    # on the lowest track the landing clears the VGND rail by 155 nm, and by 95 nm once the rail grows
-    pin = square_pin(1000, 510)
-    assert access_points(pin, db.Region([db.Box(0, -240, 2000, 240)])) == [(1000, 510)]
-    assert access_points(pin, db.Region([db.Box(0, -240, 2000, 300)])) == []
+    # on the lowest track the landing clears the VGND rail by exactly m1.2, and by 135 nm once the rail grows
+    pin = square_pin(1150, 510)
+    assert access_points(pin, db.Region([db.Box(0, -240, 2000, 240)])) == [(1150, 510)]
+    assert access_points(pin, db.Region([db.Box(0, -240, 2000, 245)])) == []
 
 
-def test_access_pin_off_every_track():
-    assert access_points(square_pin(1000, 680), db.Region()) == []
-    narrow = db.Region(db.Box(915, 300, 1080, 2000))
+def test_access_pin_off_every_track_or_site_centre():
+    assert access_points(square_pin(1150, 680), db.Region()) == []
+    assert access_points(square_pin(1000, 850), db.Region()) == []
+    narrow = db.Region(db.Box(1065, 300, 1230, 2000))
     assert access_points(narrow, db.Region()) == []
+    assert access_points(db.Region(db.Box(1065, 300, 1235, 2000)), db.Region()) == [(1150, y) for y in TRACKS]
 
 
 def test_access_pin_without_li1():

@@ -1,18 +1,23 @@
-export DESIGN_NAME = bowl_mux4
+export DESIGN_NAME = bowl_column
 export PLATFORM = bowl
 
 BLOCK_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
-export VERILOG_FILES = $(BLOCK_DIR)bowl_mux4.v
+export VERILOG_FILES = $(BLOCK_DIR)bowl_column.v
 export SDC_FILE = $(BLOCK_DIR)constraint.sdc
 
 # The netlist is already our cells, so Yosys only copies it in; the flow then reads it as 1_synth.odb
 export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
 export POST_SYNTH_TCL = $(BLOCK_DIR)dont_touch.tcl
 
-# Die and core on the met1 and li1 track grids: x on 0.46 um sites, y on 0.34 um tracks, 40 sites
-# by 6 rows of core
-export DIE_AREA = 0 0 27.60 23.80
-export CORE_AREA = 4.60 4.76 23.00 19.04
+# Die and core on the met1 and li1 track grids: x on 0.46 um sites, y on 0.34 um tracks, 60 sites
+# by 8 rows of core
+export DIE_AREA = 0 0 36.80 28.56
+export CORE_AREA = 4.60 4.76 32.20 23.80
+
+# A site of room on either side of every cell, so that the block's router reaches pins at a cell's
+# side without meeting the neighbour's in-cell met1
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # The netlist must come out as it went in
 export GPL_TIMING_DRIVEN = 0

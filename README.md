@@ -39,7 +39,7 @@ which CI prints after every run. The specification's part of the configuration,
 |---|---|---|
 | bowl_ptm_1 | Y = !(S ? A1 : A0), with S and S_N a complementary pair | 7 |
 | bowl_xor2dr_1 | X = A ^ B, X_N = !(A ^ B), with A, A_N and B, B_N complementary pairs | 14 |
-| bowl_and2dr_1 | X = A & B, X_N = !(A & B), with A, A_N and B, B_N complementary pairs | 13 |
+| bowl_and2dr_1 | X = A & B, X_N = !(A & B), with A, A_N and B, B_N complementary pairs | 12 |
 | bowl_dly_1 | Y = !A through a transmission gate held on | 6 |
 | bowl_tap_1 | ties the n-well to VPWR and the substrate to VGND | 1 |
 | bowl_fill_1, _2, _4 | wells, implants and rails | 1, 2, 4 |
