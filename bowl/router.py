@@ -1,13 +1,4 @@
-"""In-cell router for li1 and met1, over the channel between the n and p rows and the rows themselves.
-
-The cell is covered by a grid of elements: li1 and met1 squares, mcon vias, poly contacts on the gate
-columns, and the met1 landings where the block's router will reach each pin. Any two elements whose
-shapes would break a spacing rule conflict. Nets are routed by Lee searches and then negotiated: every
-round rips up and reroutes each net, with a rising price on elements that more than one net wants, until
-no two nets conflict. Gate poly stays in its column and carries the gate across the channel, so the
-router only chooses where a net first contacts it. A net that can reach none of its terminals, or a
-conflict left after the last round, is raised with the net's name.
-"""
+"""In-cell router for li1 and met1: grid searches negotiated until no two nets clash."""
 
 import bisect
 import heapq
@@ -21,7 +12,9 @@ from .geometry import Rect, Shape
 from .tech import RULES
 
 LI = RULES["li.1"]
-M1 = 170                                   # met1 wire
+# met1 wire squares take the li1 and mcon size rather than m1.1 (140): the grid steps and the element
+# conflicts were laid out for 170 nm squares, and a narrower wire has not been tried
+M1 = 170
 MCON = RULES["ct.1"]
 VIA_PAD = (MCON + 2 * RULES["m1.5"], MCON + 2 * RULES["m1.4"])   # met1 over an mcon, long side either way
 LICON = RULES["licon.1"]

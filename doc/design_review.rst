@@ -7,15 +7,18 @@ architecture* changed the plan. The first table keeps those findings with the
 test or run that covers each one today. Where that test belongs to a part that
 is not built yet, the table names the part. The second table holds four cases
 that were filed later against the plan. Each one is decided by a stage count
-from the plan or by one short ngspice run on what exists now.
+from the plan or by one short ngspice run. The third table holds the findings
+of the first review of what had landed, after the first cells, the Liberty
+views and the routed block.
 
 Runs
 ----
 
-Every measured figure on this page comes from one of these runs. All of them
-were made on 2026-12-19 at commit 0fe0c7a, from the repository root except
-run B, which ran in a copy of it. Runs C and D used the GDS that
-``make library`` had drawn into build/gds.
+Every measured figure on this page comes from one of these runs, made from
+the repository root except run B, which ran in a copy of it. Runs C and D
+used the GDS that ``make library`` had drawn into build/gds. Runs A to D
+were made on 2026-12-19 at commit 0fe0c7a, when bowl_ptm_1 was drawn at eight
+sites with its order given, and their figures belong to that drawing.
 
 .. list-table::
    :header-rows: 1
@@ -43,6 +46,13 @@ run B, which ran in a copy of it. Runs C and D used the GDS that
      - ``signoff extract signoff/bowl.toml bowl_ptm_1``, then
        ``ngspice -b benches/second_review_ptm.sp``
      - The figures under `The bowl_ptm_1 bench`_.
+   * - E
+     - ``make block``, then ``signoff run signoff/bowl.toml --only routed``,
+       on 2026-12-20 at commit RUN_E_COMMIT
+     - The block of flow/block (bowl_column: four bowl_and2dr_1, four
+       bowl_xor2dr_1, four bowl_ptm_1 and eight bowl_dly_1, with taps and
+       fill) routes with no violation from OpenROAD's detailed router, and
+       the routed check passes: RUN_E_RESULT
 
 Findings of the design review
 -----------------------------
@@ -66,12 +76,12 @@ Findings of the design review
        pure function tested on a committed table, and the optimum proof
        simulates only the chosen point and its neighbours. The budget table
        has a row for every CI stage.
-     - .ci/run prints the time of each stage that ``make check`` runs (unit
-       tests, drawing every cell, the whole signoff run with its fault
-       copies) against its bound, and lists characterisation, the routed
-       block and ``make check-tune`` as not built. A stage over its bound,
-       or a total over 58 minutes, fails CI. The loop's own stages come
-       with the tuning loop.
+     - .ci/run prints the time of each stage that ``make check`` runs
+       (drawing every cell, extraction and characterisation at tt and ss,
+       the routed block, unit tests, and the whole signoff run with its
+       fault copies) against its bound, and lists ``make check-tune`` as
+       not built. A stage over its bound, or a total over 58 minutes, fails
+       CI. The loop's own stages come with the tuning loop.
    * - 2
      - Ranking fault can go uncaught. At tt and ss, ss gave the larger spread
        for every candidate, so ranking on the least or the greatest spread
@@ -106,11 +116,8 @@ Findings of the design review
      - bowl_fill_1, bowl_fill_2, bowl_fill_4 and bowl_tap_1 are drawn and
        pass drc, abutment and lvs (run C). flow/platform names the fill
        cells in FILL_CELLS, and signoff's routed check passes on the block
-       of flow/block (``make block``, then ``signoff run
-       signoff/bowl.toml --only routed``, 2026-12-19: Magic and KLayout
-       find no violation and 44 devices match). That block holds the row
-       cells drawn so far. The (4,2) counter's block waits for the
-       dual-rail cells.
+       of flow/block, the partial products and (4,2) counter of one
+       multiplier column (run E).
    * - 5
      - The flow rewrites the balanced netlist. With the flow's defaults,
        timing-driven placement removes buffers, port buffering inserts them
@@ -148,8 +155,9 @@ Findings of the design review
        included. Liberty's leakage stays supplies-only, as signoff compares
        it.
      - tests/test_figures.py runs bowl_ptm_1 in the state A0 = 1, A1 = 0,
-       S = 1, S_N = 0 and compares the sleep leakage that doc/cells.csv
-       reports with the V times I of every source, from an operating
+       S = 1, S_N = 0 and compares the sleep leakage that bowl.figures
+       takes for that state (doc/cells.csv reports the mean over the legal
+       states) with the V times I of every source, from an operating
        point written apart in the test, each source within 2 %. That run
        also showed that most of the held-input current in the finding is
        ngspice's default gmin (1e-12 S) across reversed junctions: at
@@ -252,9 +260,8 @@ Cases filed against the plan
        arcs check compares it. The unit test of this figure takes an edge on
        which a held pin carries charge (this one) and a sum worked out apart
        from the bench.
-     - characterisation. doc/cells.csv follows the rule (on this edge it
-       gives 11.30 fJ), and tests/test_figures.py recomputes one edge's
-       energy from the written waves.
+     - characterisation. doc/cells.csv follows the rule, and
+       RUN_CASE3_TEST
    * - 4
      - The comparison charges Bowl for cells that are not in the counter.
        The routed Bowl block also holds one of every other row cell, so its

@@ -9,9 +9,9 @@ edges are at the same heights in every cell. Any two cells can therefore
 abut, and a row flipped about a rail shares that rail with its neighbour.
 The template is bowl/template.py, with every rule value in bowl/tech.py
 under the kit's rule name. Lengths below are in um, with y measured up from
-the cell's bottom edge. The rail, well and implant values are the code's,
-and they match what we measured with klayout.db on every cell's GDS after
-``make library``.
+the cell's bottom edge. The rail, well, implant and marker values are the
+code's, and tests/test_template.py reads them back with klayout.db from
+every cell's GDS as drawn, against the tables below.
 
 Site and rails
 --------------
@@ -40,8 +40,8 @@ which keeps it difftap.8 (0.18) inside. The well runs 0.19 past both cell
 sides and past the top, so the wells of abutting cells and of the flipped
 row above overlap into one, and a p diffusion at the end of a row is still
 enclosed by more than difftap.8. sky130_fd_sc_hd has the same 0.19
-overhang and 0.48 rails (measured on sky130_fd_sc_hd__inv_1 in the kit's
-GDS).
+overhang and 0.48 rails, which tests/test_template.py also reads from
+sky130_fd_sc_hd__inv_1 in the kit's GDS.
 
 ==========  ==============================  ==============================  ===========
 Layer       Logic and fill cells            bowl_tap_1                      Rule
