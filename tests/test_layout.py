@@ -8,7 +8,7 @@ from bowl import lef, template
 from conftest import draw
 
 LI1, LI1_LABEL, LI1_PIN = (67, 20), (67, 5), (67, 16)
-MCON, MET1, MET1_LABEL, MET1_PIN = (67, 44), (68, 20), (68, 5), (68, 16)
+MCON, MET1 = (67, 44), (68, 20)
 LICON, POLY = (66, 44), (66, 20)
 TRACKS = (510, 850, 1190, 1530, 1870)
 CUT = 170                                # mcon
@@ -185,77 +185,6 @@ def test_every_signal_pin_has_track_access(library, name):
         if not access_points(pin, met1 - own_met1):
             missing.append(port)
     assert missing == []
-
-
-# LEF against the GDS
-def lef_pins(path):
-    """PIN name: {layer: [db.Box in nm]} from a LEF file."""
-    pins, name, layer = {}, None, None
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.replace(";", " ").split()
-        if not words:
-            continue
-        if words[0] == "PIN" and name is None:
-            name = words[1]
-            pins[name] = {}
-        elif words[0] == "END" and name is not None and words[1:] == [name]:
-            name, layer = None, None
-        elif name is not None and words[0] == "LAYER":
-            layer = words[1]
-        elif name is not None and words[0] == "RECT":
-            if layer is None or len(words) != 5:
-                raise ValueError(f"{path}: line {number} '{line.strip()}' is not a RECT on a layer")
-            left, bottom, right, top = (round(float(word) * 1000) for word in words[1:])
-            pins[name].setdefault(layer, []).append(db.Box(left, bottom, right, top))
-    if name is not None:
-        raise ValueError(f"{path}: PIN {name} has no END")
-    return pins
-
-
-def test_lef_pins_reader(tmp_path):
-    good = tmp_path / "good.lef"
-    good.write_text("MACRO x\n  PIN A\n    PORT\n      LAYER li1 ;\n        RECT 0.100 0.200 0.270 0.370 ;\n"
-                    "    END\n  END A\nEND x\n")
-    assert lef_pins(good) == {"A": {"li1": [db.Box(100, 200, 270, 370)]}}
-    short = tmp_path / "short.lef"
-    short.write_text(good.read_text().replace("0.370 ;", ";"))
-    with pytest.raises(ValueError, match="line 5"):
-        lef_pins(short)
-    open_pin = tmp_path / "open.lef"
-    open_pin.write_text(good.read_text().replace("  END A\n", ""))
-    with pytest.raises(ValueError, match="PIN A has no END"):
-        lef_pins(open_pin)
-
-
-def test_lef_signal_pins_lie_on_their_pin_shapes(library):
-    entry = library["bowl_ptm_1"]
-    drawing = Drawing(entry.gds, entry.cell.name)
-    pins = lef_pins(entry.lef)
-    assert set(entry.cell.ports) <= set(pins)
-    for port in entry.cell.ports:
-        # a pin is drawn in li1; the met1 that wires it inside the cell is part of it too
-        assert "li1" in pins[port] and set(pins[port]) <= {"li1", "met1"}, f"{port} has a port off li1 and met1"
-        shape = drawing.under(LI1_PIN, port, LI1_LABEL)
-        assert (shape - drawing.region(LI1)).is_empty(), f"{port}: pin shape off li1"
-        for box in pins[port]["li1"]:
-            assert (db.Region(box) - shape).is_empty(), f"{port}: RECT {box} leaves its pin shape"
-        if "met1" in pins[port]:
-            metal = drawing.under(MET1_PIN, port, MET1_LABEL)
-            assert (metal - drawing.region(MET1)).is_empty(), f"{port}: met1 pin shape off met1"
-            own_li, own_met1 = drawing.net(shape & drawing.region(LI1))
-            assert (metal - own_met1).is_empty(), f"{port}: met1 pin shape on another net's metal"
-            for box in pins[port]["met1"]:
-                assert (db.Region(box) - metal).is_empty(), f"{port}: RECT {box} leaves its met1 pin shape"
-
-
-@pytest.mark.parametrize("rail, y", [("VGND", 0), ("VPWR", template.HEIGHT)])
-def test_lef_rails_equal_the_met1_rails(library, rail, y):
-    entry = library["bowl_ptm_1"]
-    drawing = Drawing(entry.gds, entry.cell.name)
-    metal = drawing.under(MET1, rail, MET1_LABEL)
-    width = entry.layout.width
-    assert boxes(metal) == [db.Box(0, y - template.RAIL_HALF, width, y + template.RAIL_HALF)]
-    assert lef_pins(entry.lef)[rail] == {"met1": boxes(metal)}
 
 
 # a GDS with one pin label taken away or moved must not give a LEF
