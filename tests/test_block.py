@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "build" / "block"
 RESULTS = BLOCK / "results" / "bowl" / "bowl_column" / "base"
+FINAL = RESULTS / "6_final.odb"
 SOURCE = ROOT / "flow" / "block" / "bowl_column.v"
 
 # cells that the flow places on its own
@@ -179,20 +180,23 @@ def written_netlist(odb, folder):
     return netlist.read_text()
 
 
-@pytest.fixture(scope="module")
-def block():
-    if not BLOCK.exists():
-        subprocess.run(["make", "--no-print-directory", "block"], cwd=ROOT, check=True)
+# The flow takes minutes, so the tests read the block that `make block` left and never build it.
+def routed_block():
+    if not FINAL.is_file():
+        pytest.fail(f"no routed block: {FINAL.relative_to(ROOT)} is missing; build it with `make block` "
+                    "(after `make drawing`) and run the tests again", pytrace=False)
     return RESULTS
 
 
-def test_flow_reads_the_block_netlist_unchanged(block, tmp_path):
+def test_flow_reads_the_block_netlist_unchanged(tmp_path):
+    block = routed_block()
     result = compare(SOURCE.read_text(), written_netlist(block / "1_synth.odb", tmp_path))
     assert result.problems() == []
     assert not result.physical
 
 
-def test_final_netlist_keeps_every_instance(block, tmp_path):
+def test_final_netlist_keeps_every_instance(tmp_path):
+    block = routed_block()
     synthesised = written_netlist(block / "1_synth.odb", tmp_path)
     result = compare(synthesised, written_netlist(block / "6_final.odb", tmp_path))
     assert result.problems() == []

@@ -1,12 +1,14 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from test_block import FINAL, PHYSICAL, SOURCE, compare, routed_block, written_netlist
+
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "flow/block/bowl_column.v"] + [ROOT / f"verilog/{name}.v" for name in
-                                                ("bowl_and2dr_1", "bowl_xor2dr_1", "bowl_ptm_1", "bowl_dly_1")]
+MODELS = [ROOT / f"verilog/{name}.v" for name in ("bowl_and2dr_1", "bowl_xor2dr_1", "bowl_ptm_1", "bowl_dly_1")]
 VECTORS = 512
 
 BENCH = """
@@ -37,15 +39,15 @@ RIGHT = "0 + (a[0] & b[0]) + (a[1] & b[1]) + (a[2] & b[2]) + (a[3] & b[3]) + cin
 WRONG = "0 + (a[0] & b[0]) + (a[1] & b[1]) + (a[2] & b[2]) + (a[3] & b[3])"
 
 
-def simulate(tmp_path, reference):
+def simulate(tmp_path, reference, design=(SOURCE,)):
     """Rows of (a, b, cin, expected sum, S, CO, COUT, S_N, CO_N, COUT_N) from Icarus over every input."""
     if shutil.which("iverilog") is None:
         raise RuntimeError("iverilog is not on PATH")
     bench = tmp_path / "bench.v"
     bench.write_text(BENCH.format(expected=reference, vectors=VECTORS))
     program = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-o", str(program), str(bench), *map(str, SOURCES)], check=True,
-                   capture_output=True, text=True)
+    subprocess.run(["iverilog", "-o", str(program), str(bench), *map(str, design), *map(str, MODELS)],
+                   check=True, capture_output=True, text=True)
     done = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True)
     rows = [line.split() for line in done.stdout.splitlines() if line and line[0].isdigit()]
     if len(rows) != VECTORS:
@@ -67,12 +69,57 @@ def mismatches(rows):
     return found
 
 
-def test_block_keeps_the_counter_identity_over_every_input(tmp_path):
-    assert mismatches(simulate(tmp_path, RIGHT)) == []
+# the routed block
+def final_design(folder, text):
+    """The final netlist as Icarus sources, with an empty module for each tap and fill kind (no model)."""
+    # We check the instances first, so a netlist that lost a logic cell fails by name and not on some vector.
+    result = compare(SOURCE.read_text(), text)
+    if result.problems():
+        raise ValueError(f"the final netlist differs from {SOURCE.name}: {'; '.join(result.problems())}")
+    netlist = folder / "bowl_column_final.v"
+    netlist.write_text(text)
+    physical = folder / "physical.v"
+    physical.write_text("".join(f"module {name} ();\nendmodule\n" for name in PHYSICAL))
+    return [netlist, physical]
 
 
-def test_a_wrong_reference_is_caught(tmp_path):
-    assert len(mismatches(simulate(tmp_path, WRONG))) > 0
+def final_netlist(folder):
+    routed_block()
+    return written_netlist(FINAL, folder)
+
+
+def design(name, folder):
+    if name == "source":
+        return [SOURCE]
+    return final_design(folder, final_netlist(folder))
+
+
+@pytest.mark.parametrize("name", ["source", "final"])
+def test_block_keeps_the_counter_identity_over_every_input(tmp_path, name):
+    assert mismatches(simulate(tmp_path, RIGHT, design(name, tmp_path))) == []
+
+
+@pytest.mark.parametrize("name", ["source", "final"])
+def test_a_wrong_reference_is_caught(tmp_path, name):
+    assert len(mismatches(simulate(tmp_path, WRONG, design(name, tmp_path)))) > 0
+
+
+def test_final_netlist_without_an_instance_fails(tmp_path):
+    text = final_netlist(tmp_path)
+    lines = text.splitlines(keepends=True)
+    found = [index for index, line in enumerate(lines) if re.match(r"\s*bowl_ptm_1\s+carry\s", line)]
+    assert len(found) == 1, "the final netlist has no single instance line for carry"
+    end = next(index for index in range(found[0], len(lines)) if lines[index].rstrip().endswith(";"))
+    with pytest.raises(ValueError, match="carry \\(bowl_ptm_1\\) removed"):
+        final_design(tmp_path, "".join(lines[:found[0]] + lines[end + 1:]))
+
+
+def test_final_netlist_without_a_port_fails(tmp_path):
+    text = final_netlist(tmp_path)
+    renamed = re.sub(r"\bCOUT_N\b", "COUT_NX", text)
+    assert renamed != text, "the final netlist has no COUT_N"
+    with pytest.raises(subprocess.CalledProcessError):
+        simulate(tmp_path, RIGHT, final_design(tmp_path, renamed))
 
 
 @pytest.mark.parametrize("row, bad", [
