@@ -185,6 +185,25 @@ def check_nets(cell):
             if net.upper() == net and net not in known:
                 raise CellError(f"{cell.name}: {device.name}'s {terminal} is on {net}, which is not a port "
                                 "(ports are upper case, inner nets lower case)")
+
+    # inner nets
+    # A net named once is most likely a misspelt port. The schematic and the layout are both drawn from
+    # this description, so they would float it alike and LVS would not notice.
+    reached = {}
+    for device in cell.devices:
+        for terminal in ("drain", "gate", "source"):
+            net = getattr(device, terminal)
+            if net not in known:
+                reached.setdefault(net, []).append((device.name, terminal))
+    for net, terminals in reached.items():
+        named = ", ".join(f"{device}'s {terminal}" for device, terminal in terminals)
+        if len(terminals) < 2:
+            raise CellError(f"{cell.name}: inner net {net} reaches only {named}; an inner net joins two device "
+                            "terminals or more (is it a misspelt port?)")
+        if all(terminal == "gate" for _, terminal in terminals):
+            raise CellError(f"{cell.name}: inner net {net} reaches only gates ({named}); "
+                            "no drain or source drives it")
+
     used = {getattr(device, terminal) for device in cell.devices for terminal in ("drain", "gate", "source")}
     for port in cell.ports:
         if port not in used:

@@ -1,8 +1,11 @@
 import importlib.util
+from pathlib import Path
 
 import pytest
 
 from bowl import describe
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 
 def devices_line(path, marker):
@@ -74,3 +77,38 @@ def test_rows_disagree_with_devices(cases, case, words):
 def test_unknown_size_parameter(cases):
     with pytest.raises(describe.CellError, match="no size parameter 'wx'"):
         describe.load(cases / "range_inverter.py", {"wx": 0.5})
+
+
+# inner nets
+def test_misspelt_port_is_refused(cases):
+    message = refusal(cases / "net_misspelt.py")
+    assert "inner net s_n" in message and "pass1p's gate" in message
+
+
+def test_misspelt_port_in_the_mux_itself(tmp_path):
+    text = (CELLS / "bowl_ptm_1.py").read_text()
+    line = "pass1p  pfet_01v8_hvt  m      S_N   A1"
+    assert text.count(line) == 1
+    copy = tmp_path / "bowl_ptm_1.py"
+    copy.write_text(text.replace(line, "pass1p  pfet_01v8_hvt  m      s_n   A1"))
+    message = refusal(copy)
+    assert "inner net s_n" in message and "pass1p's gate" in message
+
+
+def test_inner_net_on_gates_only_is_refused(cases):
+    message = refusal(cases / "net_gates_only.py")
+    assert "inner net m2" in message and "lastn's gate" in message and "lastp's gate" in message
+
+
+def test_inner_net_on_one_drain_and_one_gate_loads(cases):
+    cell = describe.load(cases / "net_drain_and_gate.py")
+    terminals = [(device.name, terminal) for device in cell.devices for terminal in ("drain", "gate", "source")
+                 if getattr(device, terminal) == "m"]
+    assert terminals == [("passn", "drain"), ("pulldown", "gate")]
+
+
+def test_every_cell_loads():
+    paths = sorted(CELLS.glob("bowl_*.py"))
+    assert CELLS / "bowl_ptm_1.py" in paths, f"no cell descriptions in {CELLS}"
+    for path in paths:
+        assert describe.load(path).name == path.stem
