@@ -3,7 +3,8 @@
 import itertools
 import re
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z_0-9]*)|([01])|(.))")
+# whitespace matches no alternative, so findall steps over it wherever it stands
+TOKEN = re.compile(r"([A-Za-z_][A-Za-z_0-9]*)|([01])|(\S)")
 
 
 class ExpressionError(ValueError):

@@ -76,6 +76,19 @@ def test_parse_tree():
     assert expression.parse("~A ^ 1") == ("^", ("!", ("name", "A")), ("const", 1))
 
 
+@pytest.mark.parametrize("text, compact", [
+    ("A ", "A"),
+    (" A", "A"),
+    ("  A\t", "A"),
+    ("!( S ? A1 : A0 )", "!(S?A1:A0)"),
+    ("A\t&\tB", "A&B"),
+    ("\t~A ^ 1\n", "~A^1"),
+    ("S ?\tA1\n: A0", "S?A1:A0"),
+])
+def test_whitespace_is_skipped(text, compact):
+    assert expression.parse(text) == expression.parse(compact)
+
+
 @pytest.mark.parametrize("text, words", [
     ("A $ B", "'\\$' is not an operator"),
     ("A + B", "'\\+' is not an operator"),
@@ -87,6 +100,10 @@ def test_parse_tree():
     ("A &", "expected a name"),
     ("& A", "expected a name"),
     ("", "expected a name"),
+    (" \t ", "expected a name"),
+    ("A \t$ B ", "'\\$' is not an operator"),
+    ("A\tB", "'B' is left over"),
+    ("A &\t", "expected a name"),
 ])
 def test_parse_errors(text, words):
     with pytest.raises(expression.ExpressionError, match=words):
