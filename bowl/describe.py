@@ -98,33 +98,33 @@ def parse_ports(name, text):
     return ports
 
 
-def number(name, number_, line, field_, text, kind):
+def number(name, line_number, line, field_name, text, kind):
     try:
         value = kind(text)
     except ValueError:
-        raise CellError(f"{name}: DEVICES line {number_} '{line}': {field_} '{text}' is not a number") from None
+        raise CellError(f"{name}: DEVICES line {line_number} '{line}': {field_name} '{text}' is not a number") from None
     if value <= 0:
-        raise CellError(f"{name}: DEVICES line {number_} '{line}': {field_} must be positive")
+        raise CellError(f"{name}: DEVICES line {line_number} '{line}': {field_name} must be positive")
     return value
 
 
 def parse_devices(name, text, sizes):
     devices = []
-    for number_, line in lines(text):
+    for line_number, line in lines(text):
         try:
             line = line.format(**sizes)
         except (KeyError, IndexError, ValueError) as problem:
-            raise CellError(f"{name}: DEVICES line {number_} '{line}' names an unknown size {problem}") from None
+            raise CellError(f"{name}: DEVICES line {line_number} '{line}' names an unknown size {problem}") from None
         words = line.split()
         if len(words) != 8:
-            raise CellError(f"{name}: DEVICES line {number_} '{line}' has {len(words)} fields, "
+            raise CellError(f"{name}: DEVICES line {line_number} '{line}' has {len(words)} fields, "
                             "not 'name kind drain gate source w l nf'")
         device_name, kind, drain, gate, source = words[:5]
         if kind not in tech.KINDS:
-            raise CellError(f"{name}: DEVICES line {number_} '{line}': unknown kind '{kind}'")
-        w = number(name, number_, line, "w", words[5], float)
-        l = number(name, number_, line, "l", words[6], float)
-        nf = number(name, number_, line, "nf", words[7], int)
+            raise CellError(f"{name}: DEVICES line {line_number} '{line}': unknown kind '{kind}'")
+        w = number(name, line_number, line, "w", words[5], float)
+        l = number(name, line_number, line, "l", words[6], float)
+        nf = number(name, line_number, line, "nf", words[7], int)
         try:
             tech.check_size(kind, w, l, f"{name}/{device_name}")
         except tech.SizeError as problem:
@@ -137,10 +137,10 @@ def parse_devices(name, text, sizes):
 
 def parse_rows(name, text, devices):
     rows = {}
-    for number_, line in lines(text):
+    for line_number, line in lines(text):
         match = re.fullmatch(r"([np])\s*:\s*(.*)", line)
         if not match or match[1] in rows:
-            raise CellError(f"{name}: ROWS line {number_} '{line}' must start with 'n:' or 'p:', once each")
+            raise CellError(f"{name}: ROWS line {line_number} '{line}' must start with 'n:' or 'p:', once each")
         rows[match[1]] = [strip.split() for strip in match[2].split("|")]
     if set(rows) != {"n", "p"}:
         raise CellError(f"{name}: ROWS needs an 'n:' and a 'p:' line")

@@ -202,7 +202,33 @@ gate column, in whole steps of the router's 0.115 grid, and what remains
 centres the strips in the cell. ``python3 -m bowl.build --sites N`` draws a
 cell at another width, which is how the widths below were tried.
 
-WIDTHS_TABLE
+The widths were tried with the router and landings of commit c60f452, one
+``python3 -m bowl.build --only gds --sites N`` run for each cell and width,
+and the order and round of each route found with the same code:
+
+=============  ======  ===========================================================  =====
+Cell           Sites   Result                                                       Drawn
+=============  ======  ===========================================================  =====
+bowl_ptm_1     6       none of the four orders that fit routes
+bowl_ptm_1     7       the first order routes in round 22                           7
+bowl_xor2dr_1  12, 13  none of the six best orders routes
+bowl_xor2dr_1  14      the second order routes in round 31, after the first has     14
+                       spent its 100 rounds
+bowl_xor2dr_1  15, 16  an order routes
+bowl_and2dr_1  9       no order fits, since the two muxes share no net and need
+                       three strips and ten sites at least
+bowl_and2dr_1  10, 11  none of the six best orders routes
+bowl_and2dr_1  12      the first order routes in round 78                           12
+bowl_and2dr_1  13      an order routes
+=============  ======  ===========================================================  =====
+
+The XOR at 14 sites (15.33 um2) is smaller than sky130_fd_sc_hd__xor2_1
+with xnor2_1 (17.52 um2, 16 of our sites), and the AND at 12 sites (13.14
+um2) is larger than and2_1 with nand2_1 (10.01 um2, 9.1 sites). Drawing the XOR and the AND takes about 37 s and 23 s on one core each, so
+the widths above also keep every cell inside the drawing stage's 60 s on two
+cores. bowl_ptm_1 was drawn at eight sites, with its order given and 0.46
+steps in the pass strip, before the router's history kept pace with the
+present price.
 
 Markers
 -------

@@ -4,8 +4,9 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from bowl import lef, template
-from conftest import draw
+from bowl import layout, lef, place, template
+from bowl.geometry import Shape
+from conftest import ROOT
 
 LI1, LI1_LABEL, LI1_PIN = (67, 20), (67, 5), (67, 16)
 MCON, MET1 = (67, 44), (68, 20)
@@ -259,9 +260,23 @@ def contents(path):
     return cell.name, polygons, labels
 
 
-def test_xor_is_drawn_alike_twice(library, tmp_path):
-    again = draw("bowl_xor2dr_1", tmp_path)
+def test_xor_is_drawn_alike_twice(library):
+    # the other drawing is the one that `make drawing` wrote, in another process
+    built = ROOT / "build" / "gds" / "bowl_xor2dr_1.gds"
+    if not built.is_file():
+        raise FileNotFoundError(f"no {built}; run make drawing first")
     first = contents(library["bowl_xor2dr_1"].gds)
     assert first[1] and first[2]
-    assert contents(again.gds) == first
-    assert again.layout.rows == library["bowl_xor2dr_1"].layout.rows
+    assert contents(built) == first
+    rows = ROOT / "build" / "cells" / "bowl_xor2dr_1.rows"
+    assert rows.read_text().splitlines()[1:] == place.rows_text(library["bowl_xor2dr_1"].layout.rows).splitlines()
+
+
+def test_contents_differ_on_a_moved_shape(library, tmp_path):
+    drawing = library["bowl_xor2dr_1"].layout
+    moved = layout.Layout(drawing.name, drawing.width, list(drawing.shapes), list(drawing.labels), dict(drawing.pins),
+                          dict(drawing.pin_metal))
+    index = next(index for index, shape in enumerate(moved.shapes) if shape.layer == "met1" and shape.net == "A")
+    shape = moved.shapes[index]
+    moved.shapes[index] = Shape(shape.layer, shape.rect.moved(5, 0), shape.net)
+    assert contents(layout.write_gds(moved, tmp_path / "bowl_xor2dr_1.gds")) != contents(library["bowl_xor2dr_1"].gds)

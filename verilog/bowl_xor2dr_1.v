@@ -30,10 +30,10 @@ module bowl_xor2dr_1 (
     assign X = A ^ B;
     assign X_N = ~(A ^ B);
     specify
-        (A => X) = (0.1689, 0.1477);
-        (B => X) = (0.1631, 0.1748);
-        (A => X_N) = (0.1703, 0.1494);
-        (B => X_N) = (0.1652, 0.1770);
+        (A => X) = (0.1703, 0.1492);
+        (B => X) = (0.1677, 0.1794);
+        (A => X_N) = (0.1691, 0.1465);
+        (B => X_N) = (0.1638, 0.1749);
     endspecify
 endmodule
 `default_nettype wire
