@@ -13,6 +13,7 @@ from .tech import LAYERS, RULES
 
 CHANNEL_LOW = RULES["licon.14"] + RULES["licon.1"] // 2
 CHANNEL_HIGH = RULES["licon.9"] + RULES["licon.1"] // 2
+PIN_SQUARE = RULES["ct.1"]
 
 
 @dataclass
@@ -21,7 +22,7 @@ class Layout:
     width: int
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)     # (layer, text, x, y)
-    pins: dict = field(default_factory=dict)       # pin net: [Rect] on li1
+    pins: dict = field(default_factory=dict)       # pin net: [Rect] on li1.pin, the landing
     pin_metal: dict = field(default_factory=dict)  # pin net: [Rect] on met1, the pin's own wiring
     rows: dict = field(default_factory=dict)       # the device order drawn
     searched: bool = False                         # the order was chosen here rather than given
@@ -175,8 +176,14 @@ def ordered(cell, rows, rounds=None):
     shapes = tidy(shapes, placement.width)
     layout = Layout(cell.name, placement.width, shapes, rows=rows)
     for port in cell.ports:
-        layout.pins[port] = [shape.rect for shape in shapes if shape.layer == "li1" and shape.net == port]
+        # li1.pin marks only the landing, as the kit's cells mark theirs. Magic reads the pin layer as li1,
+        # so a copy over the whole net would stand in for a li1 wire that is missing.
         x, y = result.access[port]
+        landing = Rect.centred(x, y, PIN_SQUARE, PIN_SQUARE)
+        own = db.Region([db.Box(r.x0, r.y0, r.x1, r.y1) for r in layout.layer("li1", port)])
+        if not (db.Region(db.Box(landing.x0, landing.y0, landing.x1, landing.y1)) - own).is_empty():
+            raise router.RouteError(port, f"li1 does not cover the landing at {landing.microns()}")
+        layout.pins[port] = [landing]
         layout.labels.append(("li1", port, x, y))
         # the pin's own met1 is part of the pin, so that the block's router may land on it or beside it
         layout.pin_metal[port] = [shape.rect for shape in shapes if shape.layer == "met1" and shape.net == port]

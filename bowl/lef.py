@@ -32,12 +32,14 @@ def port_lines(layer, boxes):
     return lines + ["    END"]
 
 
-def label_nets(cell, name):
-    """Pin shapes of one GDS pin layer, by the label text that lies on them; a label off every shape,
-    or a shape under two nets' labels, is refused."""
+def label_nets(cell, name, drawn=False):
+    """Shapes of one layer by the label text that lies on them: its pin shapes, or with `drawn` the drawn
+    metal that holds the label. A label off every pin shape, or a shape under two nets' labels, is
+    refused."""
     layer, texttype = LAYERS[f"{name}.label"]
     index = cell.layout().find_layer(layer, texttype)
-    polygons = list(region(cell, f"{name}.pin").merged().each())
+    pins = list(region(cell, f"{name}.pin").merged().each())
+    polygons = list(region(cell, name).merged().each()) if drawn else pins
     found, owners = {}, {}
     if index is None:
         return found
@@ -45,12 +47,14 @@ def label_nets(cell, name):
         if not text.is_text():
             continue
         point = db.Point(text.text_trans.disp.x, text.text_trans.disp.y)
+        if not any(pin.inside(point) for pin in pins):
+            raise ValueError(f"{cell.name}: the label {text.text_string} lies on no {name} pin shape")
         touched = [number for number, polygon in enumerate(polygons) if polygon.inside(point)]
         if not touched:
-            raise ValueError(f"{cell.name}: the label {text.text_string} lies on no {name} pin shape")
+            raise ValueError(f"{cell.name}: the label {text.text_string} lies on no drawn {name}")
         for number in touched:
             if owners.setdefault(number, text.text_string) != text.text_string:
-                raise ValueError(f"{cell.name}: one {name} pin shape carries both {owners[number]} and "
+                raise ValueError(f"{cell.name}: one {name} shape carries both {owners[number]} and "
                                  f"{text.text_string}")
         found.setdefault(text.text_string, db.Region())
         found[text.text_string] += db.Region([polygons[number] for number in touched])
@@ -65,7 +69,8 @@ def macro(cell, description):
     lines = [f"MACRO {cell.name}", f"  CLASS {CLASSES[description.kind]} ;", f"  FOREIGN {cell.name} ;",
              "  ORIGIN 0.000 0.000 ;", f"  SIZE {um(box.right)} BY {um(box.top)} ;", "  SYMMETRY X Y ;",
              f"  SITE {template.SITE_NAME} ;"]
-    signals = label_nets(cell, "li1")
+    # li1.pin marks only each pin's landing, so a pin takes the whole li1 polygon under its label
+    signals = label_nets(cell, "li1", drawn=True)
     metals = label_nets(cell, "met1")
     rails = {name: region for name, region in metals.items() if name in description.power}
     pin_li, pin_met1 = db.Region(), db.Region()

@@ -187,6 +187,55 @@ def test_every_signal_pin_has_track_access(library, name):
     assert missing == []
 
 
+# li1 pin shapes
+def landing_faults(drawing, ports):
+    """Where the li1 pin shapes differ from one landing square under each port's li1 label."""
+    faults = []
+    labels = drawing.labels(LI1_LABEL)
+    if sorted(name for name, _, _ in labels) != sorted(ports):
+        faults.append(f"li1 labels {sorted(name for name, _, _ in labels)} for ports {sorted(ports)}")
+    pins, li1 = drawing.region(LI1_PIN), drawing.region(LI1)
+    squares = db.Region()
+    for name, x, y in labels:
+        square = square_pin(x, y)
+        squares += square
+        if not (square - pins).is_empty():
+            faults.append(f"{name}: the landing at ({x}, {y}) is not all li1 pin shape")
+        if not (square - li1).is_empty():
+            faults.append(f"{name}: the landing at ({x}, {y}) is not all li1")
+    for polygon in (pins - squares).each():
+        faults.append(f"li1 pin shape beyond every landing at {polygon.bbox()}")
+    return faults
+
+
+@pytest.mark.parametrize("name", ["bowl_ptm_1", "bowl_xor2dr_1", "bowl_and2dr_1", "bowl_dly_1"])
+def test_li1_pin_shapes_are_the_landings(library, name):
+    drawing = Drawing(library[name].gds, name)
+    assert landing_faults(drawing, library[name].cell.ports) == []
+    assert drawing.region(LI1_PIN).count() == len(library[name].cell.ports)
+
+
+def test_landing_check_refuses_a_pin_shape_over_the_wire(tmp_path):
+    # Magic reads li1.pin as li1, so a pin shape over the whole wire would hide a gap in it
+    def gds(pin_box, name):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell("wire")
+        cell.shapes(layout.layer(*LI1)).insert(db.Box(1065, 300, 1235, 2000))
+        cell.shapes(layout.layer(*LI1_PIN)).insert(pin_box)
+        cell.shapes(layout.layer(*LI1_LABEL)).insert(db.Text("A", db.Trans(db.Point(1150, 510))))
+        layout.write(str(tmp_path / name))
+        return Drawing(tmp_path / name, "wire")
+
+    assert landing_faults(gds(db.Box(1065, 425, 1235, 595), "square.gds"), ["A"]) == []
+    faults = landing_faults(gds(db.Box(1065, 300, 1235, 2000), "whole.gds"), ["A"])
+    assert faults == ["li1 pin shape beyond every landing at (1065,300;1235,425)",
+                      "li1 pin shape beyond every landing at (1065,595;1235,2000)"]
+    shifted = landing_faults(gds(db.Box(1065, 430, 1235, 600), "shifted.gds"), ["A"])
+    assert len(shifted) == 2 and "not all li1 pin shape" in shifted[0]
+    assert landing_faults(gds(db.Box(1065, 425, 1235, 595), "square.gds"), ["A", "B"])[0].startswith("li1 labels")
+
+
 # LEF against the GDS
 def lef_pins(path):
     """PIN name: {layer: [db.Box in nm]} from a LEF file."""
@@ -227,7 +276,7 @@ def test_lef_pins_reader(tmp_path):
         lef_pins(open_pin)
 
 
-def test_lef_signal_pins_lie_on_their_pin_shapes(library):
+def test_lef_signal_pins_hold_the_li1_under_their_labels(library):
     entry = library["bowl_ptm_1"]
     drawing = Drawing(entry.gds, entry.cell.name)
     pins = lef_pins(entry.lef)
@@ -235,10 +284,10 @@ def test_lef_signal_pins_lie_on_their_pin_shapes(library):
     for port in entry.cell.ports:
         # a pin is drawn in li1; the met1 that wires it inside the cell is part of it too
         assert "li1" in pins[port] and set(pins[port]) <= {"li1", "met1"}, f"{port} has a port off li1 and met1"
-        shape = drawing.under(LI1_PIN, port, LI1_LABEL)
-        assert (shape - drawing.region(LI1)).is_empty(), f"{port}: pin shape off li1"
-        for box in pins[port]["li1"]:
-            assert (db.Region(box) - shape).is_empty(), f"{port}: RECT {box} leaves its pin shape"
+        shape = drawing.under(LI1, port, LI1_LABEL)
+        assert not (shape & drawing.region(LI1_PIN)).is_empty(), f"{port}: no li1 pin shape on its li1"
+        listed = db.Region(pins[port]["li1"])
+        assert (listed ^ shape).is_empty(), f"{port}: the li1 RECTs are not the li1 under its label"
         if "met1" in pins[port]:
             metal = drawing.under(MET1_PIN, port, MET1_LABEL)
             assert (metal - drawing.region(MET1)).is_empty(), f"{port}: met1 pin shape off met1"
@@ -276,9 +325,9 @@ def relabel(source, target, name, text, point):
 
 
 def off_shape_point(drawing, port):
-    """A point inside the bounding box of the port's pin shape but off every li1 pin shape."""
-    shape = drawing.under(LI1_PIN, port, LI1_LABEL)
-    hollow = (db.Region(shape.bbox()) - drawing.region(LI1_PIN)).sized(-20)
+    """A point inside the bounding box of the port's li1 but off every li1 shape."""
+    shape = drawing.under(LI1, port, LI1_LABEL)
+    hollow = (db.Region(shape.bbox()) - drawing.region(LI1)).sized(-20)
     if hollow.is_empty():
         return None
     polygon = next(hollow.each())
@@ -305,10 +354,24 @@ def test_lef_refuses_label_inside_its_pin_bbox_but_off_the_shape(library, tmp_pa
     drawing = Drawing(entry.gds, entry.cell.name)
     chosen = [(port, off_shape_point(drawing, port)) for port in entry.cell.ports]
     chosen = [(port, point) for port, point in chosen if point is not None]
-    assert chosen, "no pin of bowl_ptm_1 has a pin shape that is not a rectangle"
+    assert chosen, "no pin of bowl_ptm_1 has li1 that is not a rectangle"
     port, point = chosen[0]
     gds = relabel(entry.gds, tmp_path / "bowl_ptm_1.gds", entry.cell.name, port, point)
     with pytest.raises(ValueError, match=port):
+        lef.write(gds, entry.cell, tmp_path / "lef")
+
+
+def test_lef_refuses_pin_shape_without_li1(library, tmp_path):
+    entry = library["bowl_ptm_1"]
+    drawing = Drawing(entry.gds, entry.cell.name)
+    _, x, y = next(label for label in drawing.labels(LI1_LABEL) if label[0] == "A0")
+    index = drawing.layout.find_layer(*LI1)
+    for shape in list(drawing.cell.shapes(index).each()):
+        if shape.bbox().overlaps(square_pin(x, y).bbox()):
+            drawing.cell.shapes(index).erase(shape)
+    gds = tmp_path / "bowl_ptm_1.gds"
+    drawing.layout.write(str(gds))
+    with pytest.raises(ValueError, match="A0 lies on no drawn li1"):
         lef.write(gds, entry.cell, tmp_path / "lef")
 
 
