@@ -98,8 +98,7 @@ by 0.26), so that the block's router can drop straight from met2 to the
 pin. With the earlier landings (0.29 by 0.23, anywhere along a track),
 OpenROAD's detailed router left 11 to 14 met1 spacing faults and shorts at
 the XOR's inputs in the routed block. The landing is kept clear for the
-block router but not drawn, and
-the pin's li1 label marks it. The met1 that wires a pin inside the cell
+block router but not drawn, and the pin's li1 label marks it. The met1 that wires a pin inside the cell
 belongs to the pin too: it carries met1 pin shapes with the pin's label, and
 the LEF lists it in the pin beside the li1, so that the block's router may
 land on it rather than keep its distance. For bowl_ptm_1 the labels give
@@ -108,17 +107,20 @@ these landings.
 ===  ======  =========
 Pin  x       Track y
 ===  ======  =========
-A0   2.875   0.51
-A1   1.265   0.51
-S    1.495   1.19
-S_N  2.990   1.19
-Y    0.345   0.51
+A0   1.610   0.51
+A1   2.990   0.51
+S    2.530   0.85
+S_N  1.610   1.19
+Y    0.230   0.51
 ===  ======  =========
 
-These are the li1 labels of build/gds/bowl_ptm_1.gds as drawn at seven
-sites (``make drawing``, 2026-12-20), read with gdstk. Laid
-along its track, every landing is at least m1.2 from each met1 shape of
-the cell that it does not touch.
+These are the li1 labels of bowl_ptm_1 as drawn at seven sites, and
+tests/test_template.py checks this table against the drawing. Each pin's
+li1.pin shape is one 0.17 square under its label, as in sky130_fd_sc_hd,
+and not the whole wire, since Magic reads li1.pin as li1 and would hide a
+gap in the wire beneath it. Laid along its track, every landing is at
+least m1.2 from each met1 shape of the cell that it does not touch, which
+tests/test_layout.py checks on every logic cell.
 
 Device rows
 -----------
@@ -257,7 +259,7 @@ dither fills the same upper part inside the cell, and a thin red line at
 0.915 marks the top of nsdm. The green n diffusions lie along the bottom
 (the taller 0.42 inverter strip on the left, the 0.36 pass strip on the
 right) and the p diffusions mirror them along the top. Three red poly
-columns cross the rows. The inverter's gate is continuous with a single
-contact, and the two select columns are split, each with one gate contact
-in the lower half of the channel and one in the upper half. li1 and met1
+columns cross the rows: the inverter's on the left, continuous with a single
+gate contact, and the two select columns of the pass strip, each split into
+an n part and a p part with their contacts in the channel. li1 and met1
 (dark blue) carry the signals through the channel.

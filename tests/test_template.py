@@ -166,3 +166,35 @@ def test_kit_inverter_has_the_same_overhang_and_rails():
     assert len(well) == 1 and well[0][0] == -190 and well[0][2] == width + 190 and well[0][3] == 2720 + 190
     rails = [box for box in boxes(path, name, "met1") if box[0] == 0 and box[2] == width]
     assert [box[3] - box[1] for box in rails] == [480, 480]
+
+
+# the pin landing table of doc/template.rst (Pins and tracks) against bowl_ptm_1 as drawn
+def landing_table(text):
+    start = text.index("Pin  x       Track y")
+    rows = {}
+    for line in text[start:].splitlines()[2:]:
+        if line.startswith("==="):
+            break
+        pin, x, y = line.split()
+        rows[pin] = (round(float(x) * 1000), round(float(y) * 1000))
+    if not rows:
+        raise ValueError("the landing table has no rows")
+    return rows
+
+
+def test_landing_table_is_the_drawing(library):
+    table = landing_table((ROOT / "doc" / "template.rst").read_text())
+    layout_ = db.Layout()
+    layout_.read(str(library["bowl_ptm_1"].gds))
+    labels = {shape.text_string: (shape.text_trans.disp.x, shape.text_trans.disp.y)
+              for shape in layout_.cell("bowl_ptm_1").shapes(layout_.find_layer(67, 5)).each() if shape.is_text()}
+    assert table == labels
+
+
+def test_landing_table_reader():
+    text = "Pin  x       Track y\n===  ======  =========\nA0   1.610   0.51\n===  ======  =========\n"
+    assert landing_table(text) == {"A0": (1610, 510)}
+    with pytest.raises(ValueError):
+        landing_table(text.replace("Pin  x", "Pins x"))
+    with pytest.raises(ValueError):
+        landing_table("Pin  x       Track y\n===  ======  =========\n===  ======  =========\n")
