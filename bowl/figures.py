@@ -140,7 +140,7 @@ def kit_block(name):
 def kit_cell(name, block=None):
     """A kit cell as a description: its pins and functions from the kit's Liberty, with no legal expression."""
     block = kit_block(name) if block is None else block
-    area = re.findall(r"^        area : ([-+0-9.eE]+);", block, re.M)
+    area = re.findall(r"^        area\s*:\s*([-+0-9.eE]+)\s*;", block, re.M)
     if len(area) != 1:
         raise FiguresError(f"{name}: the kit's Liberty gives {len(area)} areas")
     ports, functions = {}, {}

@@ -336,6 +336,17 @@ def test_kit_cell_from_its_liberty():
     assert len(figures.copies(cell)) == 1
 
 
+def test_kit_cell_area_with_two_spaces():
+    # the kit writes some areas as "area :  8.758400000;"
+    _, area = figures.kit_cell("nokit_inv", KIT_BLOCK.replace("area : 3.7536000000;", "area :  8.758400000;"))
+    assert area == 8.7584
+
+
+def test_kit_cell_without_an_area_fails():
+    with pytest.raises(figures.FiguresError, match="0 areas"):
+        figures.kit_cell("nokit_inv", KIT_BLOCK.replace("        area : 3.7536000000;\n", ""))
+
+
 def test_kit_cell_without_a_function_fails():
     with pytest.raises(figures.FiguresError, match="no function"):
         figures.kit_cell("nokit_inv", KIT_BLOCK.replace('            function : "(!A)";\n', ""))
