@@ -5,7 +5,9 @@ PYTHON ?= python3
 # where this kind of machine keeps the kit and the flow, unless the environment says otherwise
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
-CELLS := $(notdir $(basename $(wildcard cells/bowl_*.py)))
+# the cells that take longest to route start first, so that a parallel make ends sooner
+SLOWEST := bowl_xor2dr_1 bowl_and2dr_1
+CELLS := $(SLOWEST) $(filter-out $(SLOWEST),$(notdir $(basename $(wildcard cells/bowl_*.py))))
 LOGIC := $(shell grep -L '^KIND' cells/bowl_*.py)
 SOURCES := $(wildcard bowl/*.py)
 CORNERS ?= tt,ss

@@ -48,11 +48,12 @@ sites with its order given, and their figures belong to that drawing.
      - The figures under `The bowl_ptm_1 bench`_.
    * - E
      - ``make block``, then ``signoff run signoff/bowl.toml --only routed``,
-       on 2026-12-20 at commit RUN_E_COMMIT
+       on 2026-12-20 at commit 760f270
      - The block of flow/block (bowl_column: four bowl_and2dr_1, four
        bowl_xor2dr_1, four bowl_ptm_1 and eight bowl_dly_1, with taps and
        fill) routes with no violation from OpenROAD's detailed router, and
-       the routed check passes: RUN_E_RESULT
+       the routed check passes. Magic and KLayout find no violation, and
+       152 devices match.
 
 Findings of the design review
 -----------------------------
@@ -279,6 +280,69 @@ Cases filed against the plan
        drivers and output loads. The every-cell block stays as signoff's
        routed check and gives no figure to the comparison.
      - routed block, comparison
+
+Findings of the first review of the landed work
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 31
+
+   * - #
+     - Finding and its failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - li1.pin over the whole wire. Every li1 shape of a pin's net carried an
+       identical li1.pin (67/16) shape, and Magic reads 67/16 as li1, so a
+       li1 (67/20) wire missing from a port net was invisible to a reader of
+       the unflattened GDS.
+     - high
+     - li1.pin is one 0.17 um square under each pin's label, as
+       sky130_fd_sc_hd draws it. The LEF pin still lists the li1 under the
+       label and the pin's met1.
+     - tests/test_layout.py checks that each logic cell's li1.pin shapes are
+       exactly the landing squares, and refuses a pin shape over a whole
+       wire. The ``[[fault]]`` ptm_li1_wire_missing (tests/faults/
+       ptm_li1_wire_missing.py) deletes one li1 piece of a port net of
+       bowl_ptm_1 and fails lvs. signoff's lvs flattens the cell without the
+       pin layers, so that fault was also caught before the fix. It guards
+       the wire, and the unit test guards the pin shapes.
+   * - 2
+     - Energy checked against its own waves. tests/test_figures.py
+       recomputed one edge's energy from the waves that bowl.figures wrote,
+       so a fault in the bench moved both sides together.
+     - medium
+     - A plain ngspice deck that shares no code with bowl.figures measures
+       the same edge.
+     - REVIEW_ITEM_2
+   * - 5
+     - Unit tests ran the flow. tests/test_block.py ran ``make block`` when
+       build/block was missing, and tests/test_block_logic.py simulated only
+       the block's source.
+     - medium
+     - The block tests read the block that ``make block`` built and fail,
+       naming ``make block``, when it is missing. The counter bench also runs
+       on the netlist written from 6_final.odb.
+     - tests/test_block.py and tests/test_block_logic.py, whose final-netlist
+       cases fail on a netlist with an instance dropped or a port renamed.
+   * - 7
+     - A misspelt net was accepted. Every name that is not upper case was an
+       inner net, so pass1p's gate written as ``s_n`` floated, and LVS could
+       not see it because both views come from the description.
+     - high
+     - An inner net must join at least two device terminals, at least one of
+       them a source or drain.
+     - tests/cases/net_misspelt.py and net_gates_only.py are refused and
+       net_drain_and_gate.py loads (tests/test_describe.py).
+   * - 10
+     - The transient step. A 10 ps ceiling sampled a fast edge a few times
+       at most, so a light inverter's fall transition read 9.56 ps against
+       8.1 ps with a 1 ps ceiling.
+     - medium
+     - REVIEW_ITEM_10_FIX
+     - REVIEW_ITEM_10_TEST
 
 The bowl_ptm_1 bench
 --------------------
