@@ -142,6 +142,12 @@ def parse_rows(name, text, devices):
         if not match or match[1] in rows:
             raise CellError(f"{name}: ROWS line {line_number} '{line}' must start with 'n:' or 'p:', once each")
         rows[match[1]] = [strip.split() for strip in match[2].split("|")]
+    check_rows(name, rows, devices)
+    return rows
+
+
+def check_rows(name, rows, devices):
+    """Both rows with their strips matched, and every finger once in its own row between its own nets."""
     if set(rows) != {"n", "p"}:
         raise CellError(f"{name}: ROWS needs an 'n:' and a 'p:' line")
     if len(rows["n"]) != len(rows["p"]):
@@ -174,7 +180,6 @@ def parse_rows(name, text, devices):
     for device in devices:
         if seen[device.name] != device.nf:
             raise CellError(f"{name}: {device.name} has {device.nf} finger(s) but stands {seen[device.name]} time(s) in ROWS")
-    return rows
 
 
 def check_nets(cell):

@@ -3,7 +3,7 @@
 import itertools
 from dataclasses import dataclass, field, replace
 
-from . import devices, template
+from . import describe, devices, template
 from .geometry import Shape
 from .tech import RULES, nm
 
@@ -231,24 +231,10 @@ def rows_text(rows):
 
 
 def check_order(cell, rows):
-    """Every finger stands exactly once, with its own nets on either side."""
-    placed = {}
-    for polarity in ("n", "p"):
-        for strip in rows[polarity]:
-            for position in range(1, len(strip), 2):
-                token = strip[position]
-                if token == ".":
-                    continue
-                device = cell.device(token)
-                if device.polarity != polarity:
-                    raise PlaceError(f"{cell.name}: {token} stands in the {polarity} row")
-                if {strip[position - 1], strip[position + 1]} != {device.drain, device.source}:
-                    raise PlaceError(f"{cell.name}: {token} stands between {strip[position - 1]} and {strip[position + 1]}")
-                placed[token] = placed.get(token, 0) + 1
-    for device in cell.devices:
-        if placed.get(device.name, 0) != device.nf:
-            raise PlaceError(f"{cell.name}: the order places {device.name} {placed.get(device.name, 0)} time(s), "
-                             f"not {device.nf}")
+    try:
+        describe.check_rows(cell.name, rows, cell.devices)
+    except describe.CellError as problem:
+        raise PlaceError(str(problem)) from None
 
 
 def demand(cell, rows):

@@ -54,9 +54,9 @@ def test_split_gates_rank_behind_shared_ones(cases):
 
 
 @pytest.mark.parametrize("text, words", [
-    ("n: Y invn VGND | A0 pass0n m pass0n A0\np: Y invp VPWR | A0 pass0p m pass1p A1", "pass0n 2 time(s)"),
-    ("n: Y invn VGND | A0 pass0n m\np: Y invp VPWR | A0 pass0p m", "pass1n 0 time(s)"),
-    ("n: Y invn VGND | A0 pass0n Y\np: Y invp VPWR | A0 pass0p m", "pass0n stands between A0 and Y"),
+    ("n: Y invn VGND | A0 pass0n m pass0n A0\np: Y invp VPWR | A0 pass0p m pass1p A1", "pass0n has 1 finger(s) but stands 2 time(s)"),
+    ("n: Y invn VGND | A0 pass0n m\np: Y invp VPWR | A0 pass0p m", "pass1n has 1 finger(s) but stands 0 time(s)"),
+    ("n: Y invn VGND | A0 pass0n Y\np: Y invp VPWR | A0 pass0p m", "but stands between A0 and Y"),
 ])
 def test_order_must_place_each_device_once(cases, text, words):
     cell = describe.load(cases / "open_mux.py")
