@@ -204,9 +204,9 @@ gate column, in whole steps of the router's 0.115 grid, and what remains
 centres the strips in the cell. ``python3 -m bowl.build --sites N`` draws a
 cell at another width, which is how the widths below were tried.
 
-The widths were tried with the router and landings of commit c60f452, one
+The widths were tried with the router and landings of commit 760f270, one
 ``python3 -m bowl.build --only gds --sites N`` run for each cell and width,
-and the order and round of each route found with the same code:
+and the order and round of each route found with the same router:
 
 =============  ======  ===========================================================  =====
 Cell           Sites   Result                                                       Drawn
@@ -216,7 +216,7 @@ bowl_ptm_1     7       the first order routes in round 22                       
 bowl_xor2dr_1  12, 13  none of the six best orders routes
 bowl_xor2dr_1  14      the second order routes in round 31, after the first has     14
                        spent its 100 rounds
-bowl_xor2dr_1  15, 16  an order routes
+bowl_xor2dr_1  15      an order routes
 bowl_and2dr_1  9       no order fits, since the two muxes share no net and need
                        three strips and ten sites at least
 bowl_and2dr_1  10, 11  none of the six best orders routes
