@@ -19,7 +19,8 @@ make check        # the library, the routed block, unit tests and sign-off
 `make check` needs `gdstk` and `pytest` from PyPI (`python3 -m pip install gdstk pytest`), which
 `.ci/run` installs before it calls `make check`. After a change to a cell or to the generator,
 `make views` copies the views just built over the committed ones in `lef/`, `cells/`, `lib/` and
-`verilog/`; sign-off's `rebuilt` check fails until they agree. `make picture` renders
+`verilog/`, among them `cells/NAME.rows`, the device order that the generator chose for a cell that
+leaves it open; sign-off's `rebuilt` check fails until they agree. `make picture` renders
 bowl_ptm_1 from its GDS for `doc/template.rst`, and `make figures` writes `doc/cells.csv`, each
 cell's figures beside its sky130_fd_sc_hd equivalent. `make block` places and routes the block in
 `flow/block` with OpenROAD-flow-scripts on our own platform (`flow/platform`, assembled into
