@@ -1,14 +1,4 @@
-"""Liberty at each corner from the netlists that `signoff extract` writes.
-
-Every arc is simulated in every side state that sensitises it, on the kit's 7 by 7 grid of input slew and
-output load, with one copy of the cell for each grid point in a single ngspice run, so that the models
-load once a run. Inputs are straight ramps, and a complementary pair switches together. Delays are taken
-at 50 % and transitions from 20 % to 80 %. A table holds the slowest side state, internal energy is what
-the supplies give less the CV2 of each load that rises on the edge, pin capacitance is charge over swing, and leakage
-is the supplies' power in every legal state.
-
-    python3 -m bowl.characterise [--corners tt,ss] [--out build/lib] [--verilog build/verilog] cells/NAME.py ...
-"""
+"""Liberty at each corner from the netlists that `signoff extract` writes."""
 
 import argparse
 import itertools
@@ -27,11 +17,24 @@ KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v8
 EXTRACTED = Path("build/extracted")
 WORK = Path("build/characterise")
 START = 0.2e-9
-SETTLE = 15e-9
 RAMP_SHARE = 0.6                 # a straight ramp's 20-80 % time over its whole time
-MAX_STEP = 10e-12
 LIBRARY = "bowl"
+VIEWS = Path("lib")
+
+# settling after the slowest ramp, at the heaviest load of the grid and at the least
+SETTLE = 15e-9
+SETTLE_FLOOR = 3e-9
+
+# transient step ceiling of a deck, from its fastest edge
+CEILING = 10e-12
+RAMP_FRACTION = 0.5              # of the fastest input ramp, rail to rail
+TRANSITION_FRACTION = 0.2        # of the fastest expected output transition, 20-80 %
+SURPRISE = 0.9                   # a measured transition this much shorter than expected runs the deck again
+HEAVY_LOADS = 2                  # the heaviest loads of the grid, simulated in a deck of their own
 LEAKAGE_GMIN = 1e-15
+
+# KLU gives the same waves as ngspice's default Sparse 1.3 and solves decks of many copies about a fifth faster
+SOLVER = ".options klu"
 
 
 @dataclass
@@ -55,7 +58,6 @@ class CellResult:
     arcs: list
     capacitance: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
-    sleep: dict = field(default_factory=dict)
     energy: dict = field(default_factory=dict)
 
 
@@ -118,8 +120,72 @@ def kit_grid(kit_cell):
     table = re.search(r'cell_rise \("del_1_7_7"\) \{\s*index_1\("([^"]+)"\);\s*index_2\("([^"]+)"\);', block)
     if not table:
         raise spice.SpiceError(f"{kit_cell} has no 7 by 7 cell_rise table in the kit's Liberty")
-    slews, loads = ([float(value) for value in text_.split(",")] for text_ in table.groups())
+    slews, loads = ([float(value) for value in text.split(",")] for text in table.groups())
     return slews, loads
+
+
+# step and settling
+def ceiling(slews, transitions):
+    """The longest transient step for a deck whose fastest input ramp and output transition are these."""
+    values = np.asarray(list(slews) + list(transitions), dtype=float)
+    if not len(slews) or not len(transitions) or not np.all(np.isfinite(values) & (values > 0)):
+        raise spice.MeasureError(f"no step ceiling from slews {list(slews)} and transitions {list(transitions)}")
+    return min(CEILING, min(slews) / RAMP_SHARE * RAMP_FRACTION, min(transitions) * TRANSITION_FRACTION)
+
+
+def settle(loads, grid_loads):
+    """Settling time in proportion to the deck's heaviest load, never under SETTLE_FLOOR."""
+    return max(SETTLE_FLOOR, SETTLE * max(loads) / max(grid_loads))
+
+
+def table_rows(text):
+    return [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]+)"', text)]
+
+
+def transition_tables(block, template):
+    """The smallest rise or fall transition at each grid point over every timing group of a cell (ns)."""
+    found = None
+    for kind in ("rise_transition", "fall_transition"):
+        for text in re.findall(rf'{kind} \("{template}"\) \{{.*?values ?\((.*?)\);', block, re.S):
+            rows = np.array(table_rows(text))
+            found = rows if found is None else np.minimum(found, rows)
+    return found
+
+
+def expected_transitions(cell, corner_name, grid):
+    """Output transitions to expect at each grid point (s): the committed view's at the same corner when it holds
+    the cell on this grid, or else those of the kit's cell at tt."""
+    slews, loads = grid
+    path = VIEWS / f"{LIBRARY}__{spice.CORNERS[corner_name].liberty_name}.lib"
+    if path.is_file():
+        match = re.search(rf'^    cell \("{re.escape(cell.name)}"\) \{{(.*?)^    \}}', path.read_text(), re.S | re.M)
+        if match:
+            indices = re.search(r'index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\);', match[1])
+            found = transition_tables(match[1], "bowl_delay")
+            if (indices and found is not None and found.shape == (len(slews), len(loads))
+                    and np.allclose([float(value) for value in indices[1].split(",")], slews, rtol=1e-6)
+                    and np.allclose([float(value) for value in indices[2].split(",")], loads, rtol=1e-6)):
+                return found * 1e-9
+    found = transition_tables(kit_block(kit(cell)), "del_1_7_7")
+    if found is None or found.shape != (len(slews), len(loads)):
+        raise spice.SpiceError(f"{kit(cell)} has no 7 by 7 transition tables in the kit's Liberty")
+    return found * 1e-9
+
+
+def finer_step(slews, measured, expected, step):
+    """A finer step when the deck's fastest measured transition came out well short of the expected one."""
+    if measured >= SURPRISE * expected:
+        return None
+    finer = ceiling(slews, [measured])
+    return finer if finer < step else None
+
+
+def fastest_transition(found):
+    """The shortest output transition that measure_timing found in a deck (s)."""
+    values = [edge[1] for result in found.values() for edges in result.values() for edge in edges.values()]
+    if not values:
+        raise spice.MeasureError("the deck measured no transition")
+    return min(values)
 
 
 # decks
@@ -146,13 +212,13 @@ def instance(cell, ports, copy, nets):
     return f"x{copy} " + " ".join(wired[port] for port in ports) + f" {cell.name}"
 
 
-def timing_deck(cell, corner, netlist, pin, moved, sides, slews, loads):
+def timing_deck(cell, corner, netlist, pin, moved, sides, slews, loads, step, settling):
     ports = subckt_ports(netlist, cell.name)
     vdd = corner.vdd
-    back = START + max(slews) / RAMP_SHARE + SETTLE
-    stop = back + max(slews) / RAMP_SHARE + SETTLE
+    back = START + max(slews) / RAMP_SHARE + settling
+    stop = back + max(slews) / RAMP_SHARE + settling
     lines = [f"* {cell.name} {corner.name}: {pin} switching", spice.models(corner), f".include {netlist.resolve()}",
-             f"vhigh high 0 {vdd}"]
+             SOLVER, f"vhigh high 0 {vdd}"]
     vectors, copies = [], []
     for side_index, side in enumerate(sides):
         for slew_index, slew in enumerate(slews):
@@ -171,20 +237,20 @@ def timing_deck(cell, corner, netlist, pin, moved, sides, slews, loads):
                 lines.append(instance(cell, ports, copy, nets))
                 copies.append((side_index, slew_index, load_index))
                 vectors += [f"v(in{copy}_{pin})"] + [f"v(out{copy}_{output})" for output in cell.outputs] + [f"i(vdd{copy})"]
-    lines += [".control", f"tran 1p {stop:.9g} 0 {MAX_STEP:.6g}", "wrdata waves.txt " + " ".join(vectors), "quit", ".endc",
+    lines += [".control", f"tran 1p {stop:.9g} 0 {step:.6g}", "wrdata waves.txt " + " ".join(vectors), "quit", ".endc",
               ".end"]
     return "\n".join(lines) + "\n", vectors, copies, back, stop
 
 
-def capacitance_deck(cell, corner, netlist, groups, slew, load):
+def capacitance_deck(cell, corner, netlist, groups, slew, load, step, settling):
     """One copy for each pin group and legal state it can leave; the moved pins' sources give the charge."""
     ports = subckt_ports(netlist, cell.name)
     vdd = corner.vdd
     whole = slew / RAMP_SHARE
-    back = START + whole + SETTLE
-    stop = back + whole + SETTLE
+    back = START + whole + settling
+    stop = back + whole + settling
     lines = [f"* {cell.name} {corner.name}: pin charge", spice.models(corner), f".include {netlist.resolve()}",
-             f"vhigh high 0 {vdd}"]
+             SOLVER, f"vhigh high 0 {vdd}"]
     vectors, copies = [], []
     for moved, state in groups:
         copy = len(copies)
@@ -200,14 +266,14 @@ def capacitance_deck(cell, corner, netlist, groups, slew, load):
             lines.append(f"c{copy}_{output} out{copy}_{output} 0 {load * 1e-12:.6g}")
         lines.append(instance(cell, ports, copy, nets))
         copies.append((moved, state))
-    lines += [".control", f"tran 1p {stop:.9g} 0 {MAX_STEP:.6g}", "wrdata charge.txt " + " ".join(vectors), "quit", ".endc",
+    lines += [".control", f"tran 1p {stop:.9g} 0 {step:.6g}", "wrdata charge.txt " + " ".join(vectors), "quit", ".endc",
               ".end"]
     return "\n".join(lines) + "\n", vectors, copies, back, stop
 
 
 def leakage_deck(cell, corner, netlist, states):
-    """The operating point of each legal state. gmin is lowered from ngspice's 1e-12 S, which alone would put
-    about 2 pA across every reversed junction at 1.8 V and swamp the leakage."""
+    """The supplies' power in the operating point of each legal state. gmin is lowered from ngspice's 1e-12 S,
+    which alone would put about 2 pA across every reversed junction at 1.8 V and swamp the leakage."""
     ports = subckt_ports(netlist, cell.name)
     vdd = corner.vdd
     lines = [f"* {cell.name} {corner.name}: leakage", spice.models(corner), f".include {netlist.resolve()}",
@@ -216,17 +282,13 @@ def leakage_deck(cell, corner, netlist, states):
     for copy, state in enumerate(states):
         nets = {}
         lines.append(f"vdd{copy} vdd{copy} 0 {vdd}")
-        terms = [f"-{vdd}*i(vdd{copy})"]
         for name, bit in state.items():
             lines.append(f"v{copy}_{name} in{copy}_{name} 0 {vdd if bit else 0}")
             nets[name] = f"in{copy}_{name}"
-            if bit:
-                terms.append(f"-{vdd}*i(v{copy}_{name})")
         for output in cell.outputs:
             nets[output] = f"out{copy}_{output}"
         lines.append(instance(cell, ports, copy, nets))
-        prints += [f"let supplies{copy} = {terms[0]}", f"print supplies{copy}",
-                   f"let sources{copy} = {' + '.join(terms)}", f"print sources{copy}"]
+        prints += [f"let supplies{copy} = -{vdd}*i(vdd{copy})", f"print supplies{copy}"]
     lines += [".control", "op"] + prints + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -277,12 +339,20 @@ def measure_charge(time, waves, copies, vdd, back, stop):
     for copy, (moved, state) in enumerate(copies):
         entry = {}
         for name in moved:
-            current = waves[f"i(v{copy}_{name})"]
+            column = f"i(v{copy}_{name})"
+            if column not in waves:
+                raise spice.MeasureError(f"no current {column} for {name} in copy {copy}")
+            current = waves[column]
+
+            # the source gives charge as the pin rises and takes it back as the pin falls
             first = -spice.integral(time, current, START, back)
             second = -spice.integral(time, current, back, stop)
-            rising_first = state[name] == 0
-            rise, fall = (first, second) if rising_first else (second, first)
-            entry[name] = (abs(rise) / vdd, abs(fall) / vdd)
+            rise, fall = (first, -second) if state[name] == 0 else (second, -first)
+            for edge, charge in (("rise", rise), ("fall", fall)):
+                if charge <= 0:
+                    raise spice.MeasureError(f"{name} in copy {copy}: a charge of {charge:.4g} C on its {edge}, "
+                                             "of the wrong sign")
+            entry[name] = (rise / vdd, fall / vdd)
         found.append(entry)
     return found
 
@@ -296,26 +366,38 @@ def run_job(job):
     if not netlist.is_file():
         raise spice.SpiceError(f"no extracted netlist {netlist}; run signoff extract first")
     if kind == "timing":
-        pin, moved, sides, slews, loads = extra
-        deck, vectors, copies, back, stop = timing_deck(cell, corner, netlist, pin, moved, sides, slews, loads)
-        spice.run(deck, folder, "timing")
-        time, waves = spice.read_columns(Path(folder) / "waves.txt", vectors)
-        return measure_timing(time, waves, vectors, copies, cell, pin, moved, sides, corner.vdd, loads, back, stop)
+        pin, moved, sides, slews, loads, first_load, step, settling, expected = extra
+        while True:
+            deck, vectors, copies, back, stop = timing_deck(cell, corner, netlist, pin, moved, sides, slews, loads,
+                                                            step, settling)
+            spice.run(deck, folder, "timing")
+            time, waves = spice.read_columns(Path(folder) / "waves.txt", vectors)
+            found = measure_timing(time, waves, vectors, copies, cell, pin, moved, sides, corner.vdd, loads, back, stop)
+
+            # an output much sharper than expected was sampled too coarsely, so the deck runs again
+            finer = finer_step(slews, fastest_transition(found), expected, step)
+            if finer is None:
+                break
+            step = finer
+        return {(side, slew, first_load + load): result for (side, slew, load), result in found.items()}
     if kind == "charge":
-        groups, slew, load = extra
-        deck, vectors, copies, back, stop = capacitance_deck(cell, corner, netlist, groups, slew, load)
+        groups, slew, load, step, settling = extra
+        deck, vectors, copies, back, stop = capacitance_deck(cell, corner, netlist, groups, slew, load, step, settling)
         spice.run(deck, folder, "charge")
         time, waves = spice.read_columns(Path(folder) / "charge.txt", vectors)
         return measure_charge(time, waves, copies, corner.vdd, back, stop)
     states = extra
     log = spice.run(leakage_deck(cell, corner, netlist, states), folder, "leakage")
-    names = [f"{kind_}{copy}" for copy in range(len(states)) for kind_ in ("supplies", "sources")]
-    values = spice.read_values(log, names)
-    return [(values[f"supplies{copy}"], values[f"sources{copy}"]) for copy in range(len(states))]
+    values = spice.read_values(log, [f"supplies{copy}" for copy in range(len(states))])
+    return [values[f"supplies{copy}"] for copy in range(len(states))]
 
 
-def plan(cell, corner_name, grid):
+def plan(cell, corner_name, grid, expected=None):
+    """The jobs of one cell at one corner. Each pin's timing is split by load, so that the light loads, whose
+    outputs are fast, settle in a short deck at a fine step."""
     slews, loads = grid
+    expected = expected_transitions(cell, corner_name, grid) if expected is None else np.asarray(expected)
+    seconds = [slew * 1e-9 for slew in slews]
     found = []
     folder = WORK / corner_name / cell.name
     pins = {}
@@ -324,9 +406,17 @@ def plan(cell, corner_name, grid):
         for side in arc.sides:
             if side not in entry[1]:
                 entry[1].append(side)
+    split = max(1, len(loads) - HEAVY_LOADS)
+    groups = [range(0, split), range(split, len(loads))] if split < len(loads) else [range(len(loads))]
     for pin, (moved, sides) in pins.items():
-        found.append(("timing", cell.source, corner_name, str(folder / f"timing_{pin}"), (pin, moved, sides,
-                                                                                            [s * 1e-9 for s in slews], loads)))
+        for indices in groups:
+            chosen = [loads[index] for index in indices]
+            fastest = float(np.min(expected[:, indices.start:indices.stop]))
+            found.append(("timing", cell.source, corner_name, str(folder / f"timing_{pin}_{indices.start}"),
+                          (pin, moved, sides, seconds, chosen, indices.start, ceiling(seconds, [fastest]),
+                           settle(chosen, loads), fastest)))
+
+    # pin charge at the third slew and the lightest load
     legal = expression.states(cell.inputs, cell.legal)
     groups = []
     for pin, (moved, _) in pins.items():
@@ -335,9 +425,18 @@ def plan(cell, corner_name, grid):
                 flipped = dict(state) | {name: 1 - state[name] for name in moved}
                 if flipped in legal:
                     groups.append((moved, state))
-    found.append(("charge", cell.source, corner_name, str(folder / "charge"), (groups, slews[2] * 1e-9, loads[0])))
+    found.append(("charge", cell.source, corner_name, str(folder / "charge"),
+                  (groups, seconds[2], loads[0], ceiling([seconds[2]], [expected[2, 0]]), settle([loads[0]], loads))))
     found.append(("leakage", cell.source, corner_name, str(folder / "leakage"), legal))
     return found
+
+
+def weight(job):
+    """A rough cost of a job, so that the longest start first."""
+    if job[0] != "timing":
+        return 0.0
+    _, _, sides, slews, loads, _, step, settling, _ = job[4]
+    return len(sides) * len(slews) * len(loads) * (max(slews) / RAMP_SHARE + settling) / step
 
 
 def slowest(values):
@@ -402,10 +501,8 @@ def assemble(cell, grid, outcomes):
     if len(outcomes["leakage", None]) != len(legal):
         raise spice.MeasureError(f"{cell.name}: {len(outcomes['leakage', None])} leakage results for "
                                  f"{len(legal)} legal states")
-    for state, (supplies, sources) in zip(legal, outcomes["leakage", None]):
-        when = expression.condition(state)
-        result.leakage[when] = supplies
-        result.sleep[when] = sources
+    for state, watts in zip(legal, outcomes["leakage", None]):
+        result.leakage[expression.condition(state)] = watts
     return result
 
 
@@ -417,6 +514,7 @@ def characterise(paths, corners, out, verilog_folder=None, workers=None):
     for corner in corners:
         for cell in cells:
             jobs += plan(cell, corner, grids[cell.name])
+    jobs.sort(key=weight, reverse=True)
     with multiprocessing.Pool(workers or cores()) as pool:
         outcomes = pool.map(run_job, jobs, chunksize=1)
     written = []
@@ -426,7 +524,10 @@ def characterise(paths, corners, out, verilog_folder=None, workers=None):
             mine = {}
             for job, outcome in zip(jobs, outcomes):
                 if job[1] == cell.source and job[2] == corner:
-                    mine[job[0], job[4][0] if job[0] == "timing" else None] = outcome
+                    if job[0] == "timing":
+                        mine.setdefault(("timing", job[4][0]), {}).update(outcome)
+                    else:
+                        mine[job[0], None] = outcome
             results.append(assemble(cell, grids[cell.name], mine))
         name = f"{LIBRARY}__{spice.CORNERS[corner].liberty_name}"
         written.append(liberty.write(Path(out) / f"{name}.lib", name, spice.CORNERS[corner], results))

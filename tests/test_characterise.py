@@ -1,5 +1,7 @@
+import contextlib
 import dataclasses
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +14,7 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 NS = 1e-9
 VDD = 1.8
 GRID = ([0.01, 0.1, 1.0], [0.0005, 0.005, 0.05])
+EXPECTED = np.full((3, 3), 30e-12)
 
 PTM_SIDES = {
     "A0": [{"A1": 0, "S": 0, "S_N": 1}, {"A1": 1, "S": 0, "S_N": 1}],
@@ -70,7 +73,7 @@ def test_no_pair_without_a_legal_expression(ptm):
 
 
 def test_plan_sides_follow_the_arcs(ptm):
-    jobs = characterise.plan(ptm, "tt", GRID)
+    jobs = characterise.plan(ptm, "tt", GRID, EXPECTED)
     timing = {job[4][0]: job[4] for job in jobs if job[0] == "timing"}
     assert {pin: extra[2] for pin, extra in timing.items()} == PTM_SIDES
     assert timing["S"][1] == ("S", "S_N")
@@ -121,8 +124,8 @@ def test_measure_timing(dly):
     rise, fall = found[0, 0, 0]["Y"]["rise"], found[0, 0, 0]["Y"]["fall"]
     load_energy = LOAD * 1e-12 * VDD ** 2
     # triangles of 1 mA and 2 mA peak over 0.2 ns; the supply charges the load only as Y rises
-    assert rise == pytest.approx((0.1 * NS, 0.12 * NS, VDD * 1e-13, False), rel=1e-6)
-    assert fall == pytest.approx((0.1 * NS, 0.12 * NS, VDD * 2e-13 - load_energy, True), rel=1e-6)
+    assert rise == pytest.approx((0.1 * NS, 0.12 * NS, VDD * 1e-13, False), rel=1e-6, abs=0)
+    assert fall == pytest.approx((0.1 * NS, 0.12 * NS, VDD * 2e-13 - load_energy, True), rel=1e-6, abs=0)
 
 
 def test_measure_timing_two_outputs_share_the_edge():
@@ -136,8 +139,8 @@ def test_measure_timing_two_outputs_share_the_edge():
                                         [{"A": 1, "A_N": 0}], VDD, [LOAD], BACK, STOP)[0, 0, 0]
     load_energy = LOAD * 1e-12 * VDD ** 2
     for output in ("X", "X_N"):
-        assert found[output]["rise"][2] == pytest.approx(VDD * 1e-13 - load_energy, rel=1e-6)
-        assert found[output]["fall"][2] == pytest.approx(VDD * 2e-13 - load_energy, rel=1e-6)
+        assert found[output]["rise"][2] == pytest.approx(VDD * 1e-13 - load_energy, rel=1e-6, abs=0)
+        assert found[output]["fall"][2] == pytest.approx(VDD * 2e-13 - load_energy, rel=1e-6, abs=0)
     assert found["X"]["rise"][3] is False and found["X_N"]["rise"][3] is True
 
 
@@ -151,6 +154,196 @@ def test_measure_timing_two_outputs_share_the_edge():
 def test_measure_timing_output_off_its_rail(dly, output, words):
     with pytest.raises(spice.MeasureError, match=words):
         dly_timing(dly, output)
+
+
+# step ceiling and settling
+PS = 1e-12
+
+
+def test_ceiling_from_the_input_ramp():
+    # a 10 ps slew is a ramp of 16.7 ps, and half of that is under a fifth of 50 ps
+    assert characterise.ceiling([10 * PS, 100 * PS], [50 * PS]) == pytest.approx(10 * PS / 0.6 / 2, rel=1e-9, abs=0)
+
+
+def test_ceiling_from_the_output_transition():
+    assert characterise.ceiling([100 * PS], [25 * PS, 60 * PS]) == pytest.approx(5 * PS, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("slews, transitions", [([10 * PS, 30 * PS], [40 * PS, 20 * PS]),
+                                                ([30 * PS, 10 * PS], [20 * PS, 40 * PS])])
+def test_ceiling_takes_the_fastest_in_either_order(slews, transitions):
+    assert characterise.ceiling(slews, transitions) == pytest.approx(4 * PS, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("slew, transition, step", [(12.0, 50.0, 10.0), (11.9, 50.0, 11.9 / 1.2),
+                                                    (100.0, 50.0, 10.0), (100.0, 49.9, 9.98)])
+def test_ceiling_either_side_of_its_cap(slew, transition, step):
+    assert characterise.ceiling([slew * PS], [transition * PS]) == pytest.approx(step * PS, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("slews, transitions", [([], [20 * PS]), ([10 * PS], []), ([10 * PS], [0.0]),
+                                                ([-10 * PS], [20 * PS]), ([10 * PS], [float("nan")])])
+def test_ceiling_without_a_sound_edge_fails(slews, transitions):
+    with pytest.raises(spice.MeasureError):
+        characterise.ceiling(slews, transitions)
+
+
+@pytest.mark.parametrize("loads, settling", [([0.0005, 0.01], 3e-9), ([0.0005, 0.02], 3e-9), ([0.021], 3.15e-9),
+                                             ([0.05, 0.1], 15e-9)])
+def test_settle_in_proportion_to_the_heaviest_load(loads, settling):
+    assert characterise.settle(loads, [0.0005, 0.02, 0.1]) == pytest.approx(settling, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("measured, step", [(21e-12, None), (20.9e-12, 4.18e-12), (10e-12, 2e-12)])
+def test_finer_step_only_past_the_surprise(measured, step):
+    found = characterise.finer_step([100 * PS], measured, 23.3e-12, 4.66e-12)
+    assert found == (None if step is None else pytest.approx(step, rel=1e-9, abs=0))
+
+
+def test_no_finer_step_when_the_ramp_already_sets_it():
+    assert characterise.finer_step([5 * PS], 20.9e-12, 23.3e-12, 5 * PS / 0.6 / 2) is None
+
+
+def test_fastest_transition_of_a_deck():
+    found = {(0, 0, 0): {"Y": {"rise": (1e-10, 30e-12, 1e-15, False), "fall": (1e-10, 20e-12, 1e-15, True)}},
+             (1, 0, 0): {"X": {"rise": (1e-10, 25e-12, 1e-15, True)}}}
+    assert characterise.fastest_transition(found) == 20e-12
+    with pytest.raises(spice.MeasureError):
+        characterise.fastest_transition({(0, 0, 0): {}})
+
+
+def test_plan_splits_the_loads(ptm):
+    expected = np.array([[30e-12, 60e-12, 200e-12]] * 3)
+    jobs = [job for job in characterise.plan(ptm, "tt", GRID, expected) if job[0] == "timing"]
+    assert [(job[4][0], job[4][4], job[4][5]) for job in jobs] == [
+        (pin, loads, first) for pin in ("A0", "A1", "S") for loads, first in (([0.0005], 0), ([0.005, 0.05], 1))]
+    light, heavy = jobs[:2]
+    assert light[4][6] == pytest.approx(6 * PS, rel=1e-9, abs=0)
+    assert heavy[4][6] == pytest.approx(10 * PS / 0.6 / 2, rel=1e-9, abs=0)
+    assert (light[4][7], heavy[4][7]) == (3e-9, 15e-9)
+    assert (light[4][8], heavy[4][8]) == (30e-12, 60e-12)
+
+
+def test_expected_transitions_from_the_committed_view(dly, tmp_path, monkeypatch):
+    slews, loads = [0.01, 0.1], [0.0005, 0.005]
+    row = ", ".join(f"{value:.10f}" for value in slews)
+    column = ", ".join(f"{value:.10f}" for value in loads)
+    table = """                {kind} ("bowl_delay") {{
+                    index_1 ("{row}");
+                    index_2 ("{column}");
+                    values ( \\
+                        "{first}", \\
+                        "{second}" \\
+                    );
+                }}"""
+    text = "\n".join(['library ("bowl__tt_025C_1v80") {', '    cell ("bowl_dly_1") {',
+                      table.format(kind="rise_transition", row=row, column=column, first="0.03, 0.05", second="0.04, 0.06"),
+                      table.format(kind="fall_transition", row=row, column=column, first="0.02, 0.07", second="0.05, 0.01"),
+                      "    }", "}"])
+    (tmp_path / "bowl__tt_025C_1v80.lib").write_text(text + "\n")
+    monkeypatch.setattr(characterise, "VIEWS", tmp_path)
+    found = characterise.expected_transitions(dly, "tt", (slews, loads))
+    assert found == pytest.approx(np.array([[0.02, 0.05], [0.04, 0.01]]) * 1e-9, rel=1e-9, abs=0)
+
+    # a view on another grid gives way to the kit's cell, whose tables must fit the grid
+    kit = text.replace("bowl_delay", "del_1_7_7").replace("0.02, 0.07", "0.01, 0.07")
+    monkeypatch.setattr(characterise, "kit_block", lambda name: kit)
+    found = characterise.expected_transitions(dly, "tt", ([0.01, 0.2], loads))
+    assert found == pytest.approx(np.array([[0.01, 0.05], [0.04, 0.01]]) * 1e-9, rel=1e-9, abs=0)
+    monkeypatch.setattr(characterise, "kit_block", lambda name: kit.replace("_transition", "_power"))
+    with pytest.raises(spice.SpiceError, match="no 7 by 7 transition tables"):
+        characterise.expected_transitions(dly, "tt", ([0.01, 0.2], loads))
+
+    # a garbled view fails rather than giving way
+    (tmp_path / "bowl__tt_025C_1v80.lib").write_text(text.replace("0.04, 0.06", "0.04, O.06") + "\n")
+    with pytest.raises(ValueError):
+        characterise.expected_transitions(dly, "tt", (slews, loads))
+
+
+# one fast grid point of bowl_ptm_1 at the planned step and at 1 ps
+def test_fast_point_against_a_fine_step(ptm, tmp_path):
+    netlist = ROOT / "build/extracted/bowl_ptm_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no {netlist.relative_to(ROOT)}; run `make library` first")
+    with contextlib.chdir(ROOT):
+        jobs = characterise.plan(ptm, "tt", characterise.kit_grid(characterise.kit(ptm)))
+    job = next(job for job in jobs if job[0] == "timing" and job[4][0] == "S" and job[4][5] == 0)
+    pin, moved, sides, slews, loads, _, step, settling, _ = job[4]
+    assert step < characterise.CEILING
+    corner = spice.CORNERS["tt"]
+
+    def run(chosen, folder):
+        deck, vectors, copies, back, stop = characterise.timing_deck(ptm, corner, netlist, pin, moved, sides, slews[:1],
+                                                                     loads[:1], chosen, settling)
+        spice.run(deck, folder, "timing")
+        time, waves = spice.read_columns(folder / "waves.txt", vectors)
+        return characterise.measure_timing(time, waves, vectors, copies, ptm, pin, moved, sides, corner.vdd, loads[:1],
+                                           back, stop)
+
+    with ThreadPoolExecutor(2) as pool:
+        planned, fine = pool.map(run, [step, 1e-12], [tmp_path / "planned", tmp_path / "fine"])
+    assert sorted(planned) == sorted(fine) == [(0, 0, 0), (1, 0, 0)]
+    for key, outputs in fine.items():
+        for edge, (delay, transition, _, _) in outputs["Y"].items():
+            ours = planned[key]["Y"][edge]
+            assert ours[0] == pytest.approx(delay, rel=0.02, abs=0), (key, edge, ours, delay)
+            assert ours[1] == pytest.approx(transition, rel=0.02, abs=0), (key, edge, ours, transition)
+
+
+# pin charge on drawn currents
+def pulses(first, second):
+    """Source current with a triangle on each edge, peaks in amps; each triangle carries peak * 0.1 ns."""
+    time = np.linspace(0, STOP, 4001)
+    points = [(0, 0), (0.25, 0), (0.35, first), (0.45, 0), (2.05, 0), (2.15, second), (2.25, 0), (4, 0)]
+    return time, drawn(time, points)
+
+
+def test_measure_charge_of_a_pin_that_starts_low():
+    # 2 fC given as A rises, 3 fC taken back as it falls
+    time, current = pulses(-2e-5, 3e-5)
+    found = characterise.measure_charge(time, {"i(v0_A)": current}, [(("A",), {"A": 0})], VDD, BACK, STOP)
+    assert found == [{"A": pytest.approx((2e-15 / VDD, 3e-15 / VDD), rel=1e-6, abs=0)}]
+
+
+def test_measure_charge_of_a_pair_with_one_pin_starting_high():
+    # S rises first and S_N falls first, each with unequal charges on its two edges
+    time, rising = pulses(-2e-5, 3e-5)
+    _, falling = pulses(5e-5, -4e-5)
+    waves = {"i(v0_S)": rising, "i(v0_S_N)": falling}
+    found = characterise.measure_charge(time, waves, [(("S", "S_N"), {"S": 0, "S_N": 1, "A0": 0, "A1": 1})],
+                                        VDD, BACK, STOP)
+    assert found == [{"S": pytest.approx((2e-15 / VDD, 3e-15 / VDD), rel=1e-6, abs=0),
+                      "S_N": pytest.approx((4e-15 / VDD, 5e-15 / VDD), rel=1e-6, abs=0)}]
+
+
+@pytest.mark.parametrize("first, second, state, edge", [
+    (2e-5, 3e-5, 0, "rise"),        # the source takes charge as the pin rises
+    (-2e-5, -3e-5, 0, "fall"),      # and gives it as the pin falls
+    (-5e-5, -4e-5, 1, "fall"),
+    (5e-5, 4e-5, 1, "rise"),
+    (2e-5, -3e-5, 0, "rise"),       # both reversed
+])
+def test_measure_charge_of_the_wrong_sign_fails(first, second, state, edge):
+    time, current = pulses(first, second)
+    with pytest.raises(spice.MeasureError, match=f"on its {edge}, of the wrong sign"):
+        characterise.measure_charge(time, {"i(v0_A)": current}, [(("A",), {"A": state})], VDD, BACK, STOP)
+
+
+@pytest.mark.parametrize("back_peak, fails", [(1e-9, True), (-1e-9, False)])
+def test_measure_charge_just_either_side_of_zero(back_peak, fails):
+    time, current = pulses(-2e-5, -back_peak)
+    if fails:
+        with pytest.raises(spice.MeasureError, match="of the wrong sign"):
+            characterise.measure_charge(time, {"i(v0_A)": current}, [(("A",), {"A": 0})], VDD, BACK, STOP)
+    else:
+        found = characterise.measure_charge(time, {"i(v0_A)": current}, [(("A",), {"A": 0})], VDD, BACK, STOP)
+        assert found[0]["A"][1] == pytest.approx(1e-19 / VDD, rel=1e-6, abs=0)
+
+
+def test_measure_charge_without_a_current_fails():
+    time, current = pulses(-2e-5, 3e-5)
+    with pytest.raises(spice.MeasureError, match="no current i\\(v0_S_N\\)"):
+        characterise.measure_charge(time, {"i(v0_S)": current}, [(("S", "S_N"), {"S": 0, "S_N": 1})], VDD, BACK, STOP)
 
 
 # assembly without ngspice
@@ -199,7 +392,7 @@ PTM_LEAKAGE = [5e-12, 1e-12, 8e-12, 2e-12, 7e-12, 3e-12, 6e-12, 4e-12]
 
 
 def ptm_outcomes(cell, overrides=None, reverse=False):
-    jobs = characterise.plan(cell, "tt", GRID)
+    jobs = characterise.plan(cell, "tt", GRID, EXPECTED)
     groups = next(job[4][0] for job in jobs if job[0] == "charge")
     leakage = PTM_LEAKAGE[::-1] if reverse else PTM_LEAKAGE
     return {
@@ -207,14 +400,14 @@ def ptm_outcomes(cell, overrides=None, reverse=False):
         ("timing", "A1"): timing_outcome([False, False]),
         ("timing", "S"): timing_outcome([False, True], SELECT),
         ("charge", None): charge_outcome(groups, reverse),
-        ("leakage", None): [(watts, 2 * watts) for watts in leakage],
+        ("leakage", None): list(leakage),
     }
 
 
 def test_assemble_dly(dly):
     timing = timing_outcome([False])
     outcomes = {("timing", "A"): timing, ("charge", None): [{"A": (2e-15, 3e-15)}],
-                ("leakage", None): [(1e-12, 1.5e-12), (3e-12, 3.5e-12)]}
+                ("leakage", None): [1e-12, 3e-12]}
     result = characterise.assemble(dly, GRID, outcomes)
     assert result.functions == {"Y": "!A"}
     (arc,) = result.arcs
@@ -230,14 +423,13 @@ def test_assemble_dly(dly):
         assert np.allclose(result.energy["A", "Y"][kind], 0.01, rtol=1e-9, atol=0)
     assert result.capacitance == {"A": (2e-15, 3e-15)}
     assert result.leakage == {"!A": 1e-12, "A": 3e-12}
-    assert result.sleep == {"!A": 1.5e-12, "A": 3.5e-12}
 
 
 def test_assemble_dly_edges_by_sense(dly):
     """A negative arc's cell_fall is the input's rising edge, its cell_rise the falling one."""
     timing = timing_outcome([False], {(0, 1, 1, "rise"): (7e-10, 8e-11, 2e-14), (0, 1, 1, "fall"): (3e-10, 1e-11, 5e-14)})
     outcomes = {("timing", "A"): timing, ("charge", None): [{"A": (2e-15, 3e-15)}],
-                ("leakage", None): [(1e-12, 1.5e-12), (3e-12, 3.5e-12)]}
+                ("leakage", None): [1e-12, 3e-12]}
     result = characterise.assemble(dly, GRID, outcomes)
     tables = result.arcs[0].tables
     assert tables["cell_fall"][1][1] == pytest.approx(0.7)
@@ -279,7 +471,7 @@ def test_assemble_ptm_select_arcs_keep_their_own_side(ptm):
 def test_assemble_ptm_capacitance(ptm, reverse):
     result = characterise.assemble(ptm, GRID, ptm_outcomes(ptm, reverse=reverse))
     for pin, scale in (("A0", 1), ("A1", 2), ("S", 3), ("S_N", 4)):
-        assert result.capacitance[pin] == pytest.approx((3e-15 * scale, 4e-15 * scale)), pin
+        assert result.capacitance[pin] == pytest.approx((3e-15 * scale, 4e-15 * scale), rel=1e-9, abs=0), pin
 
 
 def test_assemble_pin_that_never_moves(ptm):
@@ -296,7 +488,6 @@ def test_assemble_ptm_leakage(ptm, reverse):
     legal = [state for state in expression.states(ptm.inputs) if state["S"] != state["S_N"]]
     values = PTM_LEAKAGE[::-1] if reverse else PTM_LEAKAGE
     assert result.leakage == {expression.condition(state): watts for state, watts in zip(legal, values)}
-    assert result.sleep == {expression.condition(state): 2 * watts for state, watts in zip(legal, values)}
     assert "!A0&!A1&!S&S_N" in result.leakage and "!A0&!A1&S&S_N" not in result.leakage
     assert len(result.leakage) == 8
 

@@ -23,7 +23,7 @@ def arc(pin, sense, rise, fall):
 def result(name, inputs, arcs):
     return CellResult(name, 8.7584, list(inputs), {"Y": "!A"}, SLEWS, LOADS, arcs,
                       capacitance={pin: (2e-15, 3e-15) for pin in inputs},
-                      leakage={"!A": 1e-12, "A": 3e-12}, sleep={"!A": 1e-12, "A": 3e-12},
+                      leakage={"!A": 1e-12, "A": 3e-12},
                       energy={(inputs[0], "Y"): {"rise_power": table(0.01), "fall_power": table(0.02)}})
 
 
