@@ -38,6 +38,7 @@ quit
 .end
 """
 LEAKAGE_LEVELS = {"vpwr": 1.8, "va0": 1.8, "va1": 0.0, "vs": 1.8, "vsn": 0.0}
+SELECT_NETLIST = "build/extracted/bowl_ptm_1.spice"
 
 
 def close(first, second, share, floor=0.0):
@@ -54,21 +55,25 @@ def ngspice(deck, folder):
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     folder = tmp_path_factory.mktemp("figures")
+    # taken before figures extract what is missing, so that the second deck only reads what `make library` wrote
+    extracted = (ROOT / SELECT_NETLIST).is_file()
     # the netlists are extracted from the drawn cells, which a fresh tree has not drawn yet
     if not all((ROOT / "build/gds" / f"{name}.gds").is_file() for name in ("bowl_ptm_1", "bowl_dly_1")):
         subprocess.run(["make", "-C", str(ROOT), "drawing"], check=True, capture_output=True)
     with contextlib.chdir(ROOT):
         benches, slew = figures.benches(["cells/bowl_ptm_1.py", "cells/bowl_dly_1.py"])
         chosen = {bench.cell.name: bench for bench in benches if not bench.beside}
-        with ThreadPoolExecutor(4) as pool:
+        with ThreadPoolExecutor(5) as pool:
             ptm = pool.submit(figures.run_bench, (chosen["bowl_ptm_1"], slew, folder / "ptm"))
             dly = pool.submit(figures.run_bench, (chosen["bowl_dly_1"], slew, folder / "dly"))
             leakage = pool.submit(ngspice, LEAKAGE_DECK.format(netlist=chosen["bowl_ptm_1"].netlist.resolve()),
                                   folder / "leakage")
             bench = pool.submit(subprocess.run, ["ngspice", "-b", "benches/fo4_spread.sp"], cwd=ROOT,
                                 capture_output=True, text=True)
+            select = pool.submit(subprocess.run, ["ngspice", "-b", "benches/ptm_select_fo4.sp"], cwd=ROOT,
+                                 capture_output=True, text=True) if extracted else None
             return {"ptm": ptm.result(), "dly": dly.result(), "leakage": leakage.result(), "bench": bench.result(),
-                    "benches": chosen, "slew": slew, "folder": folder}
+                    "select": select and select.result(), "benches": chosen, "slew": slew, "folder": folder}
 
 
 def printed(log, name):
@@ -142,6 +147,26 @@ def test_energy_of_one_edge_from_the_written_waves(simulated):
     assert not edge.output_rose
     assert close(edge.energy, expected, 0.01), (edge.energy, expected)
 
+
+
+# a second simulation of one edge, from a plain deck that shares no code with bowl.figures
+def test_select_edge_against_a_second_deck(simulated):
+    done = simulated["select"]
+    if done is None:
+        pytest.fail(f"no {SELECT_NETLIST}; run `make library` first")
+    assert done.returncode == 0, done.stdout + done.stderr
+    # the deck's ramp is written out for the kit's third slew index
+    assert simulated["slew"] == pytest.approx(53.1329e-12, rel=1e-6, abs=0)
+    theirs = {name: printed(done.stdout + done.stderr, name) for name in ("delay", "energy")}
+    edge = next(edge for edge in simulated["ptm"].edges
+                if edge.pin == "S" and edge.side == {"A0": 0, "A1": 1} and edge.input_edge == "rise")
+    assert close(edge.delay, theirs["delay"], 0.03), (edge.delay, theirs["delay"])
+    assert close(edge.energy, theirs["energy"], 0.03), (edge.energy, theirs["energy"])
+
+
+def test_a_missing_figure_in_the_deck_log_fails():
+    with pytest.raises(AssertionError, match="printed 0 times"):
+        printed("delay = 2.0e-10 targ= 1.2e-09 trig= 1.0e-09\n", "energy")
 
 # spread
 def test_spread_in_either_order():
