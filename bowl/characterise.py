@@ -33,7 +33,7 @@ SURPRISE = 0.9                   # a measured transition this much shorter than 
 HEAVY_LOADS = 2                  # the heaviest loads of the grid, simulated in a deck of their own
 LEAKAGE_GMIN = 1e-15
 
-# KLU gives the same waves as ngspice's default Sparse 1.3 and solves decks of many copies about a fifth faster
+# KLU gives the same waves as ngspice's default Sparse 1.3 and solves decks of many copies faster
 SOLVER = ".options klu"
 
 

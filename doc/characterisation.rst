@@ -26,12 +26,15 @@ Tables
 ------
 
 Each arc has 7 by 7 tables of delay and output transition over input slew
-and output load. The index values are the kit's own: the slews of every
-sky130_fd_sc_hd cell (10 ps to 1.5 ns) and the loads of the cell that the
-description names as its equivalent (KIT, sky130_fd_sc_hd__mux2i_1 for
-bowl_ptm_1 and sky130_fd_sc_hd__inv_1 for bowl_dly_1). Inputs are straight
-ramps whose 20 to 80 % time is the index slew, delays are taken at 50 % and
-transitions from 20 % to 80 %, as in the kit's libraries.
+and output load. The index values come from the kit's typical library
+(sky130_fd_sc_hd__tt_025C_1v80): the slews of every sky130_fd_sc_hd cell
+(10 ps to 1.5 ns) and the loads of the cell that the description names as
+its equivalent (KIT, sky130_fd_sc_hd__mux2i_1 for bowl_ptm_1 and
+sky130_fd_sc_hd__inv_1 for bowl_dly_1). We read only that tt file, so the
+ss tables use the tt index values too rather than those of the kit's own
+ss library. Inputs are straight ramps whose 20 to 80 % time is the index
+slew. Delays are taken at 50 % and transitions from 20 % to 80 %, as in the
+kit's libraries.
 
 The arcs come from the cell's function and its legal states. An input
 makes an arc in every legal side state where flipping it flips an output,
@@ -41,13 +44,58 @@ slowest side state at each grid point, with that state's transition. A pin
 that moves the output both ways, such as S of bowl_ptm_1, gets a positive
 and a negative timing group, as in the kit's mux2i.
 
-One ngspice run covers one input pin of one cell at one corner. It holds a
-copy of the cell for every side state and grid point, each on its own
-supply, so that the models load once for 49 or 98 edges. The runs share a
-pool of workers, one per core, each with its own folder under
-build/characterise and one ngspice thread. An edge whose output does not
-leave its rail, or does not settle within 10 % of the other rail before the
-next edge, stops the run with an error instead of giving a number.
+The timing of one input pin of one cell at one corner takes two ngspice
+runs. The first holds the five lighter loads of the grid and the second
+the two heaviest. Each run holds a copy of the cell for every side state,
+slew and load it covers, each copy on its own supply, so that the models
+load once for many edges. The runs share a pool of workers, one per core,
+each with its own folder under build/characterise and one ngspice thread,
+and the longest runs start first. The decks select ngspice's KLU solver,
+which gives the same waves as the default one and solves these wide decks
+faster. An edge whose output does not leave its rail, or does not
+settle within 10 % of the other rail before the next edge, stops the run
+with an error instead of giving a number.
+
+Each edge is given time to settle after the slowest ramp of its run ends.
+That time is 15 ns at the heaviest load of the grid and scales down with
+the heaviest load of the run, but never below 3 ns. The light-load runs
+therefore last about a third as long as the heavy ones.
+
+Transient step
+--------------
+
+ngspice's step control lets the step grow to whatever ceiling it is given,
+even while an output is switching, so the ceiling decides how finely a
+fast edge is sampled. Each run gets its own ceiling from its fastest edge:
+
+=====================  ===================================================
+Limit                  Value
+=====================  ===================================================
+input ramp             half the fastest ramp of the run, rail to rail
+output transition      a fifth of the shortest 20 to 80 % transition
+                       expected in the run
+ceiling                the smaller of the two, and never over 10 ps
+=====================  ===================================================
+
+The expected transitions are those of the committed Liberty view at the
+same corner (lib/), or the kit cell's tt tables for a cell that is not in
+the view yet. A run whose fastest measured transition comes out more than
+10 % shorter than expected is run again with the ceiling taken from the
+measured transition. The pin charge runs use the same rule at their single
+slew and load.
+
+As an example, take bowl_ptm_1 at tt in the plan that commit e1020af makes.
+The view expects 23.2 ps at its lightest load, so its light-load runs step
+at 4.6 ps at most. Its heavy-load runs step at 8.3 ps, half of the 16.7 ps
+ramp of the 10 ps slew.
+
+The unit tests simulate the 10 ps slew and lightest load of bowl_ptm_1's S
+pin at the planned ceiling and at 1 ps, and require delays and transitions
+to agree within 2 %. With the ceiling held at the former fixed 10 ps, that
+test fails (``python3 -m pytest tests/test_characterise.py -k fine_step`` at
+commit e1020af with ``ceiling`` returning 10 ps). As S rises with A0 = 0
+and A1 = 1, the fall transition of Y reads 23.8 ps against 22.6 ps at
+1 ps, 5 % long.
 
 Power and capacitance
 ---------------------
@@ -66,17 +114,24 @@ leakage             the supplies' power in each legal state at gmin 1e-15 S, and
 
 Liberty keeps to the supplies for energy and leakage, as signoff's arcs
 check compares them. The leakage runs lower gmin from ngspice's 1e-12 S,
-which alone would put about 2 pA across every reversed junction at 1.8 V. A data pin of a transmission-gate cell can charge the
-output's node itself, so the supplies see less than the cell really costs.
-The figures that we set beside the kit's (doc/cells.csv, ``make figures``)
-count every source instead, held inputs included, and drive every data pin
-from a Bowl output inverter, following the review of the plan in
-doc/design_review.rst.
+which alone would put about 2 pA across every reversed junction at 1.8 V.
+A data pin of a transmission-gate cell can charge the output's node
+itself, so the supplies see less than the cell really costs. The figures
+that we set beside the kit's (doc/cells.csv, ``make figures``) count every
+source instead, held inputs included, and drive every data pin from a Bowl
+output inverter, following finding 7 of *Design review*. Sleep leakage has
+that one definition, in bowl/figures.py, and the Liberty views carry none.
+
+A pin's charge is taken from its own source over each edge. The source
+gives charge as the pin rises and takes it back as the pin falls, and a
+charge of the other sign on either edge stops the run with an error.
 
 Run time
 --------
 
-``make liberty`` for bowl_ptm_1 and bowl_dly_1 at tt and ss took 4 min 32 s
-on two cores (``taskset -c 0,1 make liberty``, 2026-12-19), inside the
-15 minutes that the budget allows. CI prints the time of this stage on
-every run.
+``make liberty`` for the four logic cells (bowl_ptm_1, bowl_dly_1,
+bowl_xor2dr_1 and bowl_and2dr_1) at tt and ss took 713 s on two cores,
+drawing included, inside the 900 s that the budget allows. That run was
+``touch cells/*.py && taskset -c 0,1 make liberty`` at commit 08da74b, on a
+machine shared with other work. CI prints the time of this stage on every
+run.

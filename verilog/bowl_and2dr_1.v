@@ -30,10 +30,10 @@ module bowl_and2dr_1 (
     assign X = A & B;
     assign X_N = ~(A & B);
     specify
-        (A => X) = (0.1982, 0.1572);
-        (B => X) = (0.1860, 0.1969);
-        (A => X_N) = (0.1990, 0.1580);
-        (B => X_N) = (0.2261, 0.1834);
+        (A => X) = (0.1985, 0.1575);
+        (B => X) = (0.1824, 0.1937);
+        (A => X_N) = (0.1985, 0.1561);
+        (B => X_N) = (0.2251, 0.1799);
     endspecify
 endmodule
 `default_nettype wire

@@ -21,7 +21,7 @@ module bowl_dly_1 (
 `endif
     assign Y = ~A;
     specify
-        (A => Y) = (0.2076, 0.1597);
+        (A => Y) = (0.2059, 0.1571);
     endspecify
 endmodule
 `default_nettype wire

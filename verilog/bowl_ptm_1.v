@@ -27,9 +27,9 @@ module bowl_ptm_1 (
 `endif
     assign Y = ~(S ? A1 : A0);
     specify
-        (A0 => Y) = (0.1613, 0.1372);
-        (A1 => Y) = (0.1615, 0.1378);
-        (S => Y) = (0.1544, 0.1666);
+        (A0 => Y) = (0.1616, 0.1376);
+        (A1 => Y) = (0.1619, 0.1387);
+        (S => Y) = (0.1546, 0.1669);
     endspecify
 endmodule
 `default_nettype wire

@@ -30,10 +30,10 @@ module bowl_xor2dr_1 (
     assign X = A ^ B;
     assign X_N = ~(A ^ B);
     specify
-        (A => X) = (0.1689, 0.1477);
-        (B => X) = (0.1631, 0.1748);
-        (A => X_N) = (0.1703, 0.1494);
-        (B => X_N) = (0.1652, 0.1770);
+        (A => X) = (0.1703, 0.1493);
+        (B => X) = (0.1676, 0.1794);
+        (A => X_N) = (0.1691, 0.1466);
+        (B => X_N) = (0.1636, 0.1749);
     endspecify
 endmodule
 `default_nettype wire
