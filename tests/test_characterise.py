@@ -346,6 +346,16 @@ def test_measure_charge_without_a_current_fails():
         characterise.measure_charge(time, {"i(v0_S)": current}, [(("S", "S_N"), {"S": 0, "S_N": 1})], VDD, BACK, STOP)
 
 
+# leakage deck
+def test_leakage_deck_reads_the_supplies_only(dly, tmp_path):
+    netlist = tmp_path / "bowl_dly_1.spice"
+    netlist.write_text(".subckt bowl_dly_1 A Y VPWR VGND VPB VNB\n.ends\n")
+    deck = characterise.leakage_deck(dly, spice.CORNERS["tt"], netlist, [{"A": 0}, {"A": 1}])
+    assert re.findall(r"^print (\S+)$", deck, re.M) == ["supplies0", "supplies1"]
+    assert "let supplies1 = -1.8*i(vdd1)" in deck
+    assert ".option gmin=1e-15" in deck
+
+
 # assembly without ngspice
 def base_delay(slew_index, load_index):
     return 1e-10 * (1 + slew_index + 0.1 * load_index)
