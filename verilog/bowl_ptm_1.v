@@ -27,9 +27,9 @@ module bowl_ptm_1 (
 `endif
     assign Y = ~(S ? A1 : A0);
     specify
-        (A0 => Y) = (0.1616, 0.1375);
-        (A1 => Y) = (0.1619, 0.1386);
-        (S => Y) = (0.1547, 0.1669);
+        (A0 => Y) = (0.1616, 0.1376);
+        (A1 => Y) = (0.1619, 0.1387);
+        (S => Y) = (0.1546, 0.1669);
     endspecify
 endmodule
 `default_nettype wire
