@@ -262,7 +262,9 @@ Cases filed against the plan
        which a held pin carries charge (this one) and a sum worked out apart
        from the bench.
      - characterisation. doc/cells.csv follows the rule, and
-       RUN_CASE3_TEST
+tests/test_figures.py compares one edge's energy
+       and delay with benches/ptm_select_fo4.sp, a deck that shares no code
+       with bowl.figures, within 3 %.
    * - 4
      - The comparison charges Bowl for cells that are not in the counter.
        The routed Bowl block also holds one of every other row cell, so its
@@ -316,7 +318,10 @@ Findings of the first review of the landed work
      - medium
      - A plain ngspice deck that shares no code with bowl.figures measures
        the same edge.
-     - REVIEW_ITEM_2
+     - test_select_edge_against_a_second_deck in tests/test_figures.py runs
+       benches/ptm_select_fo4.sp on the extracted bowl_ptm_1 and holds its
+       S to Y delay and the edge's energy to bowl.figures' within 3 %. It
+       fails with the load cells tied to the cell's supply.
    * - 5
      - Unit tests ran the flow. tests/test_block.py ran ``make block`` when
        build/block was missing, and tests/test_block_logic.py simulated only
@@ -341,8 +346,14 @@ Findings of the first review of the landed work
        at most, so a light inverter's fall transition read 9.56 ps against
        8.1 ps with a 1 ps ceiling.
      - medium
-     - REVIEW_ITEM_10_FIX
-     - REVIEW_ITEM_10_TEST
+     - Each deck's step ceiling is the least of 10 ps, half its fastest
+       input ramp and a fifth of the fastest output transition it expects.
+       The five lighter loads of each pin settle in a deck of their own, so
+       that ``make liberty`` stays inside its 900 s on two cores.
+     - test_fast_point_against_a_fine_step in tests/test_characterise.py
+       runs the 10 ps, lightest-load point of bowl_ptm_1's S pin at the
+       planned step and at 1 ps, within 2 %. It fails with the fixed 10 ps
+       ceiling.
 
 The bowl_ptm_1 bench
 --------------------
