@@ -274,8 +274,8 @@ class Router:
             half = (LI if kind == "li" else M1) // 2
             for ix in range(bisect.bisect_right(self.xs, rect.x0 - half), bisect.bisect_left(self.xs, rect.x1 + half)):
                 for iy in range(bisect.bisect_right(self.ys, rect.y0 - half), bisect.bisect_left(self.ys, rect.y1 + half)):
-                    if self.shapes.get((kind, ix, iy), [(None, None)])[0][1] is not None and \
-                            self.shapes[(kind, ix, iy)][0][1].overlaps(rect):
+                    square = self.shapes.get((kind, ix, iy))
+                    if square and square[0][1].overlaps(rect):
                         found.add((kind, ix, iy))
         return sorted(found)
 
