@@ -159,10 +159,10 @@ def logic(cell):
     raise router.RouteError("*", f"none of the {len(candidates)} least demanding orders routes:\n" + "\n".join(failures))
 
 
-def ordered(cell, rows, rounds=None):
+def ordered(cell, rows):
     placement = place.place(cell, rows)
     fixed, nets = problem(cell, placement)
-    result = router.Router(placement.width, fixed, nets).run(rounds)
+    result = router.Router(placement.width, fixed, nets).run()
     shapes = template.wells(placement.width, standard=place.standard_spans(placement))
     shapes += [Shape(shape.layer, shape.rect, "" if shape.layer == "diff" else shape.net)
                for shape in fixed if shape.layer != "npc"]
