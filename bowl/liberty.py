@@ -19,7 +19,7 @@ def table(kind, template, slews, loads, values, indent):
     pad = " " * indent
     lines = [f'{pad}{kind} ("{template}") {{', f'{pad}    index_1 ("{row(slews)}");', f'{pad}    index_2 ("{row(loads)}");',
              f'{pad}    values ( \\']
-    lines += [f'{pad}        "{row(line)}"' + (", \\" if number_ < len(values) - 1 else " \\") for number_, line in enumerate(values)]
+    lines += [f'{pad}        "{row(line)}"' + (", \\" if index < len(values) - 1 else " \\") for index, line in enumerate(values)]
     return lines + [f"{pad}    );", f"{pad}}}"]
 
 

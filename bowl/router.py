@@ -453,7 +453,7 @@ class Router:
         self.total, self.own = {}, {}
         present = PRESENT_START
         order = sorted(self.nets, key=lambda name: (-(len(self.nets[name].stripes) + len(self.nets[name].gates)), name))
-        for round_ in range(1, rounds + 1):
+        for round_number in range(1, rounds + 1):
             for name in order:
                 before = routes.get(name, set())
                 routes[name] = self.route_net(self.nets[name], history, present)
@@ -461,7 +461,7 @@ class Router:
                 self.occupy(name, routes[name] - before, 1)
             clashes = self.clashes(routes)
             if not clashes:
-                return self.result(routes, round_)
+                return self.result(routes, round_number)
             for element in clashes:
                 history[element] = history.get(element, 0) + HISTORY_STEP * present / PRESENT_START
             present *= PRESENT_GROWTH
