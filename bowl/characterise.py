@@ -30,6 +30,7 @@ CEILING = 10e-12
 RAMP_FRACTION = 0.5              # of the fastest input ramp, rail to rail
 TRANSITION_FRACTION = 0.2        # of the fastest expected output transition, 20-80 %
 SURPRISE = 0.9                   # a measured transition this much shorter than expected runs the deck again
+RERUNS = 3                       # finer runs of a deck at most
 HEAVY_LOADS = 2                  # the heaviest loads of the grid, simulated in a deck of their own
 LEAKAGE_GMIN = 1e-15
 
@@ -178,6 +179,19 @@ def finer_step(slews, measured, expected, step):
         return None
     finer = ceiling(slews, [measured])
     return finer if finer < step else None
+
+
+def refined(simulate, slews, expected, step):
+    """The measurements of `simulate(step)`, run again at a finer step while its outputs come out much sharper
+    than expected, at most RERUNS times."""
+    for _ in range(RERUNS + 1):
+        found = simulate(step)
+        finer = finer_step(slews, fastest_transition(found), expected, step)
+        if finer is None:
+            return found
+        step = finer
+    raise spice.MeasureError(f"outputs still sharper than the step allows after {RERUNS} finer runs "
+                             f"(last step {step * 1e12:.3g} ps)")
 
 
 def fastest_transition(found):
@@ -367,18 +381,16 @@ def run_job(job):
         raise spice.SpiceError(f"no extracted netlist {netlist}; run signoff extract first")
     if kind == "timing":
         pin, moved, sides, slews, loads, first_load, step, settling, expected = extra
-        while True:
+
+        def simulate(step):
             deck, vectors, copies, back, stop = timing_deck(cell, corner, netlist, pin, moved, sides, slews, loads,
                                                             step, settling)
             spice.run(deck, folder, "timing")
             time, waves = spice.read_columns(Path(folder) / "waves.txt", vectors)
-            found = measure_timing(time, waves, vectors, copies, cell, pin, moved, sides, corner.vdd, loads, back, stop)
+            return measure_timing(time, waves, vectors, copies, cell, pin, moved, sides, corner.vdd, loads, back, stop)
 
-            # an output much sharper than expected was sampled too coarsely, so the deck runs again
-            finer = finer_step(slews, fastest_transition(found), expected, step)
-            if finer is None:
-                break
-            step = finer
+        # an output much sharper than expected was sampled too coarsely, so the deck runs again
+        found = refined(simulate, slews, expected, step)
         return {(side, slew, first_load + load): result for (side, slew, load), result in found.items()}
     if kind == "charge":
         groups, slew, load, step, settling = extra

@@ -204,6 +204,39 @@ def test_no_finer_step_when_the_ramp_already_sets_it():
     assert characterise.finer_step([5 * PS], 20.9e-12, 23.3e-12, 5 * PS / 0.6 / 2) is None
 
 
+def deck_of(transitions):
+    """A stand-in for a deck's run: it gives the next of `transitions` as its one output transition, and notes
+    the step of each run."""
+    steps = []
+
+    def simulate(step):
+        steps.append(step)
+        return {(0, 0, 0): {"Y": {"rise": (1e-10, transitions[len(steps) - 1], 1e-15, True)}}}
+    return simulate, steps
+
+
+def test_refined_runs_again_once_for_a_sharp_output():
+    simulate, steps = deck_of([10e-12, 10e-12])
+    found = characterise.refined(simulate, [100 * PS], 23.3e-12, 4.66e-12)
+    assert steps == [4.66e-12, pytest.approx(2e-12, rel=1e-9, abs=0)]
+    assert found[0, 0, 0]["Y"]["rise"][1] == 10e-12
+
+
+def test_refined_keeps_a_run_as_expected():
+    simulate, steps = deck_of([23e-12])
+    characterise.refined(simulate, [100 * PS], 23.3e-12, 4.66e-12)
+    assert steps == [4.66e-12]
+
+
+def test_refined_stops_after_its_reruns():
+    # every run comes out sharper than the one before, so the step never settles
+    sharper = [20e-12 / 2 ** count for count in range(characterise.RERUNS + 2)]
+    simulate, steps = deck_of(sharper)
+    with pytest.raises(spice.MeasureError, match="still sharper"):
+        characterise.refined(simulate, [100 * PS], 23.3e-12, 4.66e-12)
+    assert len(steps) == characterise.RERUNS + 1
+
+
 def test_fastest_transition_of_a_deck():
     found = {(0, 0, 0): {"Y": {"rise": (1e-10, 30e-12, 1e-15, False), "fall": (1e-10, 20e-12, 1e-15, True)}},
              (1, 0, 0): {"X": {"rise": (1e-10, 25e-12, 1e-15, True)}}}
