@@ -1,0 +1,175 @@
+* bowl_ptm_1 at the FO4 load: every edge of the study's base, simulated apart from bowl.figures and bowl.study
+* Run from the repository root after `make liberty` (or `signoff extract signoff/bowl.toml bowl_ptm_1`):
+*     ngspice -b benches/study_base_fo4.sp
+* ngspice expands $PDK_ROOT in the .lib line. tt, 1.80 V, 25 C. Every ramp is straight, 88.55 ps from rail to
+* rail (53.13 ps from 20 % to 80 %), leaves at 0.2 ns and comes back at 4.2886 ns, so each copy's pin rises
+* first and then falls. A0 and A1 are driven by inverters of the Bowl output inverter's sizes with 2 fF on
+* their nets, and the ramp is at the inverter's input. S and S_N are ideal ramps.
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/extracted/bowl_ptm_1.spice
+.temp 25
+.option gmin=1e-18
+
+* held levels
+vhigh high 0 1.8
+
+* copy 1: A0 switching, A1 = 0, S = 0, S_N = 1
+vdd1     pwr1 0 1.8
+vin1_a0  in1_a0 0 pwl(0 1.8 0.2n 1.8 0.2885548n 0 4.2885548n 0 4.3771096n 1.8)
+vdrv1_a0 drv1_a0 0 1.8
+x1_a0n   a0_1 in1_a0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
+x1_a0p   a0_1 in1_a0 drv1_a0 drv1_a0 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
+c1_a0    a0_1 0 2f
+vdrv1_a1 drv1_a1 0 1.8
+x1_a1n   a1_1 high 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
+x1_a1p   a1_1 high drv1_a1 drv1_a1 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
+c1_a1    a1_1 0 2f
+xdut1    a0_1 a1_1 0 high y1 pwr1 0 pwr1 0 bowl_ptm_1
+
+* copy 2: A0 switching, A1 = 1, S = 0, S_N = 1
+vdd2     pwr2 0 1.8
+vin2_a0  in2_a0 0 pwl(0 1.8 0.2n 1.8 0.2885548n 0 4.2885548n 0 4.3771096n 1.8)
+vdrv2_a0 drv2_a0 0 1.8
+x2_a0n   a0_2 in2_a0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
+x2_a0p   a0_2 in2_a0 drv2_a0 drv2_a0 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
+c2_a0    a0_2 0 2f
+vdrv2_a1 drv2_a1 0 1.8
+x2_a1n   a1_2 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
+x2_a1p   a1_2 0 drv2_a1 drv2_a1 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
+c2_a1    a1_2 0 2f
+xdut2    a0_2 a1_2 0 high y2 pwr2 0 pwr2 0 bowl_ptm_1
+
+* copy 3: A1 switching, A0 = 0, S = 1, S_N = 0
+vdd3     pwr3 0 1.8
+vdrv3_a0 drv3_a0 0 1.8
+x3_a0n   a0_3 high 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
+x3_a0p   a0_3 high drv3_a0 drv3_a0 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
+c3_a0    a0_3 0 2f
+vin3_a1  in3_a1 0 pwl(0 1.8 0.2n 1.8 0.2885548n 0 4.2885548n 0 4.3771096n 1.8)
+vdrv3_a1 drv3_a1 0 1.8
+x3_a1n   a1_3 in3_a1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
+x3_a1p   a1_3 in3_a1 drv3_a1 drv3_a1 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
+c3_a1    a1_3 0 2f
+xdut3    a0_3 a1_3 high 0 y3 pwr3 0 pwr3 0 bowl_ptm_1
+
+* copy 4: A1 switching, A0 = 1, S = 1, S_N = 0
+vdd4     pwr4 0 1.8
+vdrv4_a0 drv4_a0 0 1.8
+x4_a0n   a0_4 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
+x4_a0p   a0_4 0 drv4_a0 drv4_a0 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
+c4_a0    a0_4 0 2f
+vin4_a1  in4_a1 0 pwl(0 1.8 0.2n 1.8 0.2885548n 0 4.2885548n 0 4.3771096n 1.8)
+vdrv4_a1 drv4_a1 0 1.8
+x4_a1n   a1_4 in4_a1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
+x4_a1p   a1_4 in4_a1 drv4_a1 drv4_a1 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
+c4_a1    a1_4 0 2f
+xdut4    a0_4 a1_4 high 0 y4 pwr4 0 pwr4 0 bowl_ptm_1
+
+* copy 5: S switching, A0 = 0, A1 = 1
+vdd5     pwr5 0 1.8
+vdrv5_a0 drv5_a0 0 1.8
+x5_a0n   a0_5 high 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
+x5_a0p   a0_5 high drv5_a0 drv5_a0 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
+c5_a0    a0_5 0 2f
+vdrv5_a1 drv5_a1 0 1.8
+x5_a1n   a1_5 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
+x5_a1p   a1_5 0 drv5_a1 drv5_a1 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
+c5_a1    a1_5 0 2f
+vs5      s5 0 pwl(0 0 0.2n 0 0.2885548n 1.8 4.2885548n 1.8 4.3771096n 0)
+vsn5     sn5 0 pwl(0 1.8 0.2n 1.8 0.2885548n 0 4.2885548n 0 4.3771096n 1.8)
+xdut5    a0_5 a1_5 s5 sn5 y5 pwr5 0 pwr5 0 bowl_ptm_1
+
+* copy 6: S switching, A0 = 1, A1 = 0
+vdd6     pwr6 0 1.8
+vdrv6_a0 drv6_a0 0 1.8
+x6_a0n   a0_6 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
+x6_a0p   a0_6 0 drv6_a0 drv6_a0 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
+c6_a0    a0_6 0 2f
+vdrv6_a1 drv6_a1 0 1.8
+x6_a1n   a1_6 high 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
+x6_a1p   a1_6 high drv6_a1 drv6_a1 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
+c6_a1    a1_6 0 2f
+vs6      s6 0 pwl(0 0 0.2n 0 0.2885548n 1.8 4.2885548n 1.8 4.3771096n 0)
+vsn6     sn6 0 pwl(0 1.8 0.2n 1.8 0.2885548n 0 4.2885548n 0 4.3771096n 1.8)
+xdut6    a0_6 a1_6 s6 sn6 y6 pwr6 0 pwr6 0 bowl_ptm_1
+
+* loads: each Y through a 0 V source into A0 of four bowl_ptm_1 with A1 = 0, S = 0 and S_N = 1,
+* on a supply of their own
+vload1 ld1 0 1.8
+vy1    y1 l1 0
+xl1_1  l1 0 0 ld1 lo1_1 ld1 0 ld1 0 bowl_ptm_1
+xl1_2  l1 0 0 ld1 lo1_2 ld1 0 ld1 0 bowl_ptm_1
+xl1_3  l1 0 0 ld1 lo1_3 ld1 0 ld1 0 bowl_ptm_1
+xl1_4  l1 0 0 ld1 lo1_4 ld1 0 ld1 0 bowl_ptm_1
+
+vload2 ld2 0 1.8
+vy2    y2 l2 0
+xl2_1  l2 0 0 ld2 lo2_1 ld2 0 ld2 0 bowl_ptm_1
+xl2_2  l2 0 0 ld2 lo2_2 ld2 0 ld2 0 bowl_ptm_1
+xl2_3  l2 0 0 ld2 lo2_3 ld2 0 ld2 0 bowl_ptm_1
+xl2_4  l2 0 0 ld2 lo2_4 ld2 0 ld2 0 bowl_ptm_1
+
+vload3 ld3 0 1.8
+vy3    y3 l3 0
+xl3_1  l3 0 0 ld3 lo3_1 ld3 0 ld3 0 bowl_ptm_1
+xl3_2  l3 0 0 ld3 lo3_2 ld3 0 ld3 0 bowl_ptm_1
+xl3_3  l3 0 0 ld3 lo3_3 ld3 0 ld3 0 bowl_ptm_1
+xl3_4  l3 0 0 ld3 lo3_4 ld3 0 ld3 0 bowl_ptm_1
+
+vload4 ld4 0 1.8
+vy4    y4 l4 0
+xl4_1  l4 0 0 ld4 lo4_1 ld4 0 ld4 0 bowl_ptm_1
+xl4_2  l4 0 0 ld4 lo4_2 ld4 0 ld4 0 bowl_ptm_1
+xl4_3  l4 0 0 ld4 lo4_3 ld4 0 ld4 0 bowl_ptm_1
+xl4_4  l4 0 0 ld4 lo4_4 ld4 0 ld4 0 bowl_ptm_1
+
+vload5 ld5 0 1.8
+vy5    y5 l5 0
+xl5_1  l5 0 0 ld5 lo5_1 ld5 0 ld5 0 bowl_ptm_1
+xl5_2  l5 0 0 ld5 lo5_2 ld5 0 ld5 0 bowl_ptm_1
+xl5_3  l5 0 0 ld5 lo5_3 ld5 0 ld5 0 bowl_ptm_1
+xl5_4  l5 0 0 ld5 lo5_4 ld5 0 ld5 0 bowl_ptm_1
+
+vload6 ld6 0 1.8
+vy6    y6 l6 0
+xl6_1  l6 0 0 ld6 lo6_1 ld6 0 ld6 0 bowl_ptm_1
+xl6_2  l6 0 0 ld6 lo6_2 ld6 0 ld6 0 bowl_ptm_1
+xl6_3  l6 0 0 ld6 lo6_3 ld6 0 ld6 0 bowl_ptm_1
+xl6_4  l6 0 0 ld6 lo6_4 ld6 0 ld6 0 bowl_ptm_1
+
+.tran 1p 8.3771096n 0 5p
+
+* pin to Y at 50 %
+* Every pin and every Y settles to its rails outside the edges, so 0.9 V is the middle of each swing. Y falls on
+* a pin's rise except in copy 6, where S rising selects A1 = 0.
+.meas tran a0_rise_a1lo trig v(a0_1) val=0.9 rise=1 targ v(y1) val=0.9 fall=1
+.meas tran a0_fall_a1lo trig v(a0_1) val=0.9 fall=1 targ v(y1) val=0.9 rise=1
+.meas tran a0_rise_a1hi trig v(a0_2) val=0.9 rise=1 targ v(y2) val=0.9 fall=1
+.meas tran a0_fall_a1hi trig v(a0_2) val=0.9 fall=1 targ v(y2) val=0.9 rise=1
+.meas tran a1_rise_a0lo trig v(a1_3) val=0.9 rise=1 targ v(y3) val=0.9 fall=1
+.meas tran a1_fall_a0lo trig v(a1_3) val=0.9 fall=1 targ v(y3) val=0.9 rise=1
+.meas tran a1_rise_a0hi trig v(a1_4) val=0.9 rise=1 targ v(y4) val=0.9 fall=1
+.meas tran a1_fall_a0hi trig v(a1_4) val=0.9 fall=1 targ v(y4) val=0.9 rise=1
+.meas tran s_rise_a0lo trig v(s5) val=0.9 rise=1 targ v(y5) val=0.9 fall=1
+.meas tran s_fall_a0lo trig v(s5) val=0.9 fall=1 targ v(y5) val=0.9 rise=1
+.meas tran s_rise_a0hi trig v(s6) val=0.9 rise=1 targ v(y6) val=0.9 rise=1
+.meas tran s_fall_a0hi trig v(s6) val=0.9 fall=1 targ v(y6) val=0.9 fall=1
+
+* least and greatest of the twelve
+.meas tran fastest_a0 param='min(min(a0_rise_a1lo, a0_fall_a1lo), min(a0_rise_a1hi, a0_fall_a1hi))'
+.meas tran fastest_a1 param='min(min(a1_rise_a0lo, a1_fall_a0lo), min(a1_rise_a0hi, a1_fall_a0hi))'
+.meas tran fastest_s param='min(min(s_rise_a0lo, s_fall_a0lo), min(s_rise_a0hi, s_fall_a0hi))'
+.meas tran fastest param='min(min(fastest_a0, fastest_a1), fastest_s)'
+.meas tran slowest_a0 param='max(max(a0_rise_a1lo, a0_fall_a1lo), max(a0_rise_a1hi, a0_fall_a1hi))'
+.meas tran slowest_a1 param='max(max(a1_rise_a0lo, a1_fall_a0lo), max(a1_rise_a0hi, a1_fall_a0hi))'
+.meas tran slowest_s param='max(max(s_rise_a0lo, s_fall_a0lo), max(s_rise_a0hi, s_fall_a0hi))'
+.meas tran slowest param='max(max(slowest_a0, slowest_a1), slowest_s)'
+
+.control
+set num_threads=1
+run
+quit
+.endc
+
+.end
