@@ -22,7 +22,7 @@ define stage
 	[ "$$verdict" = ok ]
 endef
 
-.PHONY: library drawing liberty views check test signoff figures picture clean
+.PHONY: library drawing liberty views check test signoff figures picture study clean
 
 library: drawing liberty
 
@@ -65,6 +65,12 @@ signoff: library
 # doc/cells.csv: each cell's figures beside its sky130_fd_sc_hd equivalent, at tt
 figures: library
 	$(PYTHON) -m bowl.figures --out doc/cells.csv $(LOGIC)
+
+# doc/study.csv and its plots in build/doc: bowl_ptm_1 redrawn at every size of the four fine-tuning sweeps,
+# each variant signed off for drc and lvs, extracted and simulated at tt and ss in build/study
+study: drawing
+	signoff extract signoff/bowl.toml bowl_ptm_1
+	$(PYTHON) -m bowl.study --out doc/study.csv --plots build/doc
 
 # the template drawing for doc/template.rst, rendered by KLayout from bowl_ptm_1's GDS
 picture: build/doc/bowl_ptm_1.png

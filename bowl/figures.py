@@ -213,8 +213,8 @@ def driver(name, pin_net, gate, supply):
     return lines
 
 
-def copy_lines(bench, ports, load_ports, copy, index, whole, back):
-    cell, vdd, k = bench.cell, CORNER.vdd, index
+def copy_lines(bench, ports, load_ports, copy, index, whole, back, vdd):
+    cell, k = bench.cell, index
     lines = [f"* copy {k}: {copy.pin} switching, {expression.condition(copy.side) or 'no side pins'}",
              f"vdd{k} pwr{k} 0 {vdd}"]
     copy.sources = {f"vdd{k}": (f"pwr{k}", vdd)}
@@ -266,8 +266,8 @@ def vectors(cell, copy, index):
     return found
 
 
-def leakage_lines(bench, ports, states):
-    cell, vdd = bench.cell, CORNER.vdd
+def leakage_lines(bench, ports, states, vdd):
+    cell = bench.cell
     lines, currents = [], []
     for index, state in enumerate(states):
         nets = {"VPWR": f"pwrl{index}", "VPB": f"pwrl{index}", "VGND": "0", "VNB": "0"}
@@ -284,8 +284,10 @@ def leakage_lines(bench, ports, states):
     return lines, currents
 
 
-def deck(bench, slew):
-    """The cell's bench: its edges as copies in one transient, and its leakage states in the operating point."""
+def deck(bench, slew, corner=CORNER, leaks=True, extra=None):
+    """The cell's bench: its edges as copies in one transient, and its leakage states in the operating point
+    unless `leaks` is false. `extra` is (lines, file, vectors): more of the circuit, in the same transient, and
+    the vectors to write to that file."""
     cell = bench.cell
     ports = characterise.subckt_ports(bench.netlist, cell.name)
     load_ports = characterise.subckt_ports(bench.load_netlist, LOAD)
@@ -295,19 +297,27 @@ def deck(bench, slew):
     includes = [f".include {bench.netlist.resolve()}"]
     if bench.load_netlist.resolve() != bench.netlist.resolve():
         includes.append(f".include {bench.load_netlist.resolve()}")
-    lines = [f"* {cell.name} at {CORNER.name}: FO4 edges and sleep leakage", spice.models(CORNER).rstrip(),
+    title = "FO4 edges and sleep leakage" if leaks else "FO4 edges"
+    lines = [f"* {cell.name} at {corner.name}: {title}", spice.models(corner).rstrip(),
              f".option gmin={GMIN:g}"] + includes
     planned = copies(cell)
     written = []
     for index, copy in enumerate(planned):
-        lines += copy_lines(bench, ports, load_ports, copy, index, whole, back)
+        lines += copy_lines(bench, ports, load_ports, copy, index, whole, back, corner.vdd)
         written += vectors(cell, copy, index)
-    states = expression.states(cell.inputs, cell.legal)
-    leakage, currents = leakage_lines(bench, ports, states)
-    lines += ["* leakage states"] + leakage
+    currents = []
+    if leaks:
+        states = expression.states(cell.inputs, cell.legal)
+        leakage, currents = leakage_lines(bench, ports, states, corner.vdd)
+        lines += ["* leakage states"] + leakage
     prints = [f"print i({name})" for sources in currents for name in sources]
-    lines += [".control", "op"] + prints + [f"tran 1p {stop:.9g} 0 {MAX_STEP:.6g}", "wrdata waves.txt " + " ".join(written),
-                                            "quit", ".endc", ".end"]
+    lines += [".control"] + (["op"] + prints if leaks else [])
+    lines += [f"tran 1p {stop:.9g} 0 {MAX_STEP:.6g}", "wrdata waves.txt " + " ".join(written)]
+    if extra:
+        more, file, names = extra
+        lines[lines.index(".control"):lines.index(".control")] = list(more)
+        lines.append(f"wrdata {file} " + " ".join(names))
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", planned, written, currents, back, stop
 
 
@@ -376,13 +386,15 @@ def spread(delays):
 
 
 def run_bench(job):
-    bench, slew, folder = job
-    text, planned, written, currents, back, stop = deck(bench, slew)
+    """(bench, slew, folder), or (bench, slew, folder, corner, leaks) at another corner or for the edges alone."""
+    bench, slew, folder, *rest = job
+    corner, leaks = rest or (CORNER, True)
+    text, planned, written, currents, back, stop = deck(bench, slew, corner, leaks)
     (Path(folder) / "waves.txt").unlink(missing_ok=True)
     log = spice.run(text, folder, "figures")
     time, waves = read_waves(Path(folder) / "waves.txt", written)
-    edges = measure(time, waves, bench.cell, planned, CORNER.vdd, back, stop)
-    powers = leakage(log, currents)
+    edges = measure(time, waves, bench.cell, planned, corner.vdd, back, stop)
+    powers = leakage(log, currents) if leaks else []
     return Result(bench.cell.name, edges, [sum(state.values()) for state in powers], powers)
 
 

@@ -169,11 +169,9 @@ def ordered(cell, rows):
     shapes += [shape for shape in result.shapes if shape.layer != "npc"]
     npc = [shape.rect for shape in fixed + result.shapes if shape.layer == "npc"]
     shapes += [Shape("npc", rect) for rect in npc_cover(npc, placement.width)]
-    for rect in (shape.rect for shape in shapes if shape.layer == "licon"):
-        for box in (shape.rect for shape in shapes if shape.layer == "npc"):
-            if rect.overlaps(box) and not any(rect.overlaps(p.rect) for p in shapes if p.layer == "poly"):
-                raise router.RouteError("npc", f"covers a diffusion contact at {rect.microns()}")
+    check_npc(shapes)
     shapes = tidy(shapes, placement.width)
+    shapes = join_poly(shapes, placement.width)
     layout = Layout(cell.name, placement.width, shapes, rows=rows)
     for port in cell.ports:
         # li1.pin marks only the landing, as the kit's cells mark theirs. Magic reads the pin layer as li1,
@@ -192,6 +190,17 @@ def ordered(cell, rows):
             layout.labels.append(("met1", port, x, y))
     check_areas(layout)
     return layout
+
+
+def check_npc(shapes):
+    """npc kept licon.4 from every diffusion contact."""
+    for rect in (shape.rect for shape in shapes if shape.layer == "licon"):
+        if any(rect.overlaps(p.rect) for p in shapes if p.layer == "poly"):
+            continue
+        for box in (shape.rect for shape in shapes if shape.layer == "npc"):
+            if rect.distance(box) < RULES["licon.4"]:
+                raise router.RouteError("npc", f"comes within {RULES['licon.4']} nm of a diffusion contact at "
+                                        f"{rect.microns()}")
 
 
 def between(pair):
@@ -288,6 +297,60 @@ def tidy(shapes, width, rounds=8):
             if not close.is_empty():
                 raise router.RouteError(net, f"{layer} comes within {space_rule[layer]} nm of another net at "
                                         f"{next(close.each()).bbox()}")
+    return out
+
+
+def join_poly(shapes, width):
+    """Fill the gaps under poly.2 between pieces of one net's poly, off the diffusion. Gate contacts of
+    neighbouring fingers can land a few nanometres apart, which the router does not see because it routes
+    li1 and met1."""
+    def boxes(rects):
+        return db.Region([db.Box(rect.x0, rect.y0, rect.x1, rect.y1) for rect in rects])
+
+    space, least = RULES["poly.2"], RULES["poly.1a"]
+    margin = template.EDGE_MARGIN["poly"]
+    diffusion = boxes(shape.rect for shape in shapes if shape.layer == "diff").sized(RULES["poly.4"])
+    nets = sorted({shape.net for shape in shapes if shape.layer == "poly" and shape.net})
+    regions = {net: boxes(s.rect for s in shapes if s.layer == "poly" and s.net == net).merged() for net in nets}
+    out = list(shapes)
+    for net in nets:
+        others = db.Region()
+        for other in nets:
+            if other != net:
+                others += regions[other]
+        region = regions[net]
+        faults = region.width_check(least) + region.space_check(space)
+        if faults.is_empty():
+            continue
+        for pair in faults.each():
+            before = faults.count()
+            gap = between(pair)
+            for patch in ([gap] if gap else []) + patches(pair.bbox(), least):
+                patch_region = boxes([patch])
+                if patch.x0 < margin or patch.x1 > width - margin or not (patch_region & diffusion).is_empty():
+                    continue
+                if not patch_region.separation_check(others, space).is_empty():
+                    continue
+                trial = (region + patch_region).merged()
+                left = trial.width_check(least) + trial.space_check(space)
+                if left.count() < before:
+                    region, faults = trial, left
+                    break
+        if not faults.is_empty():
+            raise router.RouteError(net, f"poly keeps a neck or gap at {next(faults.each()).bbox()}")
+        regions[net] = region
+        out = [shape for shape in out if not (shape.layer == "poly" and shape.net == net)]
+        for polygon in region.decompose_trapezoids_to_region().each():
+            box = polygon.bbox()
+            out.append(Shape("poly", Rect(box.left, box.bottom, box.right, box.top), net))
+    for net in nets:
+        others = db.Region()
+        for other in nets:
+            if other != net:
+                others += regions[other]
+        close = regions[net].separation_check(others, space)
+        if not close.is_empty():
+            raise router.RouteError(net, f"poly comes within {space} nm of another net at {next(close.each()).bbox()}")
     return out
 
 

@@ -46,6 +46,7 @@ RULES = {
     "hvtp.4": 360,          # hvtp to a standard-threshold pfet
     "poly.1a": 150,         # gate length floor
     "poly.2": 210,          # poly spacing
+    "poly.4": 75,           # poly on field to diff
     "poly.7": 250,          # diff past the gate, uncontacted
     "poly.8": 130,          # poly endcap past diff
     "licon.1": 170,         # licon size
@@ -56,6 +57,7 @@ RULES = {
     "licon.8": 50,          # poly enclosure of licon
     "licon.8a": 80,         # poly enclosure of licon, two opposite sides
     "licon.11": 50,         # diff licon to a standard-cell gate
+    "licon.4": 90,          # diff licon to npc
     "licon.14": 190,        # poly licon to n+ diff
     "licon.9": 235,         # poly licon to p+ diff, with psdm.5a
     "licon.15": 100,        # npc enclosure of poly licon

@@ -343,3 +343,53 @@ def test_contents_differ_on_a_moved_shape(library, tmp_path):
     shape = moved.shapes[index]
     moved.shapes[index] = Shape(shape.layer, shape.rect.moved(5, 0), shape.net)
     assert contents(layout.write_gds(moved, tmp_path / "bowl_xor2dr_1.gds")) != contents(library["bowl_xor2dr_1"].gds)
+
+
+# poly gaps between gate contacts of one net
+def poly_pads(gap, net="m", other="m", diffusion=None):
+    from bowl.geometry import Rect
+    shapes = [Shape("poly", Rect(700, 825, 1170, 1095), net), Shape("poly", Rect(1170 + gap, 965, 1540, 1235), other)]
+    if diffusion:
+        shapes.append(Shape("diff", Rect(*diffusion), "n"))
+    return shapes
+
+
+def test_poly_gap_just_under_the_rule_is_joined():
+    shapes = layout.join_poly(poly_pads(205), 3220)
+    region = db.Region([db.Box(s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1) for s in shapes if s.layer == "poly"]).merged()
+    assert region.count() == 1
+    assert region.space_check(210).is_empty() and region.width_check(150).is_empty()
+
+
+def test_poly_gap_at_the_rule_is_left_alone():
+    shapes = poly_pads(210)
+    assert layout.join_poly(shapes, 3220) == shapes
+
+
+def test_poly_gap_to_another_net_fails():
+    with pytest.raises(layout.router.RouteError, match="another net"):
+        layout.join_poly(poly_pads(205, other="S"), 3220)
+
+
+def test_poly_gap_that_needs_poly_on_diffusion_fails():
+    with pytest.raises(layout.router.RouteError, match="neck or gap"):
+        layout.join_poly(poly_pads(15, diffusion=(1100, 900, 1300, 1300)), 3220)
+
+
+# npc near a diffusion contact
+@pytest.mark.parametrize("gap, clear", [(90, True), (85, False), (0, False)])
+def test_npc_to_a_diffusion_contact(gap, clear):
+    from bowl.geometry import Rect
+    shapes = [Shape("licon", Rect(1000, 1000, 1170, 1170), "A0"), Shape("npc", Rect(1170 + gap, 900, 1600, 1300))]
+    if clear:
+        layout.check_npc(shapes)
+    else:
+        with pytest.raises(layout.router.RouteError, match="licon|diffusion contact"):
+            layout.check_npc(shapes)
+
+
+def test_npc_over_a_poly_contact_is_allowed():
+    from bowl.geometry import Rect
+    shapes = [Shape("licon", Rect(1000, 1000, 1170, 1170), "m"), Shape("poly", Rect(950, 950, 1220, 1220), "m"),
+              Shape("npc", Rect(900, 900, 1300, 1300))]
+    layout.check_npc(shapes)

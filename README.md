@@ -26,6 +26,11 @@ cell's figures beside its sky130_fd_sc_hd equivalent. `make block` places and ro
 `flow/block` with OpenROAD-flow-scripts on our own platform (`flow/platform`, assembled into
 `build/platform/bowl` by `make platform`), and sign-off's `routed` check judges its GDS.
 
+`make study` runs the fine-tuning study of `doc/study.rst` outside CI. It redraws bowl_ptm_1 at
+every size of four sweeps, signs off each variant for drc and lvs, extracts it and simulates it at
+tt and ss, writing `doc/study.csv` and one plot per option into `build/doc`. It needs `matplotlib`
+from PyPI as well, and takes about 30 minutes on two cores.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command. `make check` ends with
@@ -53,11 +58,11 @@ the Liberty views in `doc/characterisation.rst`, and the design review of the pl
 
 | Path | Contents |
 |---|---|
-| bowl/ | the generator: tech, template, devices, placement, router, layout, LEF, schematic, Verilog, characterisation, figures |
+| bowl/ | the generator: tech, template, devices, placement, router, layout, LEF, schematic, Verilog, characterisation, figures, the fine-tuning study |
 | cells/ | cell descriptions and the schematics generated from them |
 | lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
 | benches/ | ngspice benches |
 | flow/ | the OpenROAD platform of our cells and the routed block |
 | signoff/ | bowl.toml, the locked bowl.limits.toml and the open items |
 | tests/ | unit tests, with tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere and tests/faults/ for planted faults |
-| doc/ | template, characterisation, cell figures and design review |
+| doc/ | template, characterisation, cell figures, the fine-tuning study and design review |
