@@ -13,11 +13,11 @@ import multiprocessing
 import shlex
 import subprocess
 import sys
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from types import SimpleNamespace
 
-from . import characterise, describe, expression, figures, layout, lef, place, router, schematic, spice, template, tech
+from . import characterise, describe, figures, layout, lef, place, router, schematic, spice, template, tech
 
 DESCRIPTION = "cells/bowl_ptm_1.py"
 BASE_NAME = "bowl_ptm_1"
@@ -178,7 +178,7 @@ def draw(point, folder):
             layout.write_rows(drawn, folder)
         schematic.write(cell, folder)
         lef.write(gds, cell, folder)
-        return cell, sites
+        return cell, sites, problems
     raise Miss("no route", "; ".join(problems))
 
 
@@ -358,7 +358,8 @@ def run_point(job):
     folder = WORK / point.name
     outcome = Outcome(point, sites=point.sites)
     try:
-        cell, outcome.sites = draw(point, folder)
+        cell, outcome.sites, narrower = draw(point, folder)
+        outcome.message = "; ".join(narrower)
         outcome.area = outcome.sites * template.SITE * template.HEIGHT / 1e6
         netlist = sign_off(point, folder)
         outcome.corners = simulate(cell, netlist, folder, slew, load)
@@ -557,12 +558,14 @@ def read(path):
 
 
 def check_table(table, least=6):
-    """Every option with at least `least` points at both corners, and option d's points within its rule."""
+    """Every option with at least `least` measured points at both corners, and option d's points within its
+    rule."""
     for option in "abcd":
         for corner in CORNERS:
-            points = {row["point"] for row in table if row["option"] == option and row["corner"] == corner}
+            points = {row["point"] for row in table
+                      if row["option"] == option and row["corner"] == corner and row["status"] == "ok"}
             if len(points) < least:
-                raise StudyError(f"option {option} has {len(points)} points at {corner}, not {least} or more")
+                raise StudyError(f"option {option} has {len(points)} measured points at {corner}, not {least} or more")
     base = [row for row in table if row["option"] == "base"]
     if sorted(row["corner"] for row in base) != sorted(CORNERS) or any(row["status"] != "ok" for row in base):
         raise StudyError("the base is not in the table once at each corner, measured")
@@ -582,7 +585,7 @@ def check_table(table, least=6):
 TITLES = {
     "a": ("output inverter nfet W (pfet W 1.5 times it)", "nfet W (um)"),
     "b": ("pass-transistor W, nfet and pfet together", "pass nfet W (um)"),
-    "c": ("pass-transistor L at W 0.42 um", "pass L (um)"),
+    "c": (f"pass-transistor L at W {C_WIDTH:g} um", "pass L (um)"),
     "d": ("pass W and L at constant gate capacitance of S", "pass L (um)"),
 }
 

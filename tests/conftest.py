@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -28,11 +29,32 @@ def draw(name, folder):
     return SimpleNamespace(cell=cell, layout=drawing, gds=gds, lef=abstract)
 
 
-# Each real cell takes several seconds to route, so the cells are drawn once for the whole test run,
-# side by side
-@pytest.fixture(scope="session")
-def library(tmp_path_factory):
+# The study's plain decks, run from the repository root once the library's netlists are extracted
+STUDY_DECKS = {"fo4": "benches/study_base_fo4.sp", "cap": "benches/study_base_cap.sp"}
+STUDY_NETLIST = "build/extracted/bowl_ptm_1.spice"
+
+
+# The real cells take up to half a minute each to route and the study's decks a quarter, so both start
+# with the session and run beside the modules before the ones that wait on them
+@pytest.fixture(scope="session", autouse=True)
+def started(request, tmp_path_factory):
+    wanted = {name for item in request.session.items for name in item.fixturenames}
     folder = tmp_path_factory.mktemp("library")
-    with ProcessPoolExecutor(len(DRAWN)) as pool:
-        drawn = list(pool.map(draw, DRAWN, [folder] * len(DRAWN)))
-    return dict(zip(DRAWN, drawn))
+    pool = ProcessPoolExecutor(len(DRAWN))
+    drawings = {name: pool.submit(draw, name, folder) for name in DRAWN} if "library" in wanted else {}
+    decks = {}
+    if "logs" in wanted and (ROOT / STUDY_NETLIST).is_file():
+        decks = {name: subprocess.Popen(["ngspice", "-b", deck], cwd=ROOT, stdout=subprocess.PIPE,
+                                        stderr=subprocess.PIPE, text=True)
+                 for name, deck in STUDY_DECKS.items()}
+    yield SimpleNamespace(drawings=drawings, decks=decks)
+    for process in decks.values():
+        if process.poll() is None:
+            process.kill()
+        process.communicate()
+    pool.shutdown(cancel_futures=True)
+
+
+@pytest.fixture(scope="session")
+def library(started):
+    return {name: future.result() for name, future in started.drawings.items()}

@@ -171,13 +171,22 @@ def test_table_with_six_points_passes():
 
 
 def test_table_with_five_points_fails():
-    with pytest.raises(study.StudyError, match="5 points"):
+    with pytest.raises(study.StudyError, match="5 measured points"):
         study.check_table(table_rows(5))
+
+
+def test_table_with_a_miss_among_six_points_fails():
+    rows = table_rows()
+    for row in rows:
+        if row["option"] == "b" and row["point"] == "4":
+            row["status"], row["message"] = "no route", "7 sites: 6 orders fail"
+    with pytest.raises(study.StudyError, match="option b has 5 measured points"):
+        study.check_table(rows)
 
 
 def test_table_without_an_option_at_one_corner_fails():
     rows = [row for row in table_rows() if not (row["option"] == "c" and row["corner"] == "ss")]
-    with pytest.raises(study.StudyError, match="option c has 0 points at ss"):
+    with pytest.raises(study.StudyError, match="option c has 0 measured points at ss"):
         study.check_table(rows)
 
 
@@ -216,7 +225,7 @@ def test_missing_table_fails(tmp_path):
 
 def test_garbled_number_fails(tmp_path):
     path = written(tmp_path, lambda line: line.replace(",ok,", ",ok,x", 1))
-    with pytest.raises(study.StudyError, match="s_cap_ff 'x"):
+    with pytest.raises(study.StudyError, match="s_gate_ff 'x"):
         study.read(path)
 
 

@@ -4,16 +4,13 @@ import math
 import os
 import re
 import shutil
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-NETLIST = "build/extracted/bowl_ptm_1.spice"
+from conftest import ROOT, STUDY_DECKS as DECKS, STUDY_NETLIST as NETLIST
+
 STUDY = ROOT / "doc" / "study.csv"
-DECKS = {"fo4": "benches/study_base_fo4.sp", "cap": "benches/study_base_cap.sp"}
 FIGURES = ("fastest_ps", "slowest_ps", "s_cap_ff")
 SHARE = 0.02
 
@@ -89,24 +86,23 @@ def close(ours, theirs, share):
     return abs(ours - theirs) <= share * abs(theirs)
 
 
-def simulate(deck):
-    return subprocess.run(["ngspice", "-b", deck], cwd=ROOT, capture_output=True, text=True)
-
-
-# both decks, side by side, once for the module
+# both decks, started with the session by conftest
 @pytest.fixture(scope="module")
-def logs():
+def logs(started):
     if not (ROOT / NETLIST).is_file():
         pytest.fail(f"no {NETLIST}; `make liberty` builds it")
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set, so the decks can't find the kit's models")
     if not shutil.which("ngspice"):
         pytest.fail("no ngspice on the PATH")
-    with ThreadPoolExecutor(len(DECKS)) as pool:
-        done = dict(zip(DECKS, pool.map(simulate, DECKS.values())))
-    for name, result in done.items():
-        assert result.returncode == 0, f"{DECKS[name]}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
-    return {name: result.stdout + result.stderr for name, result in done.items()}
+    if sorted(started.decks) != sorted(DECKS):
+        pytest.fail(f"the session started the decks {sorted(started.decks)}, not {sorted(DECKS)}")
+    done = {}
+    for name, process in started.decks.items():
+        stdout, stderr = process.communicate()
+        assert process.returncode == 0, f"{DECKS[name]}:\n{stdout[-2000:]}{stderr[-2000:]}"
+        done[name] = stdout + stderr
+    return done
 
 
 def test_fastest_and_slowest_against_the_study(logs):
