@@ -225,20 +225,23 @@ def signed(name, report):
             raise Miss(check, "; ".join(f"{item.get('name')}: {item.get('text')}" for item in failed))
 
 
+def last_line(done):
+    lines = (done.stdout + done.stderr).strip().splitlines()
+    return lines[-1] if lines else f"exit status {done.returncode}"
+
+
 def sign_off(point, folder):
     path = config(point, folder)
     done = subprocess.run(["signoff", "run", str(path), "--only", "drc,lvs"], capture_output=True, text=True)
     report = Path("build/signoff") / point.name / "report.json"
     if done.returncode not in (0, 1):
-        lines = (done.stdout + done.stderr).strip().splitlines() or [f"exit status {done.returncode}"]
-        raise StudyError(f"{point.name}: signoff run failed: {lines[-1]}")
+        raise StudyError(f"{point.name}: signoff run failed: {last_line(done)}")
     signed(point.name, report)
     extracted = folder / "extracted"
     done = subprocess.run(["signoff", "extract", str(path), point.name, "--to", str(extracted)], capture_output=True, text=True)
     netlist = extracted / f"{point.name}.spice"
     if done.returncode != 0 or not netlist.is_file():
-        lines = (done.stdout + done.stderr).strip().splitlines() or [f"exit status {done.returncode}"]
-        raise StudyError(f"{point.name}: signoff extract failed: {lines[-1]}")
+        raise StudyError(f"{point.name}: signoff extract failed: {last_line(done)}")
     return netlist
 
 

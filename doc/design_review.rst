@@ -173,9 +173,12 @@ Findings of the design review
      - medium
      - Hold the simulated gate capacitance of the pass devices. Start from a
        pass width of 0.84 um and step L up until W reaches its minimum.
-     - The study's check that each point's simulated gate capacitance lies
-       within 2% of the base, in the fine-tuning study, which is not built
-       yet.
+     - check_capacitance in bowl/study.py holds each point's gate
+       capacitance of S, simulated on its schematic, within 2 % of the
+       first point's (0.84/0.15 um, 1.482 fF). tests/test_study.py checks
+       it at 1.9 % and 2.1 % off and with no measurement, and checks the
+       committed doc/study.csv against it. In the study's run at commit
+       18062dd the option's points lie within 0.8 %.
 
 Cases filed against the plan
 ----------------------------

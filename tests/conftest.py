@@ -30,7 +30,8 @@ def draw(name, folder):
 
 
 # The study's plain decks, run from the repository root once the library's netlists are extracted
-STUDY_DECKS = {"fo4": "benches/study_base_fo4.sp", "cap": "benches/study_base_cap.sp"}
+STUDY_DECKS = {"fo4": "benches/study_base_fo4.sp", "cap": "benches/study_base_cap.sp",
+               "gate": "benches/study_base_gate.sp"}
 STUDY_NETLIST = "build/extracted/bowl_ptm_1.spice"
 
 

@@ -11,7 +11,7 @@ import pytest
 from conftest import ROOT, STUDY_DECKS as DECKS, STUDY_NETLIST as NETLIST
 
 STUDY = ROOT / "doc" / "study.csv"
-FIGURES = ("fastest_ps", "slowest_ps", "s_cap_ff")
+FIGURES = ("fastest_ps", "slowest_ps", "s_cap_ff", "s_gate_ff")
 SHARE = 0.02
 
 # the deck's edges: switching pin, its edge and whether Y rises
@@ -120,6 +120,16 @@ def test_s_cap_against_the_study(logs):
     assert close(ours, theirs, SHARE), f"s_cap: the deck gives {ours:.4f} fF, the study {theirs:.4f} fF"
 
 
+# the same deck on the committed schematic, against the study's gate capacitance; the wiring makes the two
+# capacitances differ by far more than the share, so a column swapped with the other can't pass
+def test_s_gate_against_the_study(logs):
+    study = study_row(STUDY)
+    ours = printed(logs["gate"], "s_cap") * 1e15
+    theirs = study["s_gate_ff"]
+    assert close(ours, theirs, SHARE), f"s_gate: the deck gives {ours:.4f} fF, the study {theirs:.4f} fF"
+    assert not close(printed(logs["cap"], "s_cap") * 1e15, theirs, 10 * SHARE)
+
+
 # the deck's own figures hang together, so that a swapped edge can't pass
 def test_fastest_is_a_data_rise_and_slowest_an_s_edge(logs):
     delays = {name: printed(logs["fo4"], name) for name in EDGES}
@@ -140,7 +150,8 @@ def test_s_cap_is_the_mean_of_the_four_states(logs):
 
 # the study's CSV
 def test_study_row_is_read(cases):
-    assert study_row(cases / "study_good.csv") == {"fastest_ps": 185.0, "slowest_ps": 276.2, "s_cap_ff": 1.112}
+    assert study_row(cases / "study_good.csv") == {"fastest_ps": 185.0, "slowest_ps": 276.2, "s_cap_ff": 1.112,
+                                                   "s_gate_ff": 0.682}
     assert study_row(cases / "study_good.csv", corner="ss")["slowest_ps"] == 455.0
 
 
