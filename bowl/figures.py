@@ -310,12 +310,12 @@ def deck(bench, slew, corner=CORNER, leaks=True, extra=None):
         states = expression.states(cell.inputs, cell.legal)
         leakage, currents = leakage_lines(bench, ports, states, corner.vdd)
         lines += ["* leakage states"] + leakage
+    more, file, names = extra or ((), None, ())
+    lines += list(more)
     prints = [f"print i({name})" for sources in currents for name in sources]
     lines += [".control"] + (["op"] + prints if leaks else [])
     lines += [f"tran 1p {stop:.9g} 0 {MAX_STEP:.6g}", "wrdata waves.txt " + " ".join(written)]
-    if extra:
-        more, file, names = extra
-        lines[lines.index(".control"):lines.index(".control")] = list(more)
+    if file:
         lines.append(f"wrdata {file} " + " ".join(names))
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", planned, written, currents, back, stop

@@ -71,11 +71,10 @@ study_d.png, with the fastest and slowest paths against the swept size at
 both corners. The figures below come from the run at commit 18062dd on
 2026-12-20, which took 13 min 52 s under ``taskset -c 0,1``, drawing of the
 library included. The base point at tt is simulated a second time by
-plain decks that share no code with the study: benches/study_base_fo4.sp
-for the fastest and slowest paths, and benches/study_base_cap.sp and
-benches/study_base_gate.sp for the capacitance of S on the extracted
-netlist and on the schematic. tests/test_study_bench.py holds each within
-2 % of doc/study.csv.
+benches/study_base.sp, a plain deck that shares no code with the study. It
+gives the fastest and slowest paths and the capacitance of S on the
+extracted netlist and on the schematic, and tests/test_study_bench.py holds
+each within 2 % of doc/study.csv.
 
 Results
 -------

@@ -29,13 +29,12 @@ def draw(name, folder):
     return SimpleNamespace(cell=cell, layout=drawing, gds=gds, lef=abstract)
 
 
-# The study's plain decks, run from the repository root once the library's netlists are extracted
-STUDY_DECKS = {"fo4": "benches/study_base_fo4.sp", "cap": "benches/study_base_cap.sp",
-               "gate": "benches/study_base_gate.sp"}
+# The study's plain deck, run from the repository root once the library's netlists are extracted
+STUDY_DECKS = {"base": "benches/study_base.sp"}
 STUDY_NETLIST = "build/extracted/bowl_ptm_1.spice"
 
 
-# The real cells take up to half a minute each to route and the study's decks a quarter, so both start
+# The real cells take up to half a minute each to route and the study's deck a third, so both start
 # with the session and run beside the modules before the ones that wait on them
 @pytest.fixture(scope="session", autouse=True)
 def started(request, tmp_path_factory):

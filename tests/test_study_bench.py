@@ -86,7 +86,7 @@ def close(ours, theirs, share):
     return abs(ours - theirs) <= share * abs(theirs)
 
 
-# both decks, started with the session by conftest
+# the deck, started with the session by conftest
 @pytest.fixture(scope="module")
 def logs(started):
     if not (ROOT / NETLIST).is_file():
@@ -108,34 +108,34 @@ def logs(started):
 def test_fastest_and_slowest_against_the_study(logs):
     study = study_row(STUDY)
     for name in ("fastest", "slowest"):
-        ours = printed(logs["fo4"], name) * 1e12
+        ours = printed(logs["base"], name) * 1e12
         theirs = study[f"{name}_ps"]
         assert close(ours, theirs, SHARE), f"{name}: the deck gives {ours:.1f} ps, the study {theirs:.1f} ps"
 
 
 def test_s_cap_against_the_study(logs):
     study = study_row(STUDY)
-    ours = printed(logs["cap"], "s_cap") * 1e15
+    ours = printed(logs["base"], "s_cap") * 1e15
     theirs = study["s_cap_ff"]
     assert close(ours, theirs, SHARE), f"s_cap: the deck gives {ours:.4f} fF, the study {theirs:.4f} fF"
 
 
-# the same deck on the committed schematic, against the study's gate capacitance; the wiring makes the two
-# capacitances differ by far more than the share, so a column swapped with the other can't pass
+# the schematic's copies, against the study's gate capacitance; the wiring makes the two capacitances differ
+# by far more than the share, so a column swapped with the other can't pass
 def test_s_gate_against_the_study(logs):
     study = study_row(STUDY)
-    ours = printed(logs["gate"], "s_cap") * 1e15
+    ours = printed(logs["base"], "s_gate") * 1e15
     theirs = study["s_gate_ff"]
     assert close(ours, theirs, SHARE), f"s_gate: the deck gives {ours:.4f} fF, the study {theirs:.4f} fF"
-    assert not close(printed(logs["cap"], "s_cap") * 1e15, theirs, 10 * SHARE)
+    assert not close(printed(logs["base"], "s_cap") * 1e15, theirs, 10 * SHARE)
 
 
 # the deck's own figures hang together, so that a swapped edge can't pass
 def test_fastest_is_a_data_rise_and_slowest_an_s_edge(logs):
-    delays = {name: printed(logs["fo4"], name) for name in EDGES}
+    delays = {name: printed(logs["base"], name) for name in EDGES}
     fastest, slowest = min(delays, key=delays.get), max(delays, key=delays.get)
-    assert printed(logs["fo4"], "fastest") == pytest.approx(delays[fastest], rel=1e-5)
-    assert printed(logs["fo4"], "slowest") == pytest.approx(delays[slowest], rel=1e-5)
+    assert printed(logs["base"], "fastest") == pytest.approx(delays[fastest], rel=1e-5)
+    assert printed(logs["base"], "slowest") == pytest.approx(delays[slowest], rel=1e-5)
 
     pin, edge, rose = EDGES[fastest]
     assert pin in ("A0", "A1") and edge == "rise" and not rose, f"the fastest edge is {fastest}"
@@ -143,9 +143,9 @@ def test_fastest_is_a_data_rise_and_slowest_an_s_edge(logs):
 
 
 def test_s_cap_is_the_mean_of_the_four_states(logs):
-    each = [printed(logs["cap"], name) for name in STATES]
+    each = [printed(logs["base"], name) for name in STATES]
     assert all(value > 0 for value in each), each
-    assert printed(logs["cap"], "s_cap") == pytest.approx(sum(each) / len(each), rel=1e-5)
+    assert printed(logs["base"], "s_cap") == pytest.approx(sum(each) / len(each), rel=1e-5)
 
 
 # the study's CSV
@@ -197,3 +197,14 @@ def test_figure_printed_twice_fails():
 def test_failed_measurement_fails():
     with pytest.raises(BenchError, match="printed as 'failed'"):
         printed("s_fall_a0lo = failed\n", "s_fall_a0lo")
+
+
+# the deck's copy of the schematic is the committed one
+def test_deck_schematic_is_the_committed_one():
+    deck = (ROOT / DECKS["base"]).read_text()
+    body = re.search(r"^\.subckt bowl_ptm_1_schematic (.*?)$(.*?)^\.ends", deck, re.M | re.S)
+    committed = re.search(r"^\.subckt bowl_ptm_1 (.*?)$(.*?)^\.ends", (ROOT / "cells/bowl_ptm_1.spice").read_text(),
+                          re.M | re.S)
+    assert body and committed
+    assert body[1].split() == committed[1].split()
+    assert body[2].split() == committed[2].split()

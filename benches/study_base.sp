@@ -1,15 +1,30 @@
-* bowl_ptm_1 at the FO4 load: every edge of the study's base, simulated apart from bowl.figures and bowl.study
+* bowl_ptm_1, the study's base at tt: every FO4 edge and the capacitance of S, simulated apart from bowl.figures
+* and bowl.study
 * Run from the repository root after `make liberty` (or `signoff extract signoff/bowl.toml bowl_ptm_1`):
-*     ngspice -b benches/study_base_fo4.sp
-* ngspice expands $PDK_ROOT in the .lib line. tt, 1.80 V, 25 C. Every ramp is straight, 88.55 ps from rail to
-* rail (53.13 ps from 20 % to 80 %), leaves at 0.2 ns and comes back at 4.2886 ns, so each copy's pin rises
-* first and then falls. A0 and A1 are driven by inverters of the Bowl output inverter's sizes with 2 fF on
-* their nets, and the ramp is at the inverter's input. S and S_N are ideal ramps.
+*     ngspice -b benches/study_base.sp
+* ngspice expands $PDK_ROOT in the .lib line. tt, 1.80 V, 25 C.
+* FO4 copies: every ramp is straight, 88.55 ps from rail to rail (53.13 ps from 20 % to 80 %), leaves at 0.2 ns
+* and comes back at 4.2886 ns, so each copy's pin rises first and then falls. A0 and A1 are driven by inverters
+* of the Bowl output inverter's sizes with 2 fF on their nets, and the ramp is at the inverter's input. S and
+* S_N are ideal ramps.
+* Capacitance copies: S rises from 0 to 1.8 V in a straight ramp of 100 ps from 0.2 ns while S_N falls in the
+* opposite ramp. A0 and A1 are held by ideal sources and Y is open. They run on the extracted netlist and on
+* the schematic's devices, copied below from cells/bowl_ptm_1.spice (the test compares the two).
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/extracted/bowl_ptm_1.spice
 .temp 25
 .option gmin=1e-18
+
+* the schematic, devices only
+.subckt bowl_ptm_1_schematic A0 A1 S S_N Y VPWR VGND VPB VNB
+Xpass0n m S_N A0 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+Xpass0p m S A0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xpass1n m S A1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+Xpass1p m S_N A1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xinvn Y m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xinvp Y m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+.ends bowl_ptm_1_schematic
 
 * held levels
 vhigh high 0 1.8
@@ -138,6 +153,56 @@ xl6_2  l6 0 0 ld6 lo6_2 ld6 0 ld6 0 bowl_ptm_1
 xl6_3  l6 0 0 ld6 lo6_3 ld6 0 ld6 0 bowl_ptm_1
 xl6_4  l6 0 0 ld6 lo6_4 ld6 0 ld6 0 bowl_ptm_1
 
+* capacitance of S on the extracted netlist
+* A0 = 0, A1 = 0
+vdd00  pwr00 0 1.8
+vs00   s00 0 pwl(0 0 0.2n 0 0.3n 1.8)
+vsn00  sn00 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
+xdut00 0 0 s00 sn00 y00 pwr00 0 pwr00 0 bowl_ptm_1
+
+* A0 = 0, A1 = 1
+vdd01  pwr01 0 1.8
+vs01   s01 0 pwl(0 0 0.2n 0 0.3n 1.8)
+vsn01  sn01 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
+xdut01 0 high s01 sn01 y01 pwr01 0 pwr01 0 bowl_ptm_1
+
+* A0 = 1, A1 = 0
+vdd10  pwr10 0 1.8
+vs10   s10 0 pwl(0 0 0.2n 0 0.3n 1.8)
+vsn10  sn10 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
+xdut10 high 0 s10 sn10 y10 pwr10 0 pwr10 0 bowl_ptm_1
+
+* A0 = 1, A1 = 1
+vdd11  pwr11 0 1.8
+vs11   s11 0 pwl(0 0 0.2n 0 0.3n 1.8)
+vsn11  sn11 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
+xdut11 high high s11 sn11 y11 pwr11 0 pwr11 0 bowl_ptm_1
+
+* capacitance of S on the schematic
+* A0 = 0, A1 = 0
+vgdd00  gpwr00 0 1.8
+vg00   gs00 0 pwl(0 0 0.2n 0 0.3n 1.8)
+vgn00  gsn00 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
+xgate00 0 0 gs00 gsn00 gy00 gpwr00 0 gpwr00 0 bowl_ptm_1_schematic
+
+* A0 = 0, A1 = 1
+vgdd01  gpwr01 0 1.8
+vg01   gs01 0 pwl(0 0 0.2n 0 0.3n 1.8)
+vgn01  gsn01 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
+xgate01 0 high gs01 gsn01 gy01 gpwr01 0 gpwr01 0 bowl_ptm_1_schematic
+
+* A0 = 1, A1 = 0
+vgdd10  gpwr10 0 1.8
+vg10   gs10 0 pwl(0 0 0.2n 0 0.3n 1.8)
+vgn10  gsn10 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
+xgate10 high 0 gs10 gsn10 gy10 gpwr10 0 gpwr10 0 bowl_ptm_1_schematic
+
+* A0 = 1, A1 = 1
+vgdd11  gpwr11 0 1.8
+vg11   gs11 0 pwl(0 0 0.2n 0 0.3n 1.8)
+vgn11  gsn11 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
+xgate11 high high gs11 gsn11 gy11 gpwr11 0 gpwr11 0 bowl_ptm_1_schematic
+
 .tran 1p 8.3771096n 0 5p
 
 * pin to Y at 50 %
@@ -165,6 +230,30 @@ xl6_4  l6 0 0 ld6 lo6_4 ld6 0 ld6 0 bowl_ptm_1
 .meas tran slowest_a1 param='max(max(a1_rise_a0lo, a1_fall_a0lo), max(a1_rise_a0hi, a1_fall_a0hi))'
 .meas tran slowest_s param='max(max(s_rise_a0lo, s_fall_a0lo), max(s_rise_a0hi, s_fall_a0hi))'
 .meas tran slowest param='max(max(slowest_a0, slowest_a1), slowest_s)'
+
+* charge out of each S source over 0.2 ns to 2.2 ns, over the swing
+* ngspice takes a source's current as flowing into its positive node, so the charge it delivers is the negative
+* of the integral.
+.meas tran q00 integ i(vs00) from=0.2n to=2.2n
+.meas tran q01 integ i(vs01) from=0.2n to=2.2n
+.meas tran q10 integ i(vs10) from=0.2n to=2.2n
+.meas tran q11 integ i(vs11) from=0.2n to=2.2n
+.meas tran c00 param='-q00 / 1.8'
+.meas tran c01 param='-q01 / 1.8'
+.meas tran c10 param='-q10 / 1.8'
+.meas tran c11 param='-q11 / 1.8'
+.meas tran s_cap param='(c00 + c01 + c10 + c11) / 4'
+
+* the same on the schematic
+.meas tran g_q00 integ i(vg00) from=0.2n to=2.2n
+.meas tran g_q01 integ i(vg01) from=0.2n to=2.2n
+.meas tran g_q10 integ i(vg10) from=0.2n to=2.2n
+.meas tran g_q11 integ i(vg11) from=0.2n to=2.2n
+.meas tran g00 param='-g_q00 / 1.8'
+.meas tran g01 param='-g_q01 / 1.8'
+.meas tran g10 param='-g_q10 / 1.8'
+.meas tran g11 param='-g_q11 / 1.8'
+.meas tran s_gate param='(g00 + g01 + g10 + g11) / 4'
 
 .control
 set num_threads=1
