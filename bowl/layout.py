@@ -252,18 +252,12 @@ def tidy(shapes, width, rounds=8):
     space_rule = {"li1": RULES["li.3"], "met1": RULES["m1.2"]}
     out = [shape for shape in shapes if shape.layer not in width_rule or not shape.net]
 
-    def boxes(rects):
-        return db.Region([db.Box(rect.x0, rect.y0, rect.x1, rect.y1) for rect in rects])
-
     for layer in width_rule:
-        nets = sorted({shape.net for shape in shapes if shape.layer == layer and shape.net})
-        regions = {net: boxes(s.rect for s in shapes if s.layer == layer and s.net == net).merged() for net in nets}
+        regions = net_regions(shapes, layer)
+        nets = list(regions)
         margin = template.EDGE_MARGIN[layer]
         for net in nets:
-            others = db.Region()
-            for other in nets:
-                if other != net:
-                    others += regions[other]
+            others = other_nets(regions, net)
             region = regions[net]
             for _ in range(rounds):
                 faults = region.width_check(width_rule[layer]) + region.space_check(space_rule[layer])
@@ -288,36 +282,46 @@ def tidy(shapes, width, rounds=8):
             for polygon in region.decompose_trapezoids_to_region().each():
                 box = polygon.bbox()
                 out.append(Shape(layer, Rect(box.left, box.bottom, box.right, box.top), net))
-        for net in nets:
-            others = db.Region()
-            for other in nets:
-                if other != net:
-                    others += regions[other]
-            close = regions[net].separation_check(others, space_rule[layer])
-            if not close.is_empty():
-                raise router.RouteError(net, f"{layer} comes within {space_rule[layer]} nm of another net at "
-                                        f"{next(close.each()).bbox()}")
+        check_spacing(regions, layer, space_rule[layer])
     return out
+
+
+def boxes(rects):
+    return db.Region([db.Box(rect.x0, rect.y0, rect.x1, rect.y1) for rect in rects])
+
+
+def net_regions(shapes, layer):
+    """Each net's merged shapes on one layer, by net name."""
+    nets = sorted({shape.net for shape in shapes if shape.layer == layer and shape.net})
+    return {net: boxes(s.rect for s in shapes if s.layer == layer and s.net == net).merged() for net in nets}
+
+
+def other_nets(regions, net):
+    found = db.Region()
+    for other, region in regions.items():
+        if other != net:
+            found += region
+    return found
+
+
+def check_spacing(regions, layer, space):
+    for net, region in regions.items():
+        close = region.separation_check(other_nets(regions, net), space)
+        if not close.is_empty():
+            raise router.RouteError(net, f"{layer} comes within {space} nm of another net at {next(close.each()).bbox()}")
 
 
 def join_poly(shapes, width):
     """Fill the gaps under poly.2 between pieces of one net's poly, off the diffusion. Gate contacts of
     neighbouring fingers can land a few nanometres apart, which the router does not see because it routes
     li1 and met1."""
-    def boxes(rects):
-        return db.Region([db.Box(rect.x0, rect.y0, rect.x1, rect.y1) for rect in rects])
-
     space, least = RULES["poly.2"], RULES["poly.1a"]
     margin = template.EDGE_MARGIN["poly"]
     diffusion = boxes(shape.rect for shape in shapes if shape.layer == "diff").sized(RULES["poly.4"])
-    nets = sorted({shape.net for shape in shapes if shape.layer == "poly" and shape.net})
-    regions = {net: boxes(s.rect for s in shapes if s.layer == "poly" and s.net == net).merged() for net in nets}
+    regions = net_regions(shapes, "poly")
     out = list(shapes)
-    for net in nets:
-        others = db.Region()
-        for other in nets:
-            if other != net:
-                others += regions[other]
+    for net in list(regions):
+        others = other_nets(regions, net)
         region = regions[net]
         faults = region.width_check(least) + region.space_check(space)
         if faults.is_empty():
@@ -343,14 +347,7 @@ def join_poly(shapes, width):
         for polygon in region.decompose_trapezoids_to_region().each():
             box = polygon.bbox()
             out.append(Shape("poly", Rect(box.left, box.bottom, box.right, box.top), net))
-    for net in nets:
-        others = db.Region()
-        for other in nets:
-            if other != net:
-                others += regions[other]
-        close = regions[net].separation_check(others, space)
-        if not close.is_empty():
-            raise router.RouteError(net, f"poly comes within {space} nm of another net at {next(close.each()).bbox()}")
+    check_spacing(regions, "poly", space)
     return out
 
 

@@ -35,7 +35,7 @@ STUDY_NETLIST = "build/extracted/bowl_ptm_1.spice"
 
 
 # The real cells take up to half a minute each to route and the study's deck a third, so both start
-# with the session and run beside the modules before the ones that wait on them
+# with the test run and go on beside the modules before the ones that wait on them
 @pytest.fixture(scope="session", autouse=True)
 def started(request, tmp_path_factory):
     wanted = {name for item in request.session.items for name in item.fixturenames}

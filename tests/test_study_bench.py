@@ -86,7 +86,7 @@ def close(ours, theirs, share):
     return abs(ours - theirs) <= share * abs(theirs)
 
 
-# the deck, started with the session by conftest
+# the deck, started by conftest when the tests start
 @pytest.fixture(scope="module")
 def logs(started):
     if not (ROOT / NETLIST).is_file():
@@ -96,7 +96,7 @@ def logs(started):
     if not shutil.which("ngspice"):
         pytest.fail("no ngspice on the PATH")
     if sorted(started.decks) != sorted(DECKS):
-        pytest.fail(f"the session started the decks {sorted(started.decks)}, not {sorted(DECKS)}")
+        pytest.fail(f"conftest started the decks {sorted(started.decks)}, not {sorted(DECKS)}")
     done = {}
     for name, process in started.decks.items():
         stdout, stderr = process.communicate()
