@@ -43,15 +43,41 @@ CORNERS = {
 
 
 def models(corner):
+    """The kit's model section for the corner, without its legacy discrete models.
+
+    The section's continuous models hold every FET that a cell here draws, and the legacy corner file
+    adds the narrow special_nfet_01v8 and special_pfet_01v8_hvt that Magic extracts in standard cells. The
+    other legacy files (RF devices, vpp caps, SONOS, SRAM) take about 11 s of the 11.2 s that ngspice
+    spends reading the section, and no cell here uses them. A device that needs one fails its run on
+    'could not find a valid modelname'.
+    """
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set, so the kit's models can't be found")
     path = Path(root) / MODELS
     if not path.is_file():
         raise SpiceError(f"the kit's combined models are not at {path}")
-    if not re.search(rf"^\.lib {corner.process}\s*$", path.read_text(), re.M):
+    section = re.search(rf"^\.lib {corner.process}\s*$(.*?)^\.endl {corner.process}\s*$", path.read_text(), re.M | re.S)
+    if not section:
         raise SpiceError(f"{path} has no section {corner.process}")
-    return f".lib {path} {corner.process}\n.temp {corner.temp}\n"
+    lines = []
+    for line in section[1].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[:1] == [".include"]:
+            name = words[1].strip('"')
+            if not name.startswith("continuous/"):
+                continue
+            line = f".include {path.parent / name}"
+        lines.append(line)
+    legacy = path.parent / "corners" / f"{corner.process}.spice"
+    special = re.findall(r'^\.include\s+"([^"]*/sky130_fd_pr__special_[np]fet_01v8[^"/]*)"\s*$',
+                         legacy.read_text() if legacy.is_file() else "", re.M)
+    if len(special) != 4:
+        raise SpiceError(f"{legacy} names {len(special)} files of the narrow special FETs, not 4")
+    lines += [f".include {(legacy.parent / name).resolve()}" for name in special]
+    return "\n".join(lines) + f"\n.temp {corner.temp}\n"
 
 
 def run(deck, folder, name="run"):

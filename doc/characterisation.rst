@@ -12,6 +12,14 @@ characterises them at tt and ss. It writes build/lib and, from the tt
 library, the Verilog models with their delays in build/verilog. ``make
 views`` copies both over lib/ and verilog/.
 
+The decks read the corner's section of the kit's combined library without
+its legacy discrete models (RF devices, vpp capacitors, SONOS and SRAM
+cells), apart from the narrow special_nfet_01v8 and special_pfet_01v8_hvt
+that Magic extracts in standard cells. No cell uses the others, and they
+take about 11 s of the 11.2 s that ngspice needs to read the section. On an
+ss timing deck of bowl_dly_1 the waves came out the same to the last digit
+with and without them.
+
 =======  =======  =====  ===========  ============================
 Corner   Process  VDD    Temperature  Liberty
 =======  =======  =====  ===========  ============================

@@ -178,7 +178,7 @@ Findings of the design review
        first point's (0.84/0.15 um, 1.482 fF). tests/test_study.py checks
        it at 1.9 % and 2.1 % off and with no measurement, and checks the
        committed doc/study.csv against it. In the study's run at commit
-       18062dd the option's points lie within 0.8 %.
+       06244a3 the option's points lie within 0.8 %.
 
 Cases filed against the plan
 ----------------------------

@@ -68,9 +68,10 @@ no measurement.
 
 ``make study`` writes doc/study.csv and the plots build/doc/study_a.png to
 study_d.png, with the fastest and slowest paths against the swept size at
-both corners. The figures below come from the run at commit 18062dd on
-2026-12-20, which took 13 min 52 s under ``taskset -c 0,1``, drawing of the
-library included. The base point at tt is simulated a second time by
+both corners. The figures below come from the run at commit 06244a3 on
+2026-12-20, which took 17 min 49 s under ``taskset -c 0,1``, drawing of the
+library included, while a CI run kept two other cores of the machine busy.
+An earlier run at commit 18062dd gave the same figures in 13 min 52 s. The base point at tt is simulated a second time by
 benches/study_base.sp, a plain deck that shares no code with the study. It
 gives the fastest and slowest paths and the capacitance of S on the
 extracted netlist and on the schematic, and tests/test_study_bench.py holds

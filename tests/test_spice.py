@@ -153,14 +153,38 @@ def test_models_in_a_folder_without_them(monkeypatch, tmp_path):
         spice.models(spice.CORNERS["tt"])
 
 
-def test_models_section(monkeypatch, tmp_path):
+SPECIAL = [f"sky130_fd_pr__special_{name}.spice" for name in ("nfet_01v8__tt.pm3", "nfet_01v8__mismatch.corner",
+                                                                 "pfet_01v8_hvt__tt.pm3", "pfet_01v8_hvt__mismatch.corner")]
+
+
+def kit_models(tmp_path, special=SPECIAL):
     path = tmp_path / spice.MODELS
     path.parent.mkdir(parents=True)
-    path.write_text(".lib tt\n.endl tt\n")
+    path.write_text(".lib tt\n.param corner_factor=1\n* models\n.include continuous/models_fet.spice\n"
+                    ".include corners/tt.spice\n.include rescap/res_typical.spice\n.endl tt\n")
+    legacy = path.parent / "corners" / "tt.spice"
+    legacy.parent.mkdir()
+    legacy.write_text("* legacy\n" + "".join(f'.include "../../../libs.ref/spice/{name}"\n' for name in special)
+                      + '.include "all.spice"\n')
+    return path
+
+
+def test_models_section(monkeypatch, tmp_path):
+    path = kit_models(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert spice.models(spice.CORNERS["tt"]) == f".lib {path} tt\n.temp 25\n"
+    spice_folder = (path.parent / "../../libs.ref/spice").resolve()
+    assert spice.models(spice.CORNERS["tt"]).splitlines() == (
+        [".param corner_factor=1", f".include {path.parent / 'continuous/models_fet.spice'}"]
+        + [f".include {spice_folder / name}" for name in SPECIAL] + [".temp 25"])
     with pytest.raises(spice.SpiceError, match="no section ss"):
         spice.models(spice.CORNERS["ss"])
+
+
+def test_models_without_the_narrow_devices_fail(monkeypatch, tmp_path):
+    kit_models(tmp_path, SPECIAL[:3])
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="names 3 files of the narrow special FETs"):
+        spice.models(spice.CORNERS["tt"])
 
 
 # ngspice output files
