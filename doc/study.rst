@@ -204,8 +204,9 @@ S wiring brings the extracted capacitance to 2.32 fF against 1.93 to
 2.17 fF for the single-finger points. Second, the sweep has a gap. From L
 0.17 to 0.27 um the widths that hold the capacitance (0.77 down to
 0.57 um) fit neither one finger, because the n row holds at most 0.555 um,
-nor two, because a pfet_01v8_hvt finger needs 0.42 um. Those six points
-are in the table as misses. The sweep ends at W 0.44 um rather than the
+nor two, because a pfet_01v8_hvt finger needs 0.42 um. Two n fingers beside
+one p finger would draw most of them, but the order search of bowl/place.py
+needs as many n as p fingers. Those six points are in the table as misses. The sweep ends at W 0.44 um rather than the
 models' 0.42 um, because at 0.42 um the ss model of pfet_01v8_hvt leaks
 0.1 uA when off at L 0.39 um and 33 uA at L 0.41 um (1.6 V, 100 C), against
 about 2 pA at 0.44 um. With that leakage A0 stopped 160 mV short of the
