@@ -125,7 +125,7 @@ def sweeps():
 
 
 def d_first():
-    # 12 sites, as for option b's two-finger points: at 11 the trial run left a li1 piece under li.6
+    # 12 sites: at 11 no order routed in an early trial, the first leaving a li1 piece under li.6
     width, length = D_START
     return replace(BASE, option="d", index=1, swept=length, pass_wn=width, pass_wp=width, pass_l=length,
                    pass_fingers=fingers_for(width, length), sites=12)
