@@ -1,4 +1,4 @@
-# The study's base point at tt against plain ngspice decks that share no code with bowl.study or bowl.figures
+# The study's base point at tt against a plain ngspice deck that shares no code with bowl.study or bowl.figures
 import csv
 import math
 import os
