@@ -490,11 +490,16 @@ def assemble(cell, grid, outcomes):
             arc.tables[f"cell_{output_edge}"] = delay_rows
             arc.tables[f"{output_edge}_transition"] = slew_rows
         result.arcs.append(arc)
+
+        # A power tool adds the internal power of every output that switches, so an edge that moves both rails of
+        # a dual-rail cell is split evenly between them and counted once.
         for side in sides:
             for slew_index, load_index in itertools.product(range(len(slews)), range(len(loads))):
-                for input_edge, (_, _, joules, rose) in points[side, slew_index, load_index][arc.output].items():
+                point = points[side, slew_index, load_index]
+                for input_edge, (_, _, joules, rose) in point[arc.output].items():
+                    moved = sum(input_edge in edges for edges in point.values())
                     key = (arc.pin, arc.output, "rise_power" if rose else "fall_power", slew_index, load_index)
-                    energies.setdefault(key, []).append(joules)
+                    energies.setdefault(key, []).append(joules / moved)
     for pin in pin_sides:
         for output in cell.outputs:
             if (pin, output, "rise_power", 0, 0) not in energies:

@@ -112,8 +112,8 @@ Power and capacitance
 Figure              Definition in Liberty
 ==================  ================================================================
 internal energy     energy from VPWR over the input edge, less the CV2 of each output
-                    load that rises on it, the mean over the side states; a dual-rail
-                    cell's two outputs both carry the whole edge's energy
+                    load that rises on it, shared equally by the outputs that switch
+                    on the edge, and the mean of the shares over the side states
 pin capacitance     charge into the pin over the swing; the largest over the legal
                     states in which the pin moves
 leakage             the supplies' power in each legal state at gmin 1e-15 S, and
@@ -129,6 +129,13 @@ that we set beside the kit's (doc/cells.csv, ``make figures``) count every
 source instead, held inputs included, and drive every data pin from a Bowl
 output inverter, following finding 7 of *Design review*. Sleep leakage has
 that one definition, in bowl/figures.py, and the Liberty views carry none.
+
+A power tool adds up the internal power of every output that switches, so
+each edge's energy must appear in Liberty once. On an A edge of
+bowl_xor2dr_1 both X and X_N switch, and each of them carries half of the
+edge's energy in its internal_power group of A (X's rise_power and X_N's
+fall_power for an edge on which X rises). An output that switches alone on
+an edge, as Y of a single-output cell always does, carries the whole edge.
 
 A pin's charge is taken from its own source over each edge. The source
 gives charge as the pin rises and takes it back as the pin falls, and a

@@ -546,3 +546,108 @@ def test_assemble_leakage_short_of_a_state(ptm):
     outcomes["leakage", None] = outcomes["leakage", None][:-1]
     with pytest.raises(ValueError):
         characterise.assemble(ptm, GRID, outcomes)
+
+
+# energy of an edge that moves more than one output
+def pin_sides(cell):
+    found = {}
+    for arc in characterise.arcs(cell):
+        moved, sides = found.setdefault(arc.pin, (arc.moved, []))
+        for side in arc.sides:
+            if side not in sides:
+                sides.append(side)
+    return found
+
+
+def edge_outcomes(cell, joules):
+    """Outcomes of every pin, side state and grid point, each output as measure_timing gives it: with the whole
+    edge's energy, `joules[pin, side, input edge]` (a side as a condition such as '!B&B_N')."""
+    functions = {output: expression.parse(text) for output, text in cell.function.items()}
+    outcomes = {}
+    for pin, (moved, sides) in pin_sides(cell).items():
+        found = {}
+        for side_index, side in enumerate(sides):
+            low = side | {name: int(number != 0) for number, name in enumerate(moved)}
+            high = side | {name: int(number == 0) for number, name in enumerate(moved)}
+            condition = expression.condition(side)
+            result = {}
+            for output, tree in functions.items():
+                before, after = expression.value(tree, low), expression.value(tree, high)
+                if before != after:
+                    result[output] = {"rise": (1e-10, 5e-11, joules[pin, condition, "rise"], bool(after)),
+                                      "fall": (1e-10, 5e-11, joules[pin, condition, "fall"], bool(before))}
+            for slew_index in range(len(GRID[0])):
+                for load_index in range(len(GRID[1])):
+                    found[side_index, slew_index, load_index] = result
+        outcomes["timing", pin] = found
+    outcomes["charge", None] = [{pin: (1e-15, 1e-15) for pin in cell.inputs}]
+    outcomes["leakage", None] = [1e-12] * len(expression.states(cell.inputs, cell.legal))
+    return outcomes
+
+
+def energy_at(result, pin, output, kind):
+    """One table's value in fJ, after checking that the table is flat over the grid."""
+    table = np.array(result.energy[pin, output][kind])
+    assert np.allclose(table, table[0, 0], rtol=1e-12, atol=0), (pin, output, kind)
+    return table[0, 0] * 1e3
+
+
+# unequal energies for every side and edge, so that a swapped edge or side state gives another figure
+XOR_EDGES = {("A", "!B&B_N", "rise"): 6e-15, ("A", "!B&B_N", "fall"): 10e-15,
+             ("A", "B&!B_N", "rise"): 8e-15, ("A", "B&!B_N", "fall"): 4e-15,
+             ("B", "!A&A_N", "rise"): 7e-15, ("B", "!A&A_N", "fall"): 9e-15,
+             ("B", "A&!A_N", "rise"): 5e-15, ("B", "A&!A_N", "fall"): 3e-15}
+
+
+def test_assemble_dual_rail_edge_split_between_its_outputs():
+    cell = describe.load(CELLS / "bowl_xor2dr_1.py")
+    assert {(pin, condition) for pin, condition, _ in XOR_EDGES} == {
+        (pin, expression.condition(side)) for pin, (_, sides) in pin_sides(cell).items() for side in sides}
+    result = characterise.assemble(cell, GRID, edge_outcomes(cell, XOR_EDGES))
+    assert sorted(result.energy) == [("A", "X"), ("A", "X_N"), ("B", "X"), ("B", "X_N")]
+
+    # X = A ^ B rises as A rises with B = 0 and as A falls with B = 1; X_N falls on those very edges
+    assert energy_at(result, "A", "X", "rise_power") == pytest.approx((6 / 2 + 4 / 2) / 2, rel=1e-9)
+    assert energy_at(result, "A", "X_N", "fall_power") == pytest.approx((6 / 2 + 4 / 2) / 2, rel=1e-9)
+    assert energy_at(result, "A", "X", "fall_power") == pytest.approx((10 / 2 + 8 / 2) / 2, rel=1e-9)
+    assert energy_at(result, "A", "X_N", "rise_power") == pytest.approx((10 / 2 + 8 / 2) / 2, rel=1e-9)
+
+    # the two outputs' shares of each pin add up to the mean edge, counted once
+    for pin in ("A", "B"):
+        edges = [joules * 1e15 for (name, _, _), joules in XOR_EDGES.items() if name == pin]
+        shares = sum(energy_at(result, pin, output, kind) for output in ("X", "X_N")
+                     for kind in ("rise_power", "fall_power"))
+        assert shares / 2 == pytest.approx(np.mean(edges), rel=1e-9), pin
+
+
+def test_assemble_single_output_keeps_the_whole_edge(ptm):
+    # A0's two side states with unequal energies; Y falls as A0 rises
+    joules = {("A0", "!A1&!S&S_N", "rise"): 3e-15, ("A0", "!A1&!S&S_N", "fall"): 5e-15,
+              ("A0", "A1&!S&S_N", "rise"): 7e-15, ("A0", "A1&!S&S_N", "fall"): 9e-15,
+              ("A1", "!A0&S&!S_N", "rise"): 1e-15, ("A1", "!A0&S&!S_N", "fall"): 1e-15,
+              ("A1", "A0&S&!S_N", "rise"): 1e-15, ("A1", "A0&S&!S_N", "fall"): 1e-15,
+              ("S", "!A0&A1", "rise"): 1e-15, ("S", "!A0&A1", "fall"): 1e-15,
+              ("S", "A0&!A1", "rise"): 1e-15, ("S", "A0&!A1", "fall"): 1e-15}
+    result = characterise.assemble(ptm, GRID, edge_outcomes(ptm, joules))
+    assert energy_at(result, "A0", "Y", "fall_power") == pytest.approx((3 + 7) / 2, rel=1e-9)
+    assert energy_at(result, "A0", "Y", "rise_power") == pytest.approx((5 + 9) / 2, rel=1e-9)
+
+
+def test_assemble_edge_that_moves_one_of_two_outputs():
+    # X_N follows A alone, so an A edge with B = 0 moves X_N only and one with B = 1 moves both
+    cell = dataclasses.replace(describe.load(CELLS / "bowl_and2dr_1.py"), function={"X": "A & B", "X_N": "!A"})
+    joules = {("A", "!B&B_N", "rise"): 6e-15, ("A", "!B&B_N", "fall"): 10e-15,
+              ("A", "B&!B_N", "rise"): 8e-15, ("A", "B&!B_N", "fall"): 4e-15,
+              ("B", "A&!A_N", "rise"): 5e-15, ("B", "A&!A_N", "fall"): 3e-15}
+    assert {(pin, condition) for pin, condition, _ in joules} == {
+        (pin, expression.condition(side)) for pin, (_, sides) in pin_sides(cell).items() for side in sides}
+    result = characterise.assemble(cell, GRID, edge_outcomes(cell, joules))
+    assert energy_at(result, "A", "X_N", "fall_power") == pytest.approx((6 + 8 / 2) / 2, rel=1e-9)
+    assert energy_at(result, "A", "X_N", "rise_power") == pytest.approx((10 + 4 / 2) / 2, rel=1e-9)
+    assert energy_at(result, "A", "X", "rise_power") == pytest.approx(8 / 2, rel=1e-9)
+    assert energy_at(result, "A", "X", "fall_power") == pytest.approx(4 / 2, rel=1e-9)
+
+    # B moves X alone, so X keeps each B edge whole
+    assert ("B", "X_N") not in result.energy
+    assert energy_at(result, "B", "X", "rise_power") == pytest.approx(5, rel=1e-9)
+    assert energy_at(result, "B", "X", "fall_power") == pytest.approx(3, rel=1e-9)
