@@ -137,6 +137,31 @@ edge's energy in its internal_power group of A (X's rise_power and X_N's
 fall_power for an edge on which X rises). An output that switches alone on
 an edge, as Y of a single-output cell always does, carries the whole edge.
 
+A unit test (tests/test_power.py) checks the split through a power tool.
+OpenSTA's report_power on one bowl_xor2dr_1, with A and A_N at 0.1
+transitions a ns, B and B_N held, 53.13 ps inputs (the kit's third slew
+index) and the FO4 load on X and X_N (18.75 fF, four A0 pins of
+bowl_ptm_1 in the tt view), must agree within 10 % with a plain ngspice
+deck of the same edges (tests/cases/xor2dr_energy.sp). The deck takes
+VPWR's energy less the rising output's CV2 over A's rise and fall at
+B = 0 and B = 1, 4.661 fJ an edge on the mean. The figures below were
+printed by ``python3 -m pytest -q -rP tests/test_power.py -k
+against_the_deck`` at commit e38a202, once with the committed views and
+once with the views of fe564d7 copied into lib/.
+
+============  =======================  =============================
+Views         OpenSTA internal power   ngspice deck, 1e8 edges a s
+============  =======================  =============================
+fe564d7       0.9272 uW                0.4661 uW
+5440f8a       0.4636 uW                0.4661 uW
+============  =======================  =============================
+
+Note that signoff's arcs check sets each output's rise plus fall energy
+beside the supplies' whole energy over those edges, so it now reports
+about half of ngspice for X and X_N of the dual-rail cells (3.993 fJ against 8.098 fJ for X of
+bowl_xor2dr_1 from B at tt) and still passes them. That was
+``signoff run signoff/bowl.toml --only arcs -j 2`` at commit 5440f8a.
+
 A pin's charge is taken from its own source over each edge. The source
 gives charge as the pin rises and takes it back as the pin falls, and a
 charge of the other sign on either edge stops the run with an error.
