@@ -157,10 +157,14 @@ fe564d7       0.9272 uW                0.4661 uW
 ============  =======================  =============================
 
 Note that signoff's arcs check sets each output's rise plus fall energy
-beside the supplies' whole energy over those edges, so it now reports
-about half of ngspice for X and X_N of the dual-rail cells (3.993 fJ against 8.098 fJ for X of
-bowl_xor2dr_1 from B at tt) and still passes them. That was
-``signoff run signoff/bowl.toml --only arcs -j 2`` at commit 5440f8a.
+beside the supplies' whole energy over those edges, so it now reports about
+half of ngspice for X and X_N of the dual-rail cells (3.993 fJ against
+8.098 fJ for X of bowl_xor2dr_1 from B at tt) and still passes them. That
+was ``signoff run signoff/bowl.toml --only arcs -j 2`` at commit 5440f8a.
+It passed the views of fe564d7 too, which counted each edge twice (7.987 fJ
+against 8.098 fJ), so that check can't tell the two apart. The dual-rail
+energy arcs therefore stay open in signoff/pending as a fault of the tool,
+and tests/test_power.py stands in for them.
 
 A pin's charge is taken from its own source over each edge. The source
 gives charge as the pin rises and takes it back as the pin falls, and a
