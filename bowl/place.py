@@ -290,17 +290,21 @@ def rank(cell, candidates):
     return sorted(candidates, key=lambda rows: (score(cell, rows), rows_text(rows)))
 
 
-def orders(cell, count=ROUTED_ORDERS):
-    """The `count` least demanding rows over every pairing and column order that fit the cell's sites.
-    A mirrored order scores the same, so only one of each pair is kept."""
+def candidates(cell):
+    """Rows for every pairing and every column order, by their text. A mirrored order is chained on its
+    own, because chain() shares diffusion greedily from the left and can end with other strips."""
     found = {}
     for pairing in pairings(cell):
         for columns in itertools.permutations(pairing):
-            if columns[0] < columns[-1]:
-                rows = chain(cell, columns)
-                found.setdefault(rows_text(rows), rows)
+            rows = chain(cell, columns)
+            found.setdefault(rows_text(rows), rows)
+    return found
+
+
+def orders(cell, count=ROUTED_ORDERS):
+    """The `count` least demanding rows over every pairing and column order that fit the cell's sites."""
     chosen = []
-    for rows in rank(cell, found.values()):
+    for rows in rank(cell, candidates(cell).values()):
         if len(chosen) == count:
             break
         if not cell.sites or needed_sites(cell, rows) <= cell.sites:

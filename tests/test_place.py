@@ -1,6 +1,6 @@
 import pytest
 
-from bowl import describe, place
+from bowl import describe, layout, place, template
 from conftest import ROOT
 
 
@@ -99,3 +99,46 @@ def test_too_few_sites_for_any_order(cases):
     assert place.orders(cell) == []
     with pytest.raises(place.PlaceError, match="needs 6 sites, not 4"):
         place.place(cell, place.rank(cell, [rows("n: Y invn VGND | A0 pass0n m pass1n A1\np: Y invp VPWR | A0 pass0p m pass1p A1")])[0])
+
+
+def test_one_column_cell_gets_an_order_and_draws(cases):
+    cell = describe.load(cases / "open_inverter.py")
+    found = place.orders(cell)
+    assert found == [rows("n: Y invn VGND\np: Y invp VPWR")]
+    drawing = layout.draw(cell)
+    assert drawing.searched
+    assert drawing.rows == found[0]
+    assert drawing.width == cell.sites * template.SITE
+
+
+def test_one_column_cell_on_too_few_sites(cases):
+    cell = describe.load(cases / "open_inverter.py")
+    cell.sites = 2
+    assert place.orders(cell) == []
+    with pytest.raises(place.PlaceError, match="no order of its devices fits 2 sites"):
+        layout.draw(cell)
+
+
+# A column that starts a strip is turned to put a net already seen on its left, which a mirror does not
+# undo, so this order and its mirror are chained into different rows
+LEFT_FIRST = (("yinvn", "yinvp"), ("y0n", "y1p"), ("x0n", "x1p"), ("x1n", "y0p"), ("y1n", "x0p"), ("xinvn", "xinvp"))
+
+
+def test_mirrored_orders_are_both_candidates(xor):
+    forward = place.chain(xor, LEFT_FIRST)
+    mirrored = place.chain(xor, LEFT_FIRST[::-1])
+    assert forward == rows("""
+n: X_N yinvn VGND | my y0n A | A_N x0n mx x1n A | my y1n A_N | VGND xinvn X
+p: X_N yinvp VPWR | my y1p A_N | mx x1p A y0p my | mx x0p A_N | VPWR xinvp X
+""")
+    assert mirrored == rows("""
+n: X xinvn VGND | my y1n A_N | A x1n mx x0n A_N | my y0n A | VGND yinvn X_N
+p: X xinvp VPWR | mx x0p A_N | my y0p A x1p mx | my y1p A_N | VPWR yinvp X_N
+""")
+    assert place.score(xor, forward) == (0, -2, 0, 48, 21)
+    assert place.score(xor, mirrored) == (0, -1, 0, 52, 21)
+    found = place.candidates(xor)
+    assert place.rows_text(forward) in found
+    assert place.rows_text(mirrored) in found
+    assert place.rank(xor, [mirrored, forward])[0] == forward
+    assert place.rank(xor, [forward, mirrored])[0] == forward
