@@ -85,6 +85,7 @@ def lay(cell, rows, extra=0, wide=()):
         xs = [edge]
         for step in steps:
             xs.append(xs[-1] + step)
+        strip_rects = {}
         for polarity, tokens in (("n", strip_n), ("p", strip_p)):
             filled = [position for position, token in enumerate(tokens) if token != "."]
             if not filled:
@@ -100,6 +101,7 @@ def lay(cell, rows, extra=0, wide=()):
                                  f"{template.P_TOP - template.P_BOTTOM_MIN} nm")
             rect = devices.diffusion(polarity, xs[filled[0]] - devices.DIFF_END, xs[filled[-1]] + devices.DIFF_END, width_nm)
             placement.diffusions.append(Shape("diff", rect, polarity))
+            strip_rects[polarity] = rect
             right_end = max(right_end, rect.x1)
             for position in filled:
                 token = tokens[position]
@@ -116,11 +118,10 @@ def lay(cell, rows, extra=0, wide=()):
                 if nm(device.l) != gate.length:
                     raise PlaceError(f"{cell.name}: gates sharing a column must share a length ({token})")
                 gate.devices.append(device)
-                rect = next(diff.rect for diff in placement.diffusions[-2:] if diff.net == polarity)
                 if polarity == "n":
-                    gate.n_net, gate.n_top = device.gate, rect.y1
+                    gate.n_net, gate.n_top = device.gate, strip_rects["n"].y1
                 else:
-                    gate.p_net, gate.p_bottom = device.gate, rect.y0
+                    gate.p_net, gate.p_bottom = device.gate, strip_rects["p"].y0
             placement.gates.append(gate)
         edge = right_end + RULES["difftap.3"] + devices.DIFF_END
     return placement, right_end

@@ -142,3 +142,11 @@ p: X xinvp VPWR | mx x0p A_N | my y0p A x1p mx | my y1p A_N | VPWR yinvp X_N
     assert place.rows_text(mirrored) in found
     assert place.rank(xor, [mirrored, forward])[0] == forward
     assert place.rank(xor, [forward, mirrored])[0] == forward
+
+
+def test_gates_meet_their_own_strip(cases):
+    # a p-only strip after a full one: its gate must stop at its own p diffusion, not the inverter's
+    cell = describe.load(cases / "open_mux.py")
+    placement, _ = place.lay(cell, rows("n: Y invn VGND | . . .\np: Y invp VPWR | m pass0p A0"))
+    assert [gate.p_bottom for gate in placement.gates] == [template.P_TOP - 630, template.P_TOP - 420]
+    assert [gate.n_net for gate in placement.gates] == ["m", None]
