@@ -3,7 +3,7 @@
 import itertools
 from dataclasses import dataclass, field, replace
 
-from . import describe, devices, template
+from . import describe, devices, router, template
 from .geometry import Shape
 from .tech import RULES, nm
 
@@ -155,6 +155,9 @@ def standard_spans(placement):
 ROUTED_ORDERS = 6                 # candidate orders routed, least demanding first
 MET1_TRACKS = len(template.TRACKS)
 LI1_ACROSS = {"gap": 3, "open": 2, "contact": 1, "linked": 0, "gate": 2, "half": 1, "split": 0}
+# The two gate contacts of a split column stand one over the other in the channel, each licon.14 or
+# licon.9 from its own diffusion and their poly pads poly.2 apart, whatever their shift along the row
+SPLIT_CHANNEL = RULES["licon.14"] + RULES["licon.9"] + RULES["licon.1"] + router.PAD_Y + RULES["poly.2"]
 
 
 def fingers(cell, polarity):
@@ -162,13 +165,17 @@ def fingers(cell, polarity):
 
 
 def pairings(cell):
-    """Every way of standing each n finger over a p finger that shares its gate or both its diffusion nets."""
+    """Every way of standing each n finger over a p finger that shares its gate or, where the channel has room
+    for a split column, both its diffusion nets."""
     n_side, p_side = fingers(cell, "n"), fingers(cell, "p")
     if len(n_side) != len(p_side):
         raise PlaceError(f"{cell.name}: an open order needs as many n as p fingers ({len(n_side)} and {len(p_side)})")
 
     def fits(n_device, p_device):
-        return n_device.gate == p_device.gate or {n_device.drain, n_device.source} == {p_device.drain, p_device.source}
+        if n_device.gate == p_device.gate:
+            return True
+        return {n_device.drain, n_device.source} == {p_device.drain, p_device.source} and \
+            channel(n_device, p_device) >= SPLIT_CHANNEL
 
     found = set()
 
@@ -182,8 +189,13 @@ def pairings(cell):
 
     extend(0, frozenset(), [])
     if not found:
-        raise PlaceError(f"{cell.name}: no way to pair every n finger with a p finger on a shared gate or shared nets")
+        raise PlaceError(f"{cell.name}: no way to pair every n finger with a p finger on a shared gate, or on "
+                         f"shared nets where the channel holds two gate contacts ({SPLIT_CHANNEL} nm)")
     return sorted(found)
+
+
+def channel(n_device, p_device):
+    return template.P_TOP - nm(p_device.w) - template.N_BOTTOM - nm(n_device.w)
 
 
 def ends(device, flipped):

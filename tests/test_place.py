@@ -150,3 +150,37 @@ def test_gates_meet_their_own_strip(cases):
     placement, _ = place.lay(cell, rows("n: Y invn VGND | . . .\np: Y invp VPWR | m pass0p A0"))
     assert [gate.p_bottom for gate in placement.gates] == [template.P_TOP - 630, template.P_TOP - 420]
     assert [gate.n_net for gate in placement.gates] == ["m", None]
+
+
+def widened(cases, tmp_path, width):
+    """open_mux with both pass pfets at another width."""
+    text = (cases / "open_mux.py").read_text()
+    for old in ("pass0p  pfet_01v8_hvt  m      S     A0      0.42", "pass1p  pfet_01v8_hvt  m      S_N   A1      0.42"):
+        assert old in text
+        text = text.replace(old, old[:-4] + width)
+    path = tmp_path / "open_mux.py"
+    path.write_text(text)
+    return describe.load(path)
+
+
+SPLIT_ORDER = rows("n: Y invn VGND | A0 pass0n m pass1n A1\np: Y invp VPWR | A0 pass0p m pass1p A1")
+
+
+def test_split_pairs_need_a_channel_for_two_contacts(cases, tmp_path):
+    # 0.36 um of n and 0.475 um of p leave 1075 nm between the rows, and 0.48 um leaves 1070
+    roomy = widened(cases, tmp_path, "0.475")
+    assert place.channel(roomy.device("pass0n"), roomy.device("pass0p")) == place.SPLIT_CHANNEL == 1075
+    assert (("invn", "invp"), ("pass0n", "pass0p"), ("pass1n", "pass1p")) in place.pairings(roomy)
+    layout.problem(roomy, place.place(roomy, SPLIT_ORDER))
+
+    tight = widened(cases, tmp_path, "0.48")
+    assert place.pairings(tight) == [(("invn", "invp"), ("pass0n", "pass1p"), ("pass1n", "pass0p"))]
+    with pytest.raises(place.PlaceError, match="no room for a contact on the gate"):
+        layout.problem(tight, place.place(tight, SPLIT_ORDER))
+
+
+def test_no_pairing_without_a_shared_gate_or_room(cases, tmp_path):
+    cell = widened(cases, tmp_path, "0.48")
+    cell.devices = [device for device in cell.devices if device.name not in ("pass1n", "pass1p")]
+    with pytest.raises(place.PlaceError, match="no way to pair"):
+        place.pairings(cell)
