@@ -154,6 +154,7 @@ def standard_spans(placement):
 # order search
 ROUTED_ORDERS = 6                 # candidate orders routed, least demanding first
 MET1_TRACKS = len(template.TRACKS)
+EMPTY = "."
 LI1_ACROSS = {"gap": 3, "open": 2, "contact": 1, "linked": 0, "gate": 2, "half": 1, "split": 0}
 # The two gate contacts of a split column stand one over the other in the channel, each licon.14 or
 # licon.9 from its own diffusion and their poly pads poly.2 apart, whatever their shift along the row
@@ -165,11 +166,11 @@ def fingers(cell, polarity):
 
 
 def pairings(cell):
-    """Every way of standing each n finger over a p finger that shares its gate or, where the channel has room
-    for a split column, both its diffusion nets."""
+    """Every way of standing each finger of the row with fewer over a finger of the other row that shares
+    its gate or, where the channel has room for a split column, both its diffusion nets. A finger left over
+    stands in a column of its own, with '.' in the other row."""
     n_side, p_side = fingers(cell, "n"), fingers(cell, "p")
-    if len(n_side) != len(p_side):
-        raise PlaceError(f"{cell.name}: an open order needs as many n as p fingers ({len(n_side)} and {len(p_side)})")
+    fewer, more = (n_side, p_side) if len(n_side) <= len(p_side) else (p_side, n_side)
 
     def fits(n_device, p_device):
         if n_device.gate == p_device.gate:
@@ -177,20 +178,24 @@ def pairings(cell):
         return {n_device.drain, n_device.source} == {p_device.drain, p_device.source} and \
             channel(n_device, p_device) >= SPLIT_CHANNEL
 
+    def column(first, second):
+        return (first, second) if fewer is n_side else (second, first)
+
     found = set()
 
     def extend(index, used, chosen):
-        if index == len(n_side):
-            found.add(tuple(sorted(chosen)))
+        if index == len(fewer):
+            alone = [column(EMPTY, device.name) for position, device in enumerate(more) if position not in used]
+            found.add(tuple(sorted(chosen + alone)))
             return
-        for position, p_device in enumerate(p_side):
-            if position not in used and fits(n_side[index], p_device):
-                extend(index + 1, used | {position}, chosen + [(n_side[index].name, p_device.name)])
+        for position, device in enumerate(more):
+            if position not in used and fits(*column(fewer[index], device)):
+                extend(index + 1, used | {position}, chosen + [column(fewer[index].name, device.name)])
 
     extend(0, frozenset(), [])
     if not found:
-        raise PlaceError(f"{cell.name}: no way to pair every n finger with a p finger on a shared gate, or on "
-                         f"shared nets where the channel holds two gate contacts ({SPLIT_CHANNEL} nm)")
+        raise PlaceError(f"{cell.name}: no way to pair every finger of the smaller row with a finger on a "
+                         f"shared gate, or on shared nets where the channel holds two gate contacts ({SPLIT_CHANNEL} nm)")
     return sorted(found)
 
 
@@ -202,41 +207,78 @@ def ends(device, flipped):
     return (device.source, device.drain) if flipped else (device.drain, device.source)
 
 
+def flips(device):
+    return (False, True) if device else (False,)
+
+
+def started(column, turn):
+    """A strip of this column alone."""
+    return [[ends(device, flip)[0], device.name, ends(device, flip)[1]] if device else [EMPTY] * 3
+            for device, flip in zip(column, turn)]
+
+
+def tails(strip):
+    """What the next column meets in each row of a strip: its last net, EMPTY while the row has no device,
+    or None once the row is closed, because '.' may stand only at a strip's ends."""
+    return [row[-1] if row[-1] != EMPTY else EMPTY if set(row) == {EMPTY} else None for row in strip]
+
+
+def joins(strip_tails, column, turn):
+    """Whether the column, so turned, can join a strip with these tails, sharing diffusion in one row
+    at least. A row with no device in the column is closed by it."""
+    shared = False
+    for tail, device, flip in zip(strip_tails, column, turn):
+        if device is None:
+            continue
+        if ends(device, flip)[0] == tail:
+            shared = True
+        elif tail != EMPTY:
+            return False
+    return shared
+
+
+def extended(strip, column, turn):
+    """The strip with the column added on its right."""
+    grown = []
+    for row, device, flip in zip(strip, column, turn):
+        if device is None:
+            grown.append(row + [EMPTY, EMPTY])
+        elif row[-1] == EMPTY:
+            grown.append(row[:-1] + [ends(device, flip)[0], device.name, ends(device, flip)[1]])
+        else:
+            grown.append(row + [device.name, ends(device, flip)[1]])
+    return grown
+
+
 def chain(cell, columns):
-    """Rows for columns in this order. Each column is turned to share diffusion with the one before where it
-    can. A column that starts a strip is turned so that the next can share with it, and otherwise so that
-    the net already standing further left comes first."""
-    turns = [(n_flip, p_flip) for n_flip in (False, True) for p_flip in (False, True)]
-    devices = [(cell.device(n_name), cell.device(p_name)) for n_name, p_name in columns]
+    """Rows for columns in this order. Each column is turned to share diffusion with the strip before where
+    it can, and a column that starts a strip or a row is turned so that the next can share with it. A column
+    that starts a strip is otherwise turned so that the nets already standing further left come first."""
+    devices = [tuple(None if name == EMPTY else cell.device(name) for name in column) for column in columns]
+    turns = [[(n_flip, p_flip) for n_flip in flips(column[0]) for p_flip in flips(column[1])] for column in devices]
 
-    def after_row(n_device, p_device):
-        return [(n_flip, p_flip) for n_flip, p_flip in turns
-                if ends(n_device, n_flip)[0] == n_row[-1][-1] and ends(p_device, p_flip)[0] == p_row[-1][-1]]
+    def leads(strip_tails, index):
+        return index < len(devices) and any(joins(strip_tails, devices[index], turn) for turn in turns[index])
 
-    def before(column, following):
-        return [turn for turn in turns if any(ends(column[0], turn[0])[1] == ends(following[0], other[0])[0] and
-                                              ends(column[1], turn[1])[1] == ends(following[1], other[1])[0]
-                                              for other in turns)]
+    def unseen(device, flip):
+        return device is not None and ends(device, flip)[0] not in seen
 
-    seen, n_row, p_row = set(), [], []
-    for index, (n_device, p_device) in enumerate(devices):
-        if n_row:
-            shared = after_row(n_device, p_device)
-            if shared:
-                n_flip, p_flip = shared[0]
-                n_row[-1] += [n_device.name, ends(n_device, n_flip)[1]]
-                p_row[-1] += [p_device.name, ends(p_device, p_flip)[1]]
-                seen |= {ends(n_device, n_flip)[1], ends(p_device, p_flip)[1]}
-                continue
-        choices = turns
-        if index + 1 < len(devices):
-            choices = before((n_device, p_device), devices[index + 1]) or turns
-        n_flip, p_flip = min(choices, key=lambda turn: (ends(n_device, turn[0])[0] not in seen,
-                                                        ends(p_device, turn[1])[0] not in seen, turn))
-        n_row.append([ends(n_device, n_flip)[0], n_device.name, ends(n_device, n_flip)[1]])
-        p_row.append([ends(p_device, p_flip)[0], p_device.name, ends(p_device, p_flip)[1]])
-        seen |= set(ends(n_device, n_flip)) | set(ends(p_device, p_flip))
-    return {"n": n_row, "p": p_row}
+    seen, strips = set(), []
+    for index, column in enumerate(devices):
+        joined = []
+        if strips:
+            before = tails(strips[-1])
+            joined = [extended(strips[-1], column, turn) for turn in turns[index] if joins(before, column, turn)]
+        if joined:
+            strips[-1] = next((strip for strip in joined if leads(tails(strip), index + 1)), joined[0])
+        else:
+            choices = [turn for turn in turns[index]
+                       if leads([ends(device, flip)[1] if device else EMPTY for device, flip in zip(column, turn)], index + 1)]
+            choices = choices or turns[index]
+            turn = min(choices, key=lambda turn: (unseen(column[0], turn[0]), unseen(column[1], turn[1]), turn))
+            strips.append(started(column, turn))
+        seen |= {net for device in column if device for net in (device.drain, device.source)}
+    return {"n": [strip[0] for strip in strips], "p": [strip[1] for strip in strips]}
 
 
 def rows_text(rows):
@@ -305,10 +347,11 @@ def rank(cell, candidates):
 
 def candidates(cell):
     """Rows for every pairing and every column order, by their text. A mirrored order is chained on its
-    own, because chain() shares diffusion greedily from the left and can end with other strips."""
+    own, because chain() works greedily from the left and can turn the mirror's strips otherwise."""
     found = {}
     for pairing in pairings(cell):
-        for columns in itertools.permutations(pairing):
+        # fingers of one device make equal columns, so many orders repeat
+        for columns in dict.fromkeys(itertools.permutations(pairing)):
             rows = chain(cell, columns)
             found.setdefault(rows_text(rows), rows)
     return found

@@ -161,13 +161,24 @@ Device order and width
 
 A description either gives the order of its devices in ROWS, as
 bowl_dly_1 does, or leaves it to bowl/place.py and gives only its width in
-SITES. Each n finger is stood over a p finger that shares its gate, which
-makes one continuous poly column with a single contact in the channel, or
-that shares both its diffusion nets, which makes a transmission gate whose
-column is split into two gate parts. For every such pairing, every order
-of the columns is chained left to right. A column is turned to share
-diffusion with the one before wherever it can, and a column that starts a
-strip is turned so that the next one can share with it.
+SITES. Each finger of the row with fewer fingers is stood over a finger of
+the other row that shares its gate, which makes one continuous poly column
+with a single contact in the channel, or that shares both its diffusion
+nets, which makes a transmission gate whose column is split into two gate
+parts. The two contacts of a split column stand one above the other, so
+such a pair is formed only where the channel between its diffusions is at
+least 1.075 um high (0.36 um of n with up to 0.475 um of p, for example).
+When the rows have different finger counts, each finger left over stands
+in a column of its own with '.' in the other row, as in bowl_dly_1. Such a
+column closes the other row of its strip, because '.' may stand only at a
+strip's ends.
+
+For every pairing, every order of the columns is chained left to right. A
+column is turned to share diffusion with the strip before it wherever it
+can, and a column that starts a strip, or starts one row of a strip, is
+turned so that the next one can share with it. Because this works from the
+left, an order and its mirror can be chained into different rows, and
+both are scored.
 
 Each order is scored by the tracks it needs at each place of the row (a
 contact column, a gate column or the gap between two strips) against the

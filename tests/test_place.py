@@ -184,3 +184,50 @@ def test_no_pairing_without_a_shared_gate_or_room(cases, tmp_path):
     cell.devices = [device for device in cell.devices if device.name not in ("pass1n", "pass1p")]
     with pytest.raises(place.PlaceError, match="no way to pair"):
         place.pairings(cell)
+
+
+@pytest.mark.parametrize("name, fewer, more", [("open_mux_two_p_fingers", "n", "p"), ("open_mux_two_n_fingers", "p", "n")])
+def test_unpaired_fingers_stand_alone(cases, name, fewer, more):
+    cell = describe.load(cases / f"{name}.py")
+    index = {"n": 0, "p": 1}
+    for pairing in place.pairings(cell):
+        assert len(pairing) == 5
+        alone = [column for column in pairing if place.EMPTY in column]
+        assert len(alone) == 2
+        assert all(column[index[fewer]] == place.EMPTY for column in alone)
+        assert sorted(column[index[more]] for column in alone) in (["pass0" + more] * 2, ["pass1" + more] * 2,
+                                                                  ["pass0" + more, "pass1" + more])
+        for column in pairing:
+            if place.EMPTY not in column:
+                assert cell.device(column[0]).gate == cell.device(column[1]).gate
+
+
+@pytest.mark.parametrize("name", ["open_mux_two_p_fingers", "open_mux_two_n_fingers"])
+def test_unequal_fingers_get_orders(cases, name):
+    cell = describe.load(cases / f"{name}.py")
+    found = place.orders(cell)
+    assert len(found) == place.ROUTED_ORDERS
+    assert found == place.orders(cell)
+    for rows in found:
+        place.check_order(cell, rows)
+        assert place.needed_sites(cell, rows) <= cell.sites
+        assert any(place.EMPTY in strip for polarity in rows.values() for strip in polarity)
+
+
+def test_unpaired_finger_shares_with_its_own_device(cases):
+    cell = describe.load(cases / "open_mux_two_p_fingers.py")
+    columns = [("invn", "invp"), ("pass0n", "pass1p"), (".", "pass1p"), ("pass1n", "pass0p"), (".", "pass0p")]
+    assert place.chain(cell, columns) == rows("""
+n: Y invn VGND | m pass0n A0 . . | m pass1n A1 . .
+p: Y invp VPWR | m pass1p A1 pass1p m | m pass0p A0 pass0p m
+""")
+
+
+def test_column_that_starts_a_row_is_turned_for_the_next(cases):
+    # pass1n starts the n row with m on its right, so that pass0n can share it
+    cell = describe.load(cases / "open_mux_two_p_fingers.py")
+    columns = [(".", "pass0p"), ("pass1n", "pass0p"), ("pass0n", "pass1p"), (".", "pass1p")]
+    assert place.chain(cell, columns) == rows("""
+n: . . A1 pass1n m pass0n A0 . .
+p: m pass0p A0 pass0p m pass1p A1 pass1p m
+""")
