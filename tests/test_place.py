@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import pytest
 
 from bowl import describe, layout, place, template
@@ -195,8 +197,8 @@ def test_unpaired_fingers_stand_alone(cases, name, fewer, more):
         alone = [column for column in pairing if place.EMPTY in column]
         assert len(alone) == 2
         assert all(column[index[fewer]] == place.EMPTY for column in alone)
-        assert sorted(column[index[more]] for column in alone) in (["pass0" + more] * 2, ["pass1" + more] * 2,
-                                                                  ["pass0" + more, "pass1" + more])
+        for device in cell.devices:
+            assert sum(column[index[device.polarity]] == device.name for column in pairing) == device.nf
         for column in pairing:
             if place.EMPTY not in column:
                 assert cell.device(column[0]).gate == cell.device(column[1]).gate
@@ -208,13 +210,14 @@ def test_unequal_fingers_get_orders(cases, name):
     found = place.orders(cell)
     assert len(found) == place.ROUTED_ORDERS
     assert found == place.orders(cell)
-    for rows in found:
-        place.check_order(cell, rows)
-        assert place.needed_sites(cell, rows) <= cell.sites
-        assert any(place.EMPTY in strip for polarity in rows.values() for strip in polarity)
+    for order in found:
+        place.check_order(cell, order)
+        assert place.needed_sites(cell, order) <= cell.sites
+        assert any(place.EMPTY in strip for polarity in order.values() for strip in polarity)
 
 
 def test_unpaired_finger_shares_with_its_own_device(cases):
+    # pass0p could share m with the strip before, but that strip's n row is closed
     cell = describe.load(cases / "open_mux_two_p_fingers.py")
     columns = [("invn", "invp"), ("pass0n", "pass1p"), (".", "pass1p"), ("pass1n", "pass0p"), (".", "pass0p")]
     assert place.chain(cell, columns) == rows("""
@@ -223,9 +226,12 @@ p: Y invp VPWR | m pass1p A1 pass1p m | m pass0p A0 pass0p m
 """)
 
 
-def test_column_that_starts_a_row_is_turned_for_the_next(cases):
-    # pass1n starts the n row with m on its right, so that pass0n can share it
+@pytest.mark.parametrize("drain, source", [("m", "A1"), ("A1", "m")])
+def test_column_that_starts_a_row_is_turned_for_the_next(cases, drain, source):
+    # pass1n starts the n row with m on its right, so that pass0n can share it, whichever way round it is given
     cell = describe.load(cases / "open_mux_two_p_fingers.py")
+    cell.devices = [replace(device, drain=drain, source=source) if device.name == "pass1n" else device
+                    for device in cell.devices]
     columns = [(".", "pass0p"), ("pass1n", "pass0p"), ("pass0n", "pass1p"), (".", "pass1p")]
     assert place.chain(cell, columns) == rows("""
 n: . . A1 pass1n m pass0n A0 . .
