@@ -217,17 +217,19 @@ def started(column, turn):
             for device, flip in zip(column, turn)]
 
 
-def tails(strip):
-    """What the next column meets in each row of a strip: its last net, EMPTY while the row has no device,
-    or None once the row is closed, because '.' may stand only at a strip's ends."""
-    return [row[-1] if row[-1] != EMPTY else EMPTY if set(row) == {EMPTY} else None for row in strip]
+def tails(before, column, turn):
+    """What the next column meets in each row once this column has joined a strip with the tails `before`:
+    the row's last net, EMPTY while the row has no device, or None once it is closed, because '.' may stand
+    only at a strip's ends."""
+    return [ends(device, flip)[1] if device else EMPTY if tail == EMPTY else None
+            for tail, device, flip in zip(before, column, turn)]
 
 
-def joins(strip_tails, column, turn):
-    """Whether the column, so turned, can join a strip with these tails, sharing diffusion in one row
-    at least. A row with no device in the column is closed by it."""
+def joins(before, column, turn):
+    """Whether the column, so turned, can join a strip with the tails `before`, sharing diffusion in one
+    row at least. A row with no device in the column is closed by it."""
     shared = False
-    for tail, device, flip in zip(strip_tails, column, turn):
+    for tail, device, flip in zip(before, column, turn):
         if device is None:
             continue
         if ends(device, flip)[0] == tail:
@@ -257,26 +259,25 @@ def chain(cell, columns):
     devices = [tuple(None if name == EMPTY else cell.device(name) for name in column) for column in columns]
     turns = [[(n_flip, p_flip) for n_flip in flips(column[0]) for p_flip in flips(column[1])] for column in devices]
 
-    def leads(strip_tails, index):
-        return index < len(devices) and any(joins(strip_tails, devices[index], turn) for turn in turns[index])
+    def leads(after, index):
+        return index < len(devices) and any(joins(after, devices[index], turn) for turn in turns[index])
 
     def unseen(device, flip):
         return device is not None and ends(device, flip)[0] not in seen
 
-    seen, strips = set(), []
+    seen, strips, last = set(), [], None
     for index, column in enumerate(devices):
-        joined = []
-        if strips:
-            before = tails(strips[-1])
-            joined = [extended(strips[-1], column, turn) for turn in turns[index] if joins(before, column, turn)]
+        joined = [turn for turn in turns[index] if joins(last, column, turn)] if strips else []
         if joined:
-            strips[-1] = next((strip for strip in joined if leads(tails(strip), index + 1)), joined[0])
+            turn = next((turn for turn in joined if leads(tails(last, column, turn), index + 1)), joined[0])
+            strips[-1] = extended(strips[-1], column, turn)
         else:
-            choices = [turn for turn in turns[index]
-                       if leads([ends(device, flip)[1] if device else EMPTY for device, flip in zip(column, turn)], index + 1)]
-            choices = choices or turns[index]
+            start = [EMPTY, EMPTY]
+            choices = [turn for turn in turns[index] if leads(tails(start, column, turn), index + 1)] or turns[index]
             turn = min(choices, key=lambda turn: (unseen(column[0], turn[0]), unseen(column[1], turn[1]), turn))
             strips.append(started(column, turn))
+            last = start
+        last = tails(last, column, turn)
         seen |= {net for device in column if device for net in (device.drain, device.source)}
     return {"n": [strip[0] for strip in strips], "p": [strip[1] for strip in strips]}
 
