@@ -243,6 +243,13 @@ cores. bowl_ptm_1 was drawn at eight sites, with its order given and 0.46
 steps in the pass strip, before the router's history kept pace with the
 present price.
 
+Since mirrored orders are scored too, bowl_ptm_1 takes longer to draw. The
+two mirrors of its drawn order, with the inverter on the right, score the
+same and come first by their text, and each spends its 100 rounds before
+the drawn order routes. At commit 2d4a7ef, ``python3 -m bowl.build --only
+gds cells/bowl_ptm_1.py`` took 23 s (6 s at commit fe564d7), and ``make -j2
+drawing`` took 45 s (27 s at fe564d7).
+
 Markers
 -------
 
