@@ -342,13 +342,14 @@ def score(cell, rows):
 
 
 def rank(cell, candidates):
-    """Rows least demanding first, ties broken by their text."""
-    return sorted(candidates, key=lambda rows: (score(cell, rows), rows_text(rows)))
+    """Rows least demanding first. Equal scores keep the order they are given in."""
+    return sorted(candidates, key=lambda rows: score(cell, rows))
 
 
 def candidates(cell):
-    """Rows for every pairing and every column order, by their text. A mirrored order is chained on its
-    own, because chain() works greedily from the left and can turn the mirror's strips otherwise."""
+    """Rows for every pairing and every column order, by their text, in the order that itertools.permutations
+    gives over each sorted pairing. A mirrored order is chained on its own, because chain() works greedily
+    from the left and can turn the mirror's strips otherwise."""
     found = {}
     for pairing in pairings(cell):
         # fingers of one device make equal columns, so many orders repeat
@@ -359,7 +360,10 @@ def candidates(cell):
 
 
 def orders(cell, count=ROUTED_ORDERS):
-    """The `count` least demanding rows over every pairing and column order that fit the cell's sites."""
+    """The `count` least demanding rows over every pairing and column order that fit the cell's sites. Of
+    orders that score the same, the one that permutations() reaches first comes first, so of a mirrored pair
+    that ties it is the one whose first column sorts before its last. Ties broken by the rows' text put both
+    mirrors of bowl_ptm_1's drawn order first, and each spent the router's 100 rounds before it routed."""
     chosen = []
     for rows in rank(cell, candidates(cell).values()):
         if len(chosen) == count:

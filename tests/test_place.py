@@ -237,3 +237,22 @@ def test_column_that_starts_a_row_is_turned_for_the_next(cases, drain, source):
 n: . . A1 pass1n m pass0n A0 . .
 p: m pass0p A0 pass0p m pass1p A1 pass1p m
 """)
+
+
+# bowl_ptm_1's drawn order and its mirror score the same
+PTM_LEFT = rows("n: Y invn VGND | A0 pass0n m pass1n A1\np: Y invp VPWR | A1 pass1p m pass0p A0")
+PTM_RIGHT = rows("n: A1 pass1n m pass0n A0 | Y invn VGND\np: A0 pass0p m pass1p A1 | Y invp VPWR")
+
+
+@pytest.mark.parametrize("given", [(PTM_LEFT, PTM_RIGHT), (PTM_RIGHT, PTM_LEFT)])
+def test_equal_scores_keep_their_order(given):
+    cell = describe.load(ROOT / "cells" / "bowl_ptm_1.py")
+    assert place.score(cell, PTM_LEFT) == place.score(cell, PTM_RIGHT)
+    assert place.rank(cell, list(given)) == list(given)
+
+
+def test_of_a_tied_mirror_the_first_permutation_leads():
+    cell = describe.load(ROOT / "cells" / "bowl_ptm_1.py")
+    chosen = place.orders(cell)
+    assert chosen[0] == PTM_LEFT
+    assert PTM_RIGHT in chosen
