@@ -202,7 +202,13 @@ split gate column                        0
 A split column's two contacts are placed before routing and close the
 channel, so the orders are ranked by the tracks short over the whole row,
 then the worst shortfall at one place, the split columns, the total demand
-and the number of places, with ties broken by the rows' text. The six best
+and the number of places. Orders that score the same keep the order in
+which itertools.permutations lists them over each sorted pairing, so of a
+mirrored pair that ties, the one whose first column sorts before its last
+goes first. At commit 2d4a7ef the rows' text broke ties instead, so both
+mirrors of bowl_ptm_1's drawn order came first and each spent the router's
+100 rounds before the drawn order routed, and ``python3 -m bowl.build
+--only gds cells/bowl_ptm_1.py`` took 23 s. The six best
 orders that fit the cell's sites are routed in turn, each with the router's
 budget of 100 negotiation rounds. The first order that routes is drawn, and
 it is written in the form of ROWS to
@@ -237,18 +243,15 @@ bowl_and2dr_1  13      an order routes
 
 The XOR at 14 sites (15.33 um2) is smaller than sky130_fd_sc_hd__xor2_1
 with xnor2_1 (17.52 um2, 16 of our sites), and the AND at 12 sites (13.14
-um2) is larger than and2_1 with nand2_1 (10.01 um2, 9.1 sites). Drawing the XOR and the AND takes about 37 s and 23 s on one core each, so
-the widths above also keep every cell inside the drawing stage's 60 s on two
-cores. bowl_ptm_1 was drawn at eight sites, with its order given and 0.46
-steps in the pass strip, before the router's history kept pace with the
-present price.
+um2) is larger than and2_1 with nand2_1 (10.01 um2, 9.1 sites). bowl_ptm_1
+was drawn at eight sites, with its order given and 0.46 steps in the pass
+strip, before the router's history kept pace with the present price.
 
-Since mirrored orders are scored too, bowl_ptm_1 takes longer to draw. The
-two mirrors of its drawn order, with the inverter on the right, score the
-same and come first by their text, and each spends its 100 rounds before
-the drawn order routes. At commit 2d4a7ef, ``python3 -m bowl.build --only
-gds cells/bowl_ptm_1.py`` took 23 s (6 s at commit fe564d7), and ``make -j2
-drawing`` took 45 s (27 s at fe564d7).
+At commit 0d3d567, ``taskset -c 2 python3 -m bowl.build --only
+gds,schematic,lef`` took 4.8 s for bowl_ptm_1, 12.7 s for bowl_xor2dr_1 and
+19.0 s for bowl_and2dr_1, and ``taskset -c 2,3 make -j2 drawing`` took 24 s
+for every cell, inside the drawing stage's 60 s on two cores. The XOR's
+first order now routes, because its tied mirror no longer comes ahead of it.
 
 Markers
 -------
