@@ -161,13 +161,24 @@ Device order and width
 
 A description either gives the order of its devices in ROWS, as
 bowl_dly_1 does, or leaves it to bowl/place.py and gives only its width in
-SITES. Each n finger is stood over a p finger that shares its gate, which
-makes one continuous poly column with a single contact in the channel, or
-that shares both its diffusion nets, which makes a transmission gate whose
-column is split into two gate parts. For every such pairing, every order
-of the columns is chained left to right. A column is turned to share
-diffusion with the one before wherever it can, and a column that starts a
-strip is turned so that the next one can share with it.
+SITES. Each finger of the row with fewer fingers is stood over a finger of
+the other row that shares its gate, which makes one continuous poly column
+with a single contact in the channel, or that shares both its diffusion
+nets, which makes a transmission gate whose column is split into two gate
+parts. The two contacts of a split column stand one above the other, so
+such a pair is formed only where the channel between its diffusions is at
+least 1.075 um high (0.36 um of n with up to 0.475 um of p, for example).
+When the rows have different finger counts, each finger left over stands
+in a column of its own with '.' in the other row, as in bowl_dly_1. Such a
+column closes the other row of its strip, because '.' may stand only at a
+strip's ends.
+
+For every pairing, every order of the columns is chained left to right. A
+column is turned to share diffusion with the strip before it wherever it
+can, and a column that starts a strip, or starts one row of a strip, is
+turned so that the next one can share with it. Because this works from the
+left, an order and its mirror can be chained into different rows, and
+both are scored.
 
 Each order is scored by the tracks it needs at each place of the row (a
 contact column, a gate column or the gap between two strips) against the
@@ -191,7 +202,13 @@ split gate column                        0
 A split column's two contacts are placed before routing and close the
 channel, so the orders are ranked by the tracks short over the whole row,
 then the worst shortfall at one place, the split columns, the total demand
-and the number of places, with ties broken by the rows' text. The six best
+and the number of places. Orders that score the same keep the order in
+which itertools.permutations lists them over each sorted pairing, so of a
+mirrored pair that ties, the one whose first column sorts before its last
+goes first. At commit 2d4a7ef the rows' text broke ties instead, so both
+mirrors of bowl_ptm_1's drawn order came first and each spent the router's
+100 rounds before the drawn order routed, and ``python3 -m bowl.build
+--only gds cells/bowl_ptm_1.py`` took 23 s. The six best
 orders that fit the cell's sites are routed in turn, each with the router's
 budget of 100 negotiation rounds. The first order that routes is drawn, and
 it is written in the form of ROWS to
@@ -226,11 +243,15 @@ bowl_and2dr_1  13      an order routes
 
 The XOR at 14 sites (15.33 um2) is smaller than sky130_fd_sc_hd__xor2_1
 with xnor2_1 (17.52 um2, 16 of our sites), and the AND at 12 sites (13.14
-um2) is larger than and2_1 with nand2_1 (10.01 um2, 9.1 sites). Drawing the XOR and the AND takes about 37 s and 23 s on one core each, so
-the widths above also keep every cell inside the drawing stage's 60 s on two
-cores. bowl_ptm_1 was drawn at eight sites, with its order given and 0.46
-steps in the pass strip, before the router's history kept pace with the
-present price.
+um2) is larger than and2_1 with nand2_1 (10.01 um2, 9.1 sites). bowl_ptm_1
+was drawn at eight sites, with its order given and 0.46 steps in the pass
+strip, before the router's history kept pace with the present price.
+
+At commit 0d3d567, ``taskset -c 2 python3 -m bowl.build --only
+gds,schematic,lef`` took 4.8 s for bowl_ptm_1, 12.7 s for bowl_xor2dr_1 and
+19.0 s for bowl_and2dr_1, and ``taskset -c 2,3 make -j2 drawing`` took 24 s
+for every cell, inside the drawing stage's 60 s on two cores. The XOR's
+first order now routes, because its tied mirror no longer comes ahead of it.
 
 Markers
 -------
