@@ -428,16 +428,39 @@ def d_points(target, folder):
                                      for line, width in candidates], folder / "widths")
     points = []
     for index, line in enumerate(lines, 2):
-        near = [(abs(value - target), width, value) for (owner, width), value in zip(candidates, values) if owner is line]
-        _, width, value = min(near)
-        floor = width <= line.low + 1e-9
-        if floor and value > target * (1 + CAPACITANCE_SHARE):
+        measured = [(width, value) for (owner, width), value in zip(candidates, values) if owner is line]
+        width, stops = pick(measured, target, line.low)
+        if width is None:
             break
         points.append((replace(BASE, option="d", index=index, swept=line.length, pass_wn=width, pass_wp=width,
-                               pass_l=line.length), value))
-        if floor:
+                               pass_l=line.length), dict(measured)[width]))
+        if stops:
             break
     return points
+
+
+def pick(candidates, target, floor, share=CAPACITANCE_SHARE):
+    """The width of (width, capacitance) `candidates` whose capacitance is nearest `target`, and whether the
+    sweep stops there. It stops at `floor`, and a floor width past the rule gives no width at all."""
+    if not candidates:
+        raise StudyError("no candidate width to pick from")
+    for width, value in candidates:
+        for what, number in (("width", width), ("capacitance", value)):
+            if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) or number <= 0:
+                raise StudyError(f"a candidate's {what} is not a measured positive number ({number!r})")
+    if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
+        raise StudyError(f"the target capacitance is not a measured positive number ({target!r})")
+
+    # Distances equal to a part in 1e9 are a tie, and the narrower width wins it, because it loads the data
+    # inputs and the mux node less. The pick then does not hang on the candidates' order or on float noise.
+    width, value = min(candidates, key=lambda candidate: (round(abs(candidate[1] - target) / target, 9), candidate[0]))
+    if width > floor + 1e-9:
+        return width, False
+    try:
+        check_capacitance(target, value, share)
+    except StudyError:
+        return None, True
+    return width, True
 
 
 def no_split(width, length):

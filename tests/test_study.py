@@ -100,6 +100,47 @@ def test_fingers(width, length, fingers):
     assert study.fingers_for(width, length) == fingers
 
 
+# option d's pick among measured widths
+TARGET = 1.48e-15
+
+
+@pytest.mark.parametrize("candidates", [
+    [(0.52, 1.52e-15), (0.53, 1.47e-15), (0.54, 1.51e-15)],
+    [(0.54, 1.51e-15), (0.53, 1.47e-15), (0.52, 1.52e-15)],
+])
+def test_pick_takes_the_nearest_in_either_order(candidates):
+    assert study.pick(candidates, TARGET, 0.44) == (0.53, False)
+
+
+@pytest.mark.parametrize("candidates", [
+    [(0.52, 1.40e-15), (0.53, 1.56e-15)],
+    [(0.53, 1.56e-15), (0.52, 1.40e-15)],
+])
+def test_pick_of_a_tie_takes_the_narrower(candidates):
+    assert study.pick(candidates, TARGET, 0.44) == (0.52, False)
+
+
+@pytest.mark.parametrize("share, picked", [(0.019, 0.44), (0.021, None), (-0.021, None)])
+def test_pick_at_the_floor_stops_the_sweep(share, picked):
+    candidates = [(0.45, TARGET * (1 + 3 * share)), (0.44, TARGET * (1 + share))]
+    assert study.pick(candidates, TARGET, 0.44) == (picked, True)
+
+
+def test_pick_above_the_floor_goes_on():
+    assert study.pick([(0.45, TARGET * 1.021), (0.44, TARGET * 1.05)], TARGET, 0.44) == (0.45, False)
+
+
+def test_pick_of_nothing_fails():
+    with pytest.raises(study.StudyError, match="no candidate width"):
+        study.pick([], TARGET, 0.44)
+
+
+@pytest.mark.parametrize("candidates", [[(0.53, math.nan)], [(0.53, None)], [(math.nan, 1.47e-15)], [(0.53, -1e-15)]])
+def test_pick_of_an_unmeasured_candidate_fails(candidates):
+    with pytest.raises(study.StudyError, match="not a measured positive number"):
+        study.pick(candidates, TARGET, 0.44)
+
+
 def test_width_floor_keeps_clear_of_the_leaky_ss_model():
     assert study.width_floor(0.15) == pytest.approx(0.44)
     assert study.width_floor(0.39) == pytest.approx(0.44)
