@@ -33,13 +33,17 @@ WIDER = 2
 
 # the widest finger that each row of the template holds, um
 ROW_WIDTH = {"n": (template.N_TOP_MAX - template.N_BOTTOM) / 1000, "p": (template.P_TOP - template.P_BOTTOM_MIN) / 1000}
+MOST_FINGERS = 3
 
-# gate capacitance of S: S rises and S_N falls over CAP_RAMP, and the charge from S's source over CAP_WINDOW,
-# over the supply, is the capacitance; the mean over the four states of A0 and A1
+# pin capacitance: the pin rises over CAP_RAMP, its complement falling, and the charge from its source over
+# CAP_WINDOW, over the supply, is its capacitance; the mean over the legal states of the other inputs
 CAP_START = 0.2e-9
 CAP_RAMP = 100e-12
 CAP_WINDOW = 1e-9
 CAP_STEP = 5e-12
+CAP_PINS = ("S", "S_N", "A0")
+NET_TAGS = {"A0": "a0", "A1": "a1", "S": "s", "S_N": "sn"}
+COPY_TAGS = {"S": "", "S_N": "n", "A0": "a"}
 
 # option d holds the gate capacitance of S on the schematic, the devices' own, to that of its first point
 CAPACITANCE_SHARE = 0.02
@@ -49,6 +53,11 @@ D_POINTS = 16                    # L steps at most
 # The sweep stops at a pass W of 0.44 um rather than the models' 0.42 um. At 0.42 um the ss model of
 # pfet_01v8_hvt leaks 0.1 uA off at L = 0.39 um and 33 uA at 0.41 um (1.6 V, 100 C), against 2 pA at 0.44 um.
 D_FLOOR = 0.44
+# Where equal pass widths don't fit one n finger, the nfet is held at one finger as wide as the n row takes
+# and the pfet takes the rest of the capacitance, because two n fingers of those widths are narrower than the
+# 0.42 um that the models need above L 0.18 um.
+D_HELD_N = math.floor(round(ROW_WIDTH["n"] * 1000) / tech.GRID) * tech.GRID / 1000
+D_HELD_P_TOP = 2 * D_START[0]    # the unequal line's widest pfet, um
 
 
 class StudyError(RuntimeError):
@@ -72,7 +81,8 @@ class Point:
     pass_wn: float
     pass_wp: float
     pass_l: float
-    pass_fingers: int
+    pass_fingers_n: int
+    pass_fingers_p: int
     inv_wn: float
     inv_wp: float
     inv_fingers: int
@@ -84,8 +94,10 @@ class Point:
 
     def sizes(self):
         """The description's SIZES, per finger."""
-        found = {"pass_l": self.pass_l, "pass_fingers": self.pass_fingers, "inv_fingers": self.inv_fingers}
-        for key, whole, fingers in (("pass_wn", self.pass_wn, self.pass_fingers), ("pass_wp", self.pass_wp, self.pass_fingers),
+        found = {"pass_l": self.pass_l, "pass_fingers_n": self.pass_fingers_n, "pass_fingers_p": self.pass_fingers_p,
+                 "inv_fingers": self.inv_fingers}
+        for key, whole, fingers in (("pass_wn", self.pass_wn, self.pass_fingers_n),
+                                    ("pass_wp", self.pass_wp, self.pass_fingers_p),
                                     ("inv_wn", self.inv_wn, self.inv_fingers), ("inv_wp", self.inv_wp, self.inv_fingers)):
             each = round(whole * 1000 / fingers)
             if each % tech.GRID or abs(each * fingers - whole * 1000) > 0.01:
@@ -95,7 +107,7 @@ class Point:
         return found
 
 
-BASE = Point("base", 0, 0.0, 0.36, 0.42, 0.15, 1, 0.42, 0.63, 1, 7)
+BASE = Point("base", 0, 0.0, 0.36, 0.42, 0.15, 1, 1, 0.42, 0.63, 1, 7)
 
 
 def sweeps():
@@ -104,7 +116,7 @@ def sweeps():
     points = []
 
     # a: output inverter nfet W, pfet W at 1.5 times it
-    for index, (wn, fingers, sites) in enumerate(((0.48, 1, 7), (0.72, 2, 8), (0.84, 2, 10), (0.96, 2, 10),
+    for index, (wn, fingers, sites) in enumerate(((0.36, 1, 7), (0.48, 1, 7), (0.72, 2, 8), (0.84, 2, 10), (0.96, 2, 10),
                                                    (1.08, 3, 10), (1.26, 3, 10)), 1):
         points.append(replace(BASE, option="a", index=index, swept=wn, inv_wn=wn, inv_wp=round(1.5 * wn, 3),
                               inv_fingers=fingers, sites=sites))
@@ -112,8 +124,8 @@ def sweeps():
     # b: pass nfet and pfet W together
     for index, (wn, wp, fingers, sites) in enumerate(((0.42, 0.48, 1, 7), (0.48, 0.54, 1, 8), (0.72, 0.84, 2, 12),
                                                        (0.84, 0.90, 2, 11), (0.96, 0.96, 2, 12), (1.08, 1.08, 2, 11)), 1):
-        points.append(replace(BASE, option="b", index=index, swept=wn, pass_wn=wn, pass_wp=wp, pass_fingers=fingers,
-                              sites=sites))
+        points.append(replace(BASE, option="b", index=index, swept=wn, pass_wn=wn, pass_wp=wp, pass_fingers_n=fingers,
+                              pass_fingers_p=fingers, sites=sites))
 
     # c: pass L at a pass W of 0.48 um. At 0.42 um the ss models of pfet_01v8_hvt fail their own parameter
     # check from L = 0.43 um (Dsub and Pclm go negative at 100 C), and ngspice, which runs without that check
@@ -127,25 +139,45 @@ def sweeps():
 def d_first():
     # 12 sites: at 11 no order routed in an early trial, the first leaving a li1 piece under li.6
     width, length = D_START
+    fingers_n, fingers_p = pass_fingers(width, width, length)
     return replace(BASE, option="d", index=1, swept=length, pass_wn=width, pass_wp=width, pass_l=length,
-                   pass_fingers=fingers_for(width, length), sites=12)
+                   pass_fingers_n=fingers_n, pass_fingers_p=fingers_p, sites=12)
 
 
-def fingers_for(width, length):
-    """The fewest fingers of one pass width that both rows hold and the models cover, or None."""
-    for fingers in (1, 2, 3):
-        each = width / fingers
-        if round(width * 1000) % (tech.GRID * fingers):
+# finger counts
+class SplitError(StudyError):
+    pass
+
+
+def fingers(kind, width, length):
+    """The fewest fingers of `width` that the device's row holds and the models cover. The SplitError
+    names what refused each count."""
+    polarity = tech.KINDS[kind][0]
+    row = ROW_WIDTH[polarity]
+    whole = round(width * 1000)
+    refused = []
+    for count in range(1, MOST_FINGERS + 1):
+        label = "one finger" if count == 1 else f"{count} fingers"
+        if whole % (tech.GRID * count):
+            refused.append(f"{label}: off the {tech.GRID} nm grid")
             continue
-        if each > min(ROW_WIDTH.values()) + 1e-9:
+        each = whole / count / 1000
+        if each > row + 1e-9:
+            refused.append(f"{label}: {each:g} um passes the {polarity} row's {row:g} um")
             continue
         try:
-            for kind in ("nfet_01v8", "pfet_01v8_hvt"):
-                tech.check_size(kind, each, length)
-        except tech.SizeError:
-            return None
-        return fingers
-    return None
+            tech.check_size(kind, each, length, label)
+        except tech.SizeError as problem:
+            # more fingers are narrower still
+            refused.append(str(problem))
+            break
+        return count
+    raise SplitError(f"{kind} W {width:g} um at L {length:g} um fits no finger count: {'; '.join(refused)}")
+
+
+def pass_fingers(wn, wp, length):
+    """The pass nfet's and pfet's finger counts, each the fewest that its row and the models allow."""
+    return fingers("nfet_01v8", wn, length), fingers("pfet_01v8_hvt", wp, length)
 
 
 # variants
@@ -160,19 +192,25 @@ def one_line(problem):
     """A router's or placer's message in one line: the first order's reason where it lists several."""
     lines = [line.strip() for line in str(problem).splitlines() if line.strip()]
     if len(lines) > 3 and lines[0].endswith("routes:"):
-        return f"{lines[0].split(' least')[0].replace('none of the ', '')} orders fail, the first with {lines[3]}"
+        count = lines[0].removeprefix("net *: ").split(" least")[0].replace("none of the ", "")
+        return f"{count} orders fail, the first with {lines[3]}"
     return " ".join(lines)
 
 
 def draw(point, folder):
-    """The variant drawn at its own width or up to WIDER sites more; its GDS, schematic and LEF in `folder`."""
-    problems = []
+    """The variant drawn at its own width or up to WIDER sites more; its GDS, schematic and LEF in `folder`.
+    A miss names what refused each width: the order search, or routing of the orders that it chose."""
+    problems, routed = [], False
     for sites in range(point.sites, point.sites + WIDER + 1):
         cell = variant(replace(point, sites=sites))
         try:
             drawn = layout.draw(cell)
-        except (place.PlaceError, router.RouteError) as problem:
-            problems.append(f"{sites} sites: {one_line(problem)}")
+        except place.PlaceError as problem:
+            problems.append(f"{sites} sites: the order search: {one_line(problem)}")
+            continue
+        except router.RouteError as problem:
+            problems.append(f"{sites} sites: routing: {one_line(problem)}")
+            routed = True
             continue
         gds = layout.write_gds(drawn, folder / "gds" / f"{cell.name}.gds")
         if drawn.searched:
@@ -180,7 +218,7 @@ def draw(point, folder):
         schematic.write(cell, folder)
         lef.write(gds, cell, folder)
         return cell, sites, problems
-    raise Miss("no route", "; ".join(problems))
+    raise Miss("no route" if routed else "no order", "; ".join(problems))
 
 
 def config(point, folder):
@@ -246,35 +284,51 @@ def sign_off(point, folder):
     return netlist
 
 
-# gate capacitance of S
-def capacitance_lines(name, ports, vdd, prefix):
-    """Four copies of the cell, one for each state of A0 and A1, with S rising and S_N falling; the lines and
-    the currents of the S sources."""
-    lines, vectors = [], []
-    for index, (a0, a1) in enumerate(itertools.product((0, 1), repeat=2)):
-        copy = f"{prefix}{index}"
-        lines += [f"v{copy}_pwr {copy}_pwr 0 {vdd}",
-                  f"v{copy}_a0 {copy}_a0 0 {a0 * vdd}",
-                  f"v{copy}_a1 {copy}_a1 0 {a1 * vdd}",
-                  f"v{copy}_s {copy}_s 0 {characterise.ramp(0, vdd, CAP_START, CAP_RAMP)}",
-                  f"v{copy}_sn {copy}_sn 0 {characterise.ramp(vdd, 0, CAP_START, CAP_RAMP)}"]
-        nets = {"A0": f"{copy}_a0", "A1": f"{copy}_a1", "S": f"{copy}_s", "S_N": f"{copy}_sn", "Y": f"{copy}_y",
-                "VPWR": f"{copy}_pwr", "VPB": f"{copy}_pwr"}
-        lines.append(characterise.instance(SimpleNamespace(name=name), ports, copy, nets))
-        vectors.append(f"i(v{copy}_s)")
+# pin capacitances
+def capacitance_states(pin):
+    """Each copy's inputs as `pin` is measured, each 'rise', 'fall' or a held bit. S and S_N switch as a pair
+    with the data inputs in each of their four states, and A0 rises in each legal state of S, S_N and A1."""
+    if pin in ("S", "S_N"):
+        other = "S_N" if pin == "S" else "S"
+        return [{pin: "rise", other: "fall", "A0": a0, "A1": a1} for a0, a1 in itertools.product((0, 1), repeat=2)]
+    if pin == "A0":
+        return [{"A0": "rise", "S": select, "S_N": 1 - select, "A1": a1}
+                for select, a1 in itertools.product((0, 1), repeat=2)]
+    raise StudyError(f"no capacitance copies for pin {pin}")
+
+
+def capacitance_lines(name, ports, vdd, prefix, pins=("S",)):
+    """Copies of the cell that measure each pin's capacitance; the lines and, for each pin, the currents of
+    its sources."""
+    lines, vectors = [], {}
+    for pin in pins:
+        vectors[pin] = []
+        for index, state in enumerate(capacitance_states(pin)):
+            copy = f"{prefix}{COPY_TAGS[pin]}{index}"
+            nets = {"Y": f"{copy}_y", "VPWR": f"{copy}_pwr", "VPB": f"{copy}_pwr"}
+            lines.append(f"v{copy}_pwr {copy}_pwr 0 {vdd}")
+            for input_pin, level in state.items():
+                net = nets[input_pin] = f"{copy}_{NET_TAGS[input_pin]}"
+                if level in ("rise", "fall"):
+                    low, high = (0, vdd) if level == "rise" else (vdd, 0)
+                    lines.append(f"v{net} {net} 0 {characterise.ramp(low, high, CAP_START, CAP_RAMP)}")
+                else:
+                    lines.append(f"v{net} {net} 0 {level * vdd}")
+            lines.append(characterise.instance(SimpleNamespace(name=name), ports, copy, nets))
+            vectors[pin].append(f"i(v{copy}_{NET_TAGS[pin]})")
     return lines, vectors
 
 
-def charge_capacitance(time, currents, vdd):
-    """The mean over the copies of the charge that each S source gives over the window, over vdd."""
+def charge_capacitance(time, currents, vdd, pin="S"):
+    """The mean over the copies of the charge that each of the pin's sources gives over the window, over vdd."""
     values = []
     for name, current in currents.items():
         charge = -spice.integral(time, current, CAP_START, CAP_START + CAP_WINDOW)
         if not charge > 0:
-            raise spice.MeasureError(f"{name} gives {charge:.4g} C as S rises, not a positive charge")
+            raise spice.MeasureError(f"{name} gives {charge:.4g} C as {pin} rises, not a positive charge")
         values.append(charge / vdd)
     if not values:
-        raise spice.MeasureError("no S source to take a capacitance from")
+        raise spice.MeasureError(f"no {pin} source to take a capacitance from")
     return sum(values) / len(values)
 
 
@@ -286,11 +340,11 @@ def schematic_capacitances(points, folder):
              f".option gmin={figures.GMIN:g}", characterise.SOLVER]
     copies = []
     for number, point in enumerate(points):
-        cell = variant(replace(point, pass_fingers=1, inv_fingers=1))
+        cell = variant(replace(point, pass_fingers_n=1, pass_fingers_p=1, inv_fingers=1))
         cell.name = f"{BASE_NAME}_search{number}"
         more, vectors = capacitance_lines(cell.name, cell.port_order, corner.vdd, f"cap{number}_")
         lines += schematic.netlist(cell).splitlines() + more
-        copies.append(vectors)
+        copies.append(vectors["S"])
     written = [vector for vectors in copies for vector in vectors]
     lines += [".control", f"tran 1p {CAP_START + CAP_WINDOW:.9g} 0 {CAP_STEP:.6g}",
               "wrdata caps.txt " + " ".join(written), "quit", ".endc", ".end"]
@@ -332,27 +386,31 @@ class Outcome:
     area: float = 0.0
     status: str = "ok"
     message: str = ""
-    corners: dict = field(default_factory=dict)      # corner: {fastest, slowest, capacitance}
+    corners: dict = field(default_factory=dict)      # corner: {fastest, slowest, capacitance: {pin: farads}}
     gate: float = math.nan                           # gate capacitance of S on the schematic, tt
 
 
 def simulate(cell, netlist, folder, slew, load):
-    """Each corner's FO4 edges, with the gate capacitance of S in the same run."""
+    """Each corner's FO4 edges, with the capacitances of CAP_PINS in the same run."""
     corners = {}
     for name in CORNERS:
         corner = spice.CORNERS[name]
         run = folder / name
         bench = figures.Bench(cell, netlist, load, figures.data_pins(cell), 0.0)
-        more, vectors = capacitance_lines(cell.name, characterise.subckt_ports(netlist, cell.name), corner.vdd, "cap")
-        text, planned, written, _, back, stop = figures.deck(bench, slew, corner, False, (more, "caps.txt", vectors))
+        ports = characterise.subckt_ports(netlist, cell.name)
+        more, vectors = capacitance_lines(cell.name, ports, corner.vdd, "cap", CAP_PINS)
+        currents_written = [vector for pin in CAP_PINS for vector in vectors[pin]]
+        text, planned, written, _, back, stop = figures.deck(bench, slew, corner, False,
+                                                             (more, "caps.txt", currents_written))
         for file in ("waves.txt", "caps.txt"):
             (run / file).unlink(missing_ok=True)
         spice.run(text, run, "study")
         time, waves = spice.read_columns(run / "waves.txt", written)
         fastest, slowest = extremes(figures.measure(time, waves, cell, planned, corner.vdd, back, stop))
-        time, currents = spice.read_columns(run / "caps.txt", vectors)
-        corners[name] = {"fastest": fastest, "slowest": slowest,
-                         "capacitance": charge_capacitance(time, currents, corner.vdd)}
+        time, currents = spice.read_columns(run / "caps.txt", currents_written)
+        capacitances = {pin: charge_capacitance(time, {vector: currents[vector] for vector in vectors[pin]},
+                                                corner.vdd, pin) for pin in CAP_PINS}
+        corners[name] = {"fastest": fastest, "slowest": slowest, "capacitance": capacitances}
     return corners
 
 
@@ -378,7 +436,7 @@ def run_point(job):
 # option d
 @dataclass(frozen=True)
 class Line:
-    """Schematic capacitance of S against pass W at one L, through two widths."""
+    """Schematic capacitance of S against one swept pass W at one L, through two widths."""
     length: float
     low: float
     high: float
@@ -395,6 +453,37 @@ class Line:
         return round(min(max(exact, self.low), self.high) / step) * step
 
 
+@dataclass(frozen=True)
+class Plan:
+    """Option d at one L: equal pass widths swept along `line`, or the nfet held at `held` um and the pfet
+    swept along it."""
+    length: float
+    line: Line
+    held: float = None
+
+    def widths(self, width):
+        return (width, width) if self.held is None else (self.held, width)
+
+    def sized(self, width):
+        wn, wp = self.widths(width)
+        return replace(BASE, pass_wn=wn, pass_wp=wp, pass_l=self.length)
+
+    def fingers(self, width):
+        """The pass nfet's and pfet's finger counts at a swept width, one each where the widths are equal."""
+        counts = pass_fingers(*self.widths(width), self.length)
+        if self.held is None and counts != (1, 1):
+            raise SplitError(f"equal pass widths of {width:g} um at L {self.length:g} um take {counts[0]} n and "
+                             f"{counts[1]} p fingers, not one each")
+        return counts
+
+    def candidates(self, target):
+        """The line's width for `target` and one step of twice the grid either side, within the line."""
+        step = 2 * tech.GRID / 1000
+        middle = self.line.width(target)
+        return [round(width, 3) for width in (middle - step, middle, middle + step)
+                if self.line.low - 1e-9 <= width <= self.line.high + 1e-9]
+
+
 def width_floor(length):
     models = max(tech.KINDS[kind][1] if length <= tech.NARROW_MAX_L + 1e-9 else tech.NARROW_W
                  for kind in ("nfet_01v8", "pfet_01v8_hvt"))
@@ -406,54 +495,34 @@ def d_lengths():
     return [round(length + D_STEP * step, 3) for step in range(1, D_POINTS + 1)]
 
 
-def d_points(target, folder):
-    """Option d's later points, each with the W whose schematic capacitance of S is nearest `target`, and L
-    stepped up until that W reaches its floor. A floor W whose capacitance is past the rule ends the sweep
-    without a point. Two runs: the line at each L through its floor and D_START's W, then each L at the
-    line's W and one grid step either side."""
-    lengths = d_lengths()
-    ends = [replace(BASE, pass_wn=width, pass_wp=width, pass_l=length)
-            for length in lengths for width in (width_floor(length), D_START[0])]
-    values = schematic_capacitances(ends, folder / "lines")
-    lines = [Line(length, width_floor(length), D_START[0], values[2 * index], values[2 * index + 1])
-             for index, length in enumerate(lengths)]
-    step = 2 * tech.GRID / 1000
-    candidates = []
-    for line in lines:
-        middle = line.width(target)
-        for width in (middle - step, middle, middle + step):
-            if line.low - 1e-9 <= width <= line.high + 1e-9:
-                candidates.append((line, round(width, 3)))
-    values = schematic_capacitances([replace(BASE, pass_wn=width, pass_wp=width, pass_l=line.length)
-                                     for line, width in candidates], folder / "widths")
-    points = []
-    for index, line in enumerate(lines, 2):
-        measured = [(width, value) for (owner, width), value in zip(candidates, values) if owner is line]
-        width, stops = pick(measured, target, line.low)
-        if width is None:
-            break
-        points.append((replace(BASE, option="d", index=index, swept=line.length, pass_wn=width, pass_wp=width,
-                               pass_l=line.length), dict(measured)[width]))
-        if stops:
-            break
-    return points
+def d_plan(equal, unequal, target):
+    """Equal widths where the equal line's width for `target` fits one n finger. Otherwise the nfet is held at
+    the n row's most and the pfet's width comes from the unequal line, simulated at that nfet width."""
+    if equal.width(target) <= D_HELD_N + 1e-9:
+        return Plan(equal.length, equal)
+    return Plan(unequal.length, unequal, D_HELD_N)
 
 
-def pick(candidates, target, floor, share=CAPACITANCE_SHARE):
-    """The width of (width, capacitance) `candidates` whose capacitance is nearest `target`, and whether the
-    sweep stops there. It stops at `floor`, and a floor width past the rule gives no width at all."""
+def nearest(candidates, target):
+    """The (width, capacitance) candidate whose capacitance is nearest `target`."""
     if not candidates:
         raise StudyError("no candidate width to pick from")
     for width, value in candidates:
         for what, number in (("width", width), ("capacitance", value)):
             if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) or number <= 0:
                 raise StudyError(f"a candidate's {what} is not a measured positive number ({number!r})")
-    if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
+    if isinstance(target, bool) or not isinstance(target, (int, float)) or not math.isfinite(target) or target <= 0:
         raise StudyError(f"the target capacitance is not a measured positive number ({target!r})")
 
     # Distances equal to a part in 1e9 are a tie, and the narrower width wins it, because it loads the data
     # inputs and the mux node less. The pick then does not hang on the candidates' order or on float noise.
-    width, value = min(candidates, key=lambda candidate: (round(abs(candidate[1] - target) / target, 9), candidate[0]))
+    return min(candidates, key=lambda candidate: (round(abs(candidate[1] - target) / target, 9), candidate[0]))
+
+
+def pick(candidates, target, floor, share=CAPACITANCE_SHARE):
+    """The width of (width, capacitance) `candidates` whose capacitance is nearest `target`, and whether the
+    sweep stops there. It stops at `floor`, and a floor width past the rule gives no width at all."""
+    width, value = nearest(candidates, target)
     if width > floor + 1e-9:
         return width, False
     try:
@@ -463,18 +532,68 @@ def pick(candidates, target, floor, share=CAPACITANCE_SHARE):
     return width, True
 
 
-def no_split(width, length):
-    return (f"W {width:g} um at L {length:g} um fits neither one finger (the rows hold {ROW_WIDTH['n']:g} um of n "
-            f"and {ROW_WIDTH['p']:g} um of p) nor fingers that the models cover")
+def d_choice(plan, measured, target):
+    """The width that option d draws at one L, from its measured (width, capacitance) pairs, whether the sweep
+    stops there, and why it can't be drawn where no measured width splits into fingers. That last case is a
+    miss at the nearest width, and the sweep goes on."""
+    legal, refused = [], {}
+    for width, value in measured:
+        try:
+            plan.fingers(width)
+        except SplitError as problem:
+            refused[width] = str(problem)
+            continue
+        legal.append((width, value))
+    if not legal:
+        width, _ = nearest(measured, target)
+        return width, False, refused[width]
+    width, stops = pick(legal, target, plan.line.low)
+    return width, stops, ""
+
+
+def d_points(target, folder):
+    """Option d's later points, each with its schematic capacitance of S and the reason, if any, that it can't
+    be drawn. L steps up until the swept width reaches its floor. Two runs: both lines at each L through the
+    ends of their range, then the widths that each L's plan names."""
+    lengths = d_lengths()
+    ends = []
+    for length in lengths:
+        floor = width_floor(length)
+        ends += [(length, floor, floor), (length, D_START[0], D_START[0]), (length, D_HELD_N, floor),
+                 (length, D_HELD_N, D_HELD_P_TOP)]
+    values = iter(schematic_capacitances([replace(BASE, pass_wn=wn, pass_wp=wp, pass_l=length) for length, wn, wp in ends],
+                                         folder / "lines"))
+    plans = []
+    for length in lengths:
+        floor = width_floor(length)
+        equal = Line(length, floor, D_START[0], next(values), next(values))
+        unequal = Line(length, floor, D_HELD_P_TOP, next(values), next(values))
+        plans.append(d_plan(equal, unequal, target))
+
+    candidates = [(plan, width) for plan in plans for width in plan.candidates(target)]
+    values = schematic_capacitances([plan.sized(width) for plan, width in candidates], folder / "widths")
+    points = []
+    for index, plan in enumerate(plans, 2):
+        measured = [(width, value) for (owner, width), value in zip(candidates, values) if owner is plan]
+        width, stops, refusal = d_choice(plan, measured, target)
+        if width is None:
+            break
+        point = replace(plan.sized(width), option="d", index=index, swept=plan.length)
+        if not refusal:
+            fingers_n, fingers_p = plan.fingers(width)
+            point = replace(point, pass_fingers_n=fingers_n, pass_fingers_p=fingers_p)
+        points.append((point, dict(measured)[width], refusal))
+        if stops:
+            break
+    return points
 
 
 def run_d_point(job):
-    """An option d point at the width that its search chose, or a miss where no finger split draws it."""
-    point, slew, load = job
-    fingers = fingers_for(point.pass_wn, point.pass_l)
-    if fingers is None:
-        return Outcome(point, status="no finger split", message=no_split(point.pass_wn, point.pass_l))
-    return run_point((replace(point, pass_fingers=fingers), slew, load))
+    """An option d point at the width that its search chose, or a miss where its widths split into no fingers."""
+    point, slew, load, refusal = job
+    if refusal:
+        return Outcome(point, status="no finger split", message=refusal)
+    return run_point((point, slew, load))
 
 
 # the run
@@ -487,17 +606,21 @@ def study(workers=None):
         jobs = [pool.apply_async(run_point, ((point, slew, load),)) for point in points]
         gates = schematic_capacitances(points, WORK / "gates")
         later = d_points(gates[-1], WORK / "d_search")
-        jobs += [pool.apply_async(run_d_point, ((point, slew, load),)) for point, _ in later]
-        gates += [value for _, value in later]
+        jobs += [pool.apply_async(run_d_point, ((point, slew, load, refusal),)) for point, _, refusal in later]
+        gates += [value for _, value, _ in later]
         outcomes = [job.get() for job in jobs]
     for outcome, value in zip(outcomes, gates):
         outcome.gate = value
     return outcomes, slew
 
 
-COLUMNS = ["option", "point", "variant", "swept_um", "pass_wn", "pass_wp", "pass_l", "pass_fingers", "inv_wn", "inv_wp",
-           "inv_fingers", "sites", "area_um2", "corner", "status", "s_gate_ff", "s_cap_ff", "fastest_ps", "fastest_path",
-           "slowest_ps", "slowest_path", "spread_ps", "message"]
+# Each delay in the table is rounded to 0.1 ps on its own, so the spread may differ from the difference of the
+# rounded delays by one step.
+SPREAD_ROUNDING = 0.1
+
+COLUMNS = ["option", "point", "variant", "swept_um", "pass_wn", "pass_wp", "pass_l", "pass_fingers_n", "pass_fingers_p",
+           "inv_wn", "inv_wp", "inv_fingers", "sites", "area_um2", "corner", "status", "s_gate_ff", "s_cap_ff",
+           "s_n_cap_ff", "a0_cap_ff", "fastest_ps", "fastest_path", "slowest_ps", "slowest_path", "spread_ps", "message"]
 
 
 def rows(outcomes):
@@ -507,14 +630,17 @@ def rows(outcomes):
         for corner in CORNERS:
             row = {"option": point.option, "point": str(point.index), "variant": point.name, "swept_um": f"{point.swept:g}",
                    "pass_wn": f"{point.pass_wn:g}", "pass_wp": f"{point.pass_wp:g}", "pass_l": f"{point.pass_l:g}",
-                   "pass_fingers": str(point.pass_fingers), "inv_wn": f"{point.inv_wn:g}", "inv_wp": f"{point.inv_wp:g}",
+                   "pass_fingers_n": str(point.pass_fingers_n), "pass_fingers_p": str(point.pass_fingers_p),
+                   "inv_wn": f"{point.inv_wn:g}", "inv_wp": f"{point.inv_wp:g}",
                    "inv_fingers": str(point.inv_fingers), "sites": str(outcome.sites) if outcome.status == "ok" else "",
                    "area_um2": f"{outcome.area:.4f}" if outcome.status == "ok" else "", "corner": corner,
                    "status": outcome.status, "message": outcome.message, "s_gate_ff": f"{outcome.gate * 1e15:.4f}"}
             figures_at = outcome.corners.get(corner)
             if figures_at:
                 fastest, slowest = figures_at["fastest"], figures_at["slowest"]
-                row |= {"s_cap_ff": f"{figures_at['capacitance'] * 1e15:.4f}",
+                capacitance = figures_at["capacitance"]
+                row |= {"s_cap_ff": f"{capacitance['S'] * 1e15:.4f}", "s_n_cap_ff": f"{capacitance['S_N'] * 1e15:.4f}",
+                        "a0_cap_ff": f"{capacitance['A0'] * 1e15:.4f}",
                         "fastest_ps": f"{fastest.delay * 1e12:.1f}", "fastest_path": path_text(fastest),
                         "slowest_ps": f"{slowest.delay * 1e12:.1f}", "slowest_path": path_text(slowest),
                         "spread_ps": f"{(slowest.delay - fastest.delay) * 1e12:.1f}"}
@@ -536,9 +662,13 @@ def write(path, command, slew, table, made=None, revision=None):
               f"# s_cap_ff: the charge from S's source as S rises and S_N falls over {CAP_RAMP * 1e12:g} ps, over "
               f"{CAP_WINDOW * 1e9:g} ns, over the supply; the mean over the four states of A0 and A1, on the extracted "
               f"netlist at the row's corner",
-              "# s_gate_ff: the same on the point's schematic at tt, each device as one finger, so the devices' own "
-              "gate capacitance with no wiring",
-              f"# option d holds s_gate_ff within {CAPACITANCE_SHARE * 100:g} % of its first point's",
+              "# s_n_cap_ff: the same for S_N, rising as S falls",
+              "# a0_cap_ff: the same for A0, rising alone; the mean over the four legal states of S, S_N and A1",
+              "# s_gate_ff: the S measurement on the point's schematic at tt, each device as one finger, so the "
+              "devices' own gate capacitance with no wiring",
+              f"# option d holds s_gate_ff within {CAPACITANCE_SHARE * 100:g} % of its first point's; where equal pass "
+              f"widths need more than one n finger, the pass nfet is held at {D_HELD_N:g} um, one finger as wide as the "
+              f"n row takes, and the pass pfet takes the rest in as few fingers as its row and the models allow",
               ",".join(COLUMNS)]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -559,7 +689,11 @@ def read(path):
         raise StudyError(f"{path} holds no header")
     reader = csv.DictReader(lines)
     if reader.fieldnames != COLUMNS:
-        raise StudyError(f"{path}: the columns are {reader.fieldnames}, not {COLUMNS}")
+        missing = [column for column in COLUMNS if column not in reader.fieldnames]
+        unknown = [column for column in reader.fieldnames if column not in COLUMNS]
+        raise StudyError(f"{path}: the columns are not the study's; missing {', '.join(missing) or 'none'}, unknown "
+                         f"{', '.join(unknown) or 'none'}{'' if missing or unknown else ', out of order'}; "
+                         "`make study` writes the table anew")
     table = []
     for number, row in enumerate(reader, 2):
         if None in row or any(value is None for value in row.values()):
@@ -568,7 +702,7 @@ def read(path):
             raise StudyError(f"{path}: row {number} is at corner '{row['corner']}'")
         numbers = ["swept_um", "pass_wn", "pass_wp", "pass_l", "inv_wn", "inv_wp", "s_gate_ff"]
         if row["status"] == "ok":
-            numbers += ["area_um2", "s_cap_ff", "fastest_ps", "slowest_ps", "spread_ps"]
+            numbers += ["area_um2", "s_cap_ff", "s_n_cap_ff", "a0_cap_ff", "fastest_ps", "slowest_ps", "spread_ps"]
         for column in numbers:
             try:
                 row[column] = float(row[column])
@@ -576,8 +710,13 @@ def read(path):
                 raise StudyError(f"{path}: row {number}: {column} '{row[column]}' is not a number") from None
             if not math.isfinite(row[column]):
                 raise StudyError(f"{path}: row {number}: {column} is {row[column]}")
-        if row["status"] == "ok" and not row["fastest_ps"] <= row["slowest_ps"]:
-            raise StudyError(f"{path}: row {number}: the fastest path is slower than the slowest")
+        if row["status"] == "ok":
+            if not row["fastest_ps"] <= row["slowest_ps"]:
+                raise StudyError(f"{path}: row {number}: the fastest path is slower than the slowest")
+            difference = row["slowest_ps"] - row["fastest_ps"]
+            if abs(row["spread_ps"] - difference) > SPREAD_ROUNDING + 1e-9:
+                raise StudyError(f"{path}: row {number}: spread_ps {row['spread_ps']:g} is not slowest_ps less "
+                                 f"fastest_ps ({difference:.1f}) to within {SPREAD_ROUNDING:g} ps")
         if row["status"] != "ok" and not row["message"]:
             raise StudyError(f"{path}: row {number} is a miss ({row['status']}) with no message")
         table.append(row)

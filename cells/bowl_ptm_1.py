@@ -18,7 +18,8 @@ SIZES = {
     "pass_wn": 0.36,
     "pass_wp": 0.42,
     "pass_l": 0.15,
-    "pass_fingers": 1,
+    "pass_fingers_n": 1,
+    "pass_fingers_p": 1,
     "inv_wn": 0.42,
     "inv_wp": 0.63,
     "inv_l": 0.15,
@@ -27,10 +28,10 @@ SIZES = {
 
 DEVICES = """
 # name  kind           drain  gate  source  w          l         nf
-pass0n  nfet_01v8      m      S_N   A0      {pass_wn}  {pass_l}  {pass_fingers}
-pass0p  pfet_01v8_hvt  m      S     A0      {pass_wp}  {pass_l}  {pass_fingers}
-pass1n  nfet_01v8      m      S     A1      {pass_wn}  {pass_l}  {pass_fingers}
-pass1p  pfet_01v8_hvt  m      S_N   A1      {pass_wp}  {pass_l}  {pass_fingers}
+pass0n  nfet_01v8      m      S_N   A0      {pass_wn}  {pass_l}  {pass_fingers_n}
+pass0p  pfet_01v8_hvt  m      S     A0      {pass_wp}  {pass_l}  {pass_fingers_p}
+pass1n  nfet_01v8      m      S     A1      {pass_wn}  {pass_l}  {pass_fingers_n}
+pass1p  pfet_01v8_hvt  m      S_N   A1      {pass_wp}  {pass_l}  {pass_fingers_p}
 invn    nfet_01v8      Y      m     VGND    {inv_wn}   {inv_l}   {inv_fingers}
 invp    pfet_01v8_hvt  Y      m     VPWR    {inv_wp}   {inv_l}   {inv_fingers}
 """

@@ -50,6 +50,41 @@ def test_capacitance_of_the_wrong_sign_fails():
 def test_capacitance_with_no_source_fails():
     with pytest.raises(study.spice.MeasureError, match="no S source"):
         study.charge_capacitance(np.linspace(0, 2e-9, 11), {}, 1.8)
+    with pytest.raises(study.spice.MeasureError, match="no A0 source"):
+        study.charge_capacitance(np.linspace(0, 2e-9, 11), {}, 1.8, "A0")
+
+
+# the copies that measure each pin
+def test_select_pins_switch_as_a_pair():
+    for pin, other in (("S", "S_N"), ("S_N", "S")):
+        states = study.capacitance_states(pin)
+        assert all(state[pin] == "rise" and state[other] == "fall" for state in states)
+        assert sorted((state["A0"], state["A1"]) for state in states) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def test_a0_rises_in_each_legal_state():
+    states = study.capacitance_states("A0")
+    assert all(state["A0"] == "rise" and state["S"] == 1 - state["S_N"] for state in states)
+    assert sorted((state["S"], state["A1"]) for state in states) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def test_capacitance_of_an_unknown_pin_fails():
+    with pytest.raises(study.StudyError, match="no capacitance copies for pin Y"):
+        study.capacitance_states("Y")
+
+
+def test_capacitance_lines_name_each_pins_sources():
+    ports = ["A0", "A1", "S", "S_N", "Y", "VPWR", "VGND", "VPB", "VNB"]
+    lines, vectors = study.capacitance_lines("bowl_ptm_1_base", ports, 1.8, "cap", study.CAP_PINS)
+    assert vectors == {"S": [f"i(vcap{index}_s)" for index in range(4)],
+                       "S_N": [f"i(vcapn{index}_sn)" for index in range(4)],
+                       "A0": [f"i(vcapa{index}_a0)" for index in range(4)]}
+    sources = {line.split()[0]: line.split(None, 3)[3] for line in lines if line.startswith("v")}
+    assert sources["vcapn0_sn"].startswith("pwl(0 0 ") and sources["vcapn0_s"].startswith("pwl(0 1.8 ")
+    assert sources["vcapa2_a0"].startswith("pwl(0 0 ")
+    assert (float(sources["vcapa2_s"]), float(sources["vcapa2_sn"])) == (1.8, 0.0)
+    instances = [line for line in lines if line.startswith("x")]
+    assert len(instances) == 12 and len(set(instances)) == 12
 
 
 # fastest and slowest edges
@@ -89,15 +124,109 @@ def test_line_that_does_not_grow_fails():
         study.Line(0.3, 0.42, 0.84, 2.0e-15, 2.0e-15).width(1.5e-15)
 
 
-@pytest.mark.parametrize("width, length, fingers", [
-    (0.55, 0.29, 1),          # one finger, under the n row's 0.555 um
-    (0.56, 0.29, None),       # past the n row, and two of 0.28 um are under the models
-    (0.84, 0.15, 2),
-    (0.72, 0.17, None),       # two n fingers of 0.36 um are legal at this L, two p fingers are not
-    (0.42, 0.41, 1),
+# finger counts, a width just inside and just past each row and model limit
+@pytest.mark.parametrize("kind, width, length, count", [
+    ("nfet_01v8", 0.555, 0.29, 1),          # the n row's most
+    ("nfet_01v8", 0.72, 0.18, 2),           # two of 0.36 um, legal up to L 0.18 um
+    ("nfet_01v8", 0.84, 0.19, 2),           # two of 0.42 um, legal at any L
+    ("nfet_01v8", 1.665, 0.15, 3),          # three of the row's most
+    ("pfet_01v8_hvt", 0.835, 0.17, 1),      # the p row's most
+    ("pfet_01v8_hvt", 0.84, 0.17, 2),
+    ("pfet_01v8_hvt", 1.67, 0.17, 2),
+    ("pfet_01v8_hvt", 1.68, 0.17, 3),
+    ("pfet_01v8_hvt", 0.42, 0.39, 1),       # the models' least
 ])
-def test_fingers(width, length, fingers):
-    assert study.fingers_for(width, length) == fingers
+def test_fingers(kind, width, length, count):
+    assert study.fingers(kind, width, length) == count
+
+
+@pytest.mark.parametrize("kind, width, length, message", [
+    ("nfet_01v8", 0.56, 0.29, "one finger: 0.56 um passes the n row's 0.555 um; 2 fingers: .* outside the models"),
+    ("nfet_01v8", 0.72, 0.185, "2 fingers: .* where the models stop at L = 0.18 um"),
+    ("nfet_01v8", 0.83, 0.19, "2 fingers: nfet_01v8 W = 0.415 um is narrower than 0.42 um"),
+    ("nfet_01v8", 0.71, 0.17, "2 fingers: nfet_01v8 W = 0.355 um is outside the models"),
+    ("nfet_01v8", 1.68, 0.15, "3 fingers: 0.56 um passes the n row's 0.555 um"),
+    ("pfet_01v8_hvt", 0.415, 0.39, "one finger: pfet_01v8_hvt W = 0.415 um is outside the models"),
+    ("pfet_01v8_hvt", 2.52, 0.17, "3 fingers: 0.84 um passes the p row's 0.835 um"),
+    ("pfet_01v8_hvt", 0.985, 0.17, "one finger: .* passes the p row's .* 2 fingers: off the 5 nm grid"),
+])
+def test_width_that_splits_into_no_fingers_fails(kind, width, length, message):
+    with pytest.raises(study.SplitError, match=message):
+        study.fingers(kind, width, length)
+
+
+def test_pass_fingers_may_differ_between_the_rows():
+    assert study.pass_fingers(0.555, 0.99, 0.17) == (1, 2)
+    assert study.pass_fingers(0.84, 0.84, 0.15) == (2, 2)
+
+
+def test_held_nfet_is_the_n_rows_most():
+    assert study.D_HELD_N == pytest.approx(0.555)
+    assert study.fingers("nfet_01v8", study.D_HELD_N, 0.27) == 1
+    with pytest.raises(study.SplitError):
+        study.fingers("nfet_01v8", study.D_HELD_N + 0.005, 0.27)
+
+
+def test_first_point_has_two_fingers_in_each_row():
+    first = study.d_first()
+    assert (first.pass_wn, first.pass_wp, first.pass_fingers_n, first.pass_fingers_p) == (0.84, 0.84, 2, 2)
+
+
+# option d's plan at one L: a line of 1 fF at 0.44 um rising 1 fF per um
+def lines(length=0.29):
+    equal = study.Line(length, 0.44, 0.84, 1.0e-15, 1.4e-15)
+    unequal = study.Line(length, 0.44, 1.68, 1.1e-15, 2.34e-15)
+    return equal, unequal
+
+
+def test_plan_keeps_equal_widths_that_fit_one_n_finger():
+    plan = study.d_plan(*lines(), 1.11e-15)
+    assert plan.held is None and plan.line.width(1.11e-15) == pytest.approx(0.55)
+    assert plan.widths(0.55) == (0.55, 0.55) and plan.fingers(0.55) == (1, 1)
+
+
+def test_plan_holds_the_nfet_where_equal_widths_pass_the_n_row():
+    plan = study.d_plan(*lines(0.19), 1.12e-15)
+    assert plan.held == pytest.approx(0.555)
+    assert plan.line.width(1.65e-15) == pytest.approx(0.99)
+    assert plan.widths(0.99) == (study.D_HELD_N, 0.99) and plan.fingers(0.99) == (1, 2)
+    assert plan.sized(0.99).pass_wn == study.D_HELD_N and plan.sized(0.99).pass_wp == 0.99
+
+
+def test_equal_plan_refuses_a_second_finger():
+    plan = study.d_plan(*lines(0.17), 1.11e-15)
+    with pytest.raises(study.SplitError, match="passes the n row"):
+        plan.fingers(0.56)
+    with pytest.raises(study.SplitError, match="take 2 n and 2 p fingers, not one each"):
+        plan.fingers(0.84)
+
+
+def test_plan_candidates_stay_on_the_line():
+    equal, _ = lines()
+    assert study.Plan(0.29, equal).candidates(1.11e-15) == [0.54, 0.55, 0.56]
+    assert study.Plan(0.29, equal).candidates(0.9e-15) == [0.44, 0.45]
+
+
+@pytest.mark.parametrize("measured", [
+    [(0.54, 1.09e-15), (0.55, 1.105e-15), (0.56, 1.111e-15)],
+    [(0.56, 1.111e-15), (0.55, 1.105e-15), (0.54, 1.09e-15)],
+])
+def test_choice_passes_over_a_width_that_does_not_split(measured):
+    plan = study.d_plan(*lines(), 1.11e-15)
+    assert study.d_choice(plan, measured, 1.111e-15) == (0.55, False, "")
+
+
+def test_choice_with_no_width_that_splits_is_a_miss_at_the_nearest():
+    plan = study.d_plan(*lines(0.17), 1.11e-15)
+    width, stops, refusal = study.d_choice(plan, [(0.57, 1.13e-15), (0.56, 1.11e-15)], 1.11e-15)
+    assert (width, stops) == (0.56, False)
+    assert "0.56 um passes the n row's 0.555 um" in refusal
+
+
+def test_choice_at_the_floor_stops():
+    plan = study.d_plan(*lines(0.39), 0.9e-15)
+    assert study.d_choice(plan, [(0.44, 1.0e-15), (0.45, 1.01e-15)], 1.0e-15) == (0.44, True, "")
+    assert study.d_choice(plan, [(0.44, 1.03e-15), (0.45, 1.04e-15)], 1.0e-15) == (None, True, "")
 
 
 # option d's pick among measured widths
@@ -153,6 +282,15 @@ def test_point_sizes_per_finger():
     assert (sizes["inv_wn"], sizes["inv_wp"], sizes["inv_fingers"]) == (0.42, 0.63, 3)
 
 
+def test_point_sizes_with_more_p_fingers_than_n():
+    point = study.replace(study.BASE, pass_wn=0.555, pass_wp=0.99, pass_fingers_p=2)
+    sizes = point.sizes()
+    assert (sizes["pass_wn"], sizes["pass_fingers_n"], sizes["pass_wp"], sizes["pass_fingers_p"]) == (0.555, 1, 0.495, 2)
+    cell = study.variant(point)
+    assert [(device.name, device.w, device.nf) for device in cell.devices[:4]] == [
+        ("pass0n", 0.555, 1), ("pass0p", 0.495, 2), ("pass1n", 0.555, 1), ("pass1p", 0.495, 2)]
+
+
 def test_point_off_the_grid_fails():
     with pytest.raises(study.StudyError, match="does not split into 2 fingers"):
         study.replace(study.BASE, inv_wn=0.725, inv_fingers=2).sizes()
@@ -163,6 +301,11 @@ def test_sweeps_have_six_points_each():
     for option in "abc":
         assert len([point for point in points if point.option == option]) >= 6
     assert len({point.name for point in points}) == len(points)
+
+
+def test_option_a_starts_at_the_narrowest_inverter():
+    first = next(point for point in study.sweeps() if point.option == "a")
+    assert (first.name, first.inv_wn, first.inv_wp, first.inv_fingers, first.sites) == ("bowl_ptm_1_a1", 0.36, 0.54, 1, 7)
 
 
 # sign-off's report
@@ -187,11 +330,47 @@ def test_unusable_report_fails(cases, case, message):
         study.signed("bowl_ptm_1_c2", cases / case)
 
 
+ROUTER_MESSAGE = ("none of the 6 least demanding orders routes:\nn: Y invn VGND | A0 pass0n m pass1n A1\n"
+                  "p: Y invp VPWR | A1 pass1p m pass0p A0\n  net m: can't reach the gate at x = 0.660 um\n"
+                  "n: Y invn VGND | A1 pass1n m pass0n A0\np: Y invp VPWR | A0 pass0p m pass1p A1\n  net S: clashes")
+
+
 def test_one_line_of_a_router_message():
-    problem = ("none of the 6 least demanding orders routes:\nn: Y invn VGND | A0 pass0n m pass1n A1\n"
-               "p: Y invp VPWR | A1 pass1p m pass0p A0\n  net m: can't reach the gate at x = 0.660 um\n"
-               "n: Y invn VGND | A1 pass1n m pass0n A0\np: Y invp VPWR | A0 pass0p m pass1p A1\n  net S: clashes")
-    assert study.one_line(problem) == "6 orders fail, the first with net m: can't reach the gate at x = 0.660 um"
+    assert study.one_line(ROUTER_MESSAGE) == "6 orders fail, the first with net m: can't reach the gate at x = 0.660 um"
+    assert study.one_line(study.router.RouteError("*", ROUTER_MESSAGE)) == study.one_line(ROUTER_MESSAGE)
+
+
+# what refused a point that does not draw
+ORDER_MESSAGE = "bowl_ptm_1_d2: an open order needs as many n as p fingers (3 and 5)"
+
+
+def refusing(monkeypatch, problems):
+    """layout.draw raising each of `problems` in turn, one for each width tried."""
+    problems = iter(problems)
+
+    def refuse(cell):
+        raise next(problems)
+    monkeypatch.setattr(study.layout, "draw", refuse)
+
+
+def test_order_search_refusing_every_width_is_no_order(monkeypatch, tmp_path):
+    refusing(monkeypatch, [study.place.PlaceError(ORDER_MESSAGE)] * (study.WIDER + 1))
+    with pytest.raises(study.Miss) as caught:
+        study.draw(study.replace(study.BASE, option="d", index=2), tmp_path)
+    assert caught.value.status == "no order"
+    assert str(caught.value).startswith(f"7 sites: the order search: {ORDER_MESSAGE}; 8 sites: the order search: ")
+    assert "routing" not in str(caught.value)
+
+
+@pytest.mark.parametrize("first", ["order", "route"])
+def test_routing_that_fails_at_any_width_is_no_route(monkeypatch, tmp_path, first):
+    order, route = study.place.PlaceError(ORDER_MESSAGE), study.router.RouteError("*", ROUTER_MESSAGE)
+    refusing(monkeypatch, [order, route, order] if first == "order" else [route, order, order])
+    with pytest.raises(study.Miss) as caught:
+        study.draw(study.BASE, tmp_path)
+    assert caught.value.status == "no route"
+    assert "routing: 6 orders fail, the first with net m" in str(caught.value)
+    assert "the order search: " + ORDER_MESSAGE in str(caught.value)
 
 
 # the table
@@ -250,8 +429,9 @@ def test_table_with_option_d_capacitance_missing_fails():
         study.check_table(rows)
 
 
-def written(tmp_path, change):
-    lines = TABLE.read_text().splitlines()
+def written(tmp_path, cases, change):
+    """tests/cases/study_table.csv with its first row changed."""
+    lines = (cases / "study_table.csv").read_text().splitlines()
     header = next(number for number, line in enumerate(lines) if not line.startswith("#"))
     lines[header + 1] = change(lines[header + 1])
     path = tmp_path / "study.csv"
@@ -259,21 +439,101 @@ def written(tmp_path, change):
     return path
 
 
+def test_table_case_is_read(cases):
+    table = study.read(cases / "study_table.csv")
+    assert [(row["option"], row["corner"], row["status"]) for row in table] == [
+        ("base", "tt", "ok"), ("base", "ss", "ok"), ("d", "tt", "no order"), ("d", "ss", "no order")]
+    assert (table[0]["s_cap_ff"], table[0]["s_n_cap_ff"], table[0]["a0_cap_ff"]) == (1.1135, 1.0912, 1.427)
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(study.StudyError, match="make study"):
         study.read(tmp_path / "study.csv")
 
 
-def test_garbled_number_fails(tmp_path):
-    path = written(tmp_path, lambda line: line.replace(",ok,", ",ok,x", 1))
+def test_garbled_number_fails(tmp_path, cases):
+    path = written(tmp_path, cases, lambda line: line.replace(",ok,", ",ok,x", 1))
     with pytest.raises(study.StudyError, match="s_gate_ff 'x"):
         study.read(path)
 
 
-def test_short_row_fails(tmp_path):
-    path = written(tmp_path, lambda line: line.rsplit(",", 2)[0])
+def test_short_row_fails(tmp_path, cases):
+    path = written(tmp_path, cases, lambda line: line.rsplit(",", 2)[0])
     with pytest.raises(study.StudyError, match="fields"):
         study.read(path)
+
+
+@pytest.mark.parametrize("column", ["s_n_cap_ff", "a0_cap_ff"])
+def test_garbled_pin_capacitance_fails(tmp_path, cases, column):
+    position = study.COLUMNS.index(column)
+
+    def garble(line):
+        fields = line.split(",")
+        fields[position] = "1.09fF"
+        return ",".join(fields)
+    with pytest.raises(study.StudyError, match=f"{column} '1.09fF' is not a number"):
+        study.read(written(tmp_path, cases, garble))
+
+
+def test_table_of_the_old_columns_fails(tmp_path, cases):
+    text = (cases / "study_table.csv").read_text().replace("pass_fingers_n,pass_fingers_p,", "pass_fingers,")
+    path = tmp_path / "study.csv"
+    path.write_text(text)
+    with pytest.raises(study.StudyError, match="missing pass_fingers_n, pass_fingers_p, unknown pass_fingers; "
+                                               "`make study` writes the table anew"):
+        study.read(path)
+
+
+# the spread against the two delays, each rounded to 0.1 ps
+def test_spread_off_its_delays_fails(cases):
+    with pytest.raises(study.StudyError, match=r"row 2: spread_ps 91.4 is not slowest_ps less fastest_ps \(91.2\)"):
+        study.read(cases / "study_spread_off.csv")
+
+
+@pytest.mark.parametrize("spread, passes", [("91.3", True), ("91.1", True), ("91.31", False), ("91.09", False)])
+def test_spread_within_the_rounding(tmp_path, cases, spread, passes):
+    path = written(tmp_path, cases, lambda line: line.replace(",91.2,", f",{spread},"))
+    if passes:
+        assert study.read(path)[0]["spread_ps"] == float(spread)
+    else:
+        with pytest.raises(study.StudyError, match="to within 0.1 ps"):
+            study.read(path)
+
+
+# the table as written
+def outcome(point, status="ok"):
+    edge = SimpleNamespace(pin="A0", delay=185.04e-12, side={"A1": 0, "S": 0, "S_N": 1}, input_edge="rise", output="Y",
+                           output_rose=False)
+    slow = SimpleNamespace(pin="S", delay=276.23e-12, side={"A0": 0, "A1": 1}, input_edge="fall", output="Y",
+                           output_rose=True)
+    found = study.Outcome(point, sites=7, area=7.6636, status=status, gate=0.6821e-15)
+    if status == "ok":
+        found.corners = {corner: {"fastest": edge, "slowest": slow,
+                                  "capacitance": {"S": 1.1135e-15, "S_N": 1.0912e-15, "A0": 1.427e-15}}
+                         for corner in study.CORNERS}
+    else:
+        found.message = "7 sites: the order search: " + ORDER_MESSAGE
+    return found
+
+
+def test_table_is_read_as_written(tmp_path):
+    held = study.replace(study.BASE, option="d", index=2, swept=0.17, pass_wn=0.555, pass_wp=0.99, pass_l=0.17,
+                         pass_fingers_p=2)
+    path = study.write(tmp_path / "study.csv", "python3 -m bowl.study", 53.13e-12,
+                       study.rows([outcome(study.BASE), outcome(held, "no order")]), made="now", revision="abc")
+    table = study.read(path)
+    base, miss = table[0], table[2]
+    assert (base["s_cap_ff"], base["s_n_cap_ff"], base["a0_cap_ff"], base["spread_ps"]) == (1.1135, 1.0912, 1.427, 91.2)
+    assert (miss["pass_wn"], miss["pass_wp"], miss["pass_fingers_n"], miss["pass_fingers_p"]) == (0.555, 0.99, "1", "2")
+    assert miss["status"] == "no order" and miss["s_n_cap_ff"] == ""
+
+
+def test_header_names_each_capacitance_column(tmp_path):
+    path = study.write(tmp_path / "study.csv", "python3 -m bowl.study", 53.13e-12, [], made="now", revision="abc")
+    comments = [line for line in path.read_text().splitlines() if line.startswith("#")]
+    for column in ("s_cap_ff", "s_n_cap_ff", "a0_cap_ff", "s_gate_ff"):
+        assert sum(line.startswith(f"# {column}:") for line in comments) == 1, column
+    assert any("0.555 um" in line for line in comments)
 
 
 # the committed table, as `make study` wrote it
