@@ -1,5 +1,5 @@
-* bowl_ptm_1, the study's base at tt: every FO4 edge and the capacitance of S, simulated apart from bowl.figures
-* and bowl.study
+* bowl_ptm_1, the study's base at tt: every FO4 edge and the capacitances of S, S_N and A0, simulated apart from
+* bowl.figures and bowl.study
 * Run from the repository root after `make liberty` (or `signoff extract signoff/bowl.toml bowl_ptm_1`):
 *     ngspice -b benches/study_base.sp
 * ngspice expands $PDK_ROOT in the .lib line. tt, 1.80 V, 25 C.
@@ -9,7 +9,9 @@
 * S_N are ideal ramps.
 * Capacitance copies: S rises from 0 to 1.8 V in a straight ramp of 100 ps from 0.2 ns while S_N falls in the
 * opposite ramp. A0 and A1 are held by ideal sources and Y is open. They run on the extracted netlist and on
-* the schematic's devices, copied below from cells/bowl_ptm_1.spice (the test compares the two).
+* the schematic's devices, copied below from cells/bowl_ptm_1.spice (the test compares the two). S_N is
+* measured the same way on the extracted netlist, rising while S falls. A0 rises in the same ramp alone, with
+* S, S_N and A1 held in each of their four legal states.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/extracted/bowl_ptm_1.spice
@@ -178,6 +180,52 @@ vs11   s11 0 pwl(0 0 0.2n 0 0.3n 1.8)
 vsn11  sn11 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
 xdut11 high high s11 sn11 y11 pwr11 0 pwr11 0 bowl_ptm_1
 
+* capacitance of S_N on the extracted netlist, S_N rising and S falling
+* A0 = 0, A1 = 0
+vddn00  pwrn00 0 1.8
+vnsn00  nsn00 0 pwl(0 0 0.2n 0 0.3n 1.8)
+vns00   ns00 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
+xnut00  0 0 ns00 nsn00 yn00 pwrn00 0 pwrn00 0 bowl_ptm_1
+
+* A0 = 0, A1 = 1
+vddn01  pwrn01 0 1.8
+vnsn01  nsn01 0 pwl(0 0 0.2n 0 0.3n 1.8)
+vns01   ns01 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
+xnut01  0 high ns01 nsn01 yn01 pwrn01 0 pwrn01 0 bowl_ptm_1
+
+* A0 = 1, A1 = 0
+vddn10  pwrn10 0 1.8
+vnsn10  nsn10 0 pwl(0 0 0.2n 0 0.3n 1.8)
+vns10   ns10 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
+xnut10  high 0 ns10 nsn10 yn10 pwrn10 0 pwrn10 0 bowl_ptm_1
+
+* A0 = 1, A1 = 1
+vddn11  pwrn11 0 1.8
+vnsn11  nsn11 0 pwl(0 0 0.2n 0 0.3n 1.8)
+vns11   ns11 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
+xnut11  high high ns11 nsn11 yn11 pwrn11 0 pwrn11 0 bowl_ptm_1
+
+* capacitance of A0 on the extracted netlist, A0 rising
+* S = 0, S_N = 1, A1 = 0
+vdda00  pwra00 0 1.8
+va00    aa00 0 pwl(0 0 0.2n 0 0.3n 1.8)
+xaut00  aa00 0 0 high ya00 pwra00 0 pwra00 0 bowl_ptm_1
+
+* S = 0, S_N = 1, A1 = 1
+vdda01  pwra01 0 1.8
+va01    aa01 0 pwl(0 0 0.2n 0 0.3n 1.8)
+xaut01  aa01 high 0 high ya01 pwra01 0 pwra01 0 bowl_ptm_1
+
+* S = 1, S_N = 0, A1 = 0
+vdda10  pwra10 0 1.8
+va10    aa10 0 pwl(0 0 0.2n 0 0.3n 1.8)
+xaut10  aa10 0 high 0 ya10 pwra10 0 pwra10 0 bowl_ptm_1
+
+* S = 1, S_N = 0, A1 = 1
+vdda11  pwra11 0 1.8
+va11    aa11 0 pwl(0 0 0.2n 0 0.3n 1.8)
+xaut11  aa11 high high 0 ya11 pwra11 0 pwra11 0 bowl_ptm_1
+
 * capacitance of S on the schematic
 * A0 = 0, A1 = 0
 vgdd00  gpwr00 0 1.8
@@ -244,7 +292,28 @@ xgate11 high high gs11 gsn11 gy11 gpwr11 0 gpwr11 0 bowl_ptm_1_schematic
 .meas tran c11 param='-q11 / 1.8'
 .meas tran s_cap param='(c00 + c01 + c10 + c11) / 4'
 
-* the same on the schematic
+* the same for S_N and A0
+.meas tran n_q00 integ i(vnsn00) from=0.2n to=2.2n
+.meas tran n_q01 integ i(vnsn01) from=0.2n to=2.2n
+.meas tran n_q10 integ i(vnsn10) from=0.2n to=2.2n
+.meas tran n_q11 integ i(vnsn11) from=0.2n to=2.2n
+.meas tran n00 param='-n_q00 / 1.8'
+.meas tran n01 param='-n_q01 / 1.8'
+.meas tran n10 param='-n_q10 / 1.8'
+.meas tran n11 param='-n_q11 / 1.8'
+.meas tran sn_cap param='(n00 + n01 + n10 + n11) / 4'
+
+.meas tran a_q00 integ i(va00) from=0.2n to=2.2n
+.meas tran a_q01 integ i(va01) from=0.2n to=2.2n
+.meas tran a_q10 integ i(va10) from=0.2n to=2.2n
+.meas tran a_q11 integ i(va11) from=0.2n to=2.2n
+.meas tran a00 param='-a_q00 / 1.8'
+.meas tran a01 param='-a_q01 / 1.8'
+.meas tran a10 param='-a_q10 / 1.8'
+.meas tran a11 param='-a_q11 / 1.8'
+.meas tran a0_cap param='(a00 + a01 + a10 + a11) / 4'
+
+* S on the schematic
 .meas tran g_q00 integ i(vg00) from=0.2n to=2.2n
 .meas tran g_q01 integ i(vg01) from=0.2n to=2.2n
 .meas tran g_q10 integ i(vg10) from=0.2n to=2.2n

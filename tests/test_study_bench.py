@@ -24,14 +24,17 @@ EDGES = {
     "s_rise_a0hi": ("S", "rise", True), "s_fall_a0hi": ("S", "fall", False),
 }
 STATES = ("c00", "c01", "c10", "c11")
+# the deck's mean capacitance of each pin on the extracted netlist, its four states and the study's column
+PIN_CAPACITANCES = {"S": ("s_cap", STATES, "s_cap_ff"), "S_N": ("sn_cap", ("n00", "n01", "n10", "n11"), "s_n_cap_ff"),
+                    "A0": ("a0_cap", ("a00", "a01", "a10", "a11"), "a0_cap_ff")}
 
 
 class BenchError(ValueError):
     pass
 
 
-def study_row(path, option="base", corner="tt"):
-    """The study's figures for one option at one corner, as floats in the CSV's units."""
+def study_row(path, option="base", corner="tt", names=FIGURES):
+    """The study's figures `names` for one option at one corner, as floats in the CSV's units."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no {path}; the study writes it")
@@ -40,7 +43,7 @@ def study_row(path, option="base", corner="tt"):
     if not lines:
         raise BenchError(f"{path} has no header")
     header = [name.strip() for name in next(csv.reader([lines[0][1]]))]
-    missing = [name for name in ("option", "corner") + FIGURES if name not in header]
+    missing = [name for name in ("option", "corner") + tuple(names) if name not in header]
     if missing:
         raise BenchError(f"{path}: the header has no {', '.join(missing)}")
 
@@ -57,7 +60,7 @@ def study_row(path, option="base", corner="tt"):
 
     number, row = found[0]
     values = {}
-    for name in FIGURES:
+    for name in names:
         try:
             value = float(row[name])
         except ValueError:
@@ -142,10 +145,22 @@ def test_fastest_is_a_data_rise_and_slowest_an_s_edge(logs):
     assert EDGES[slowest][0] == "S", f"the slowest edge is {slowest}"
 
 
-def test_s_cap_is_the_mean_of_the_four_states(logs):
-    each = [printed(logs["base"], name) for name in STATES]
+@pytest.mark.parametrize("pin", list(PIN_CAPACITANCES))
+def test_pin_cap_is_the_mean_of_the_four_states(logs, pin):
+    mean, states, _ = PIN_CAPACITANCES[pin]
+    each = [printed(logs["base"], name) for name in states]
     assert all(value > 0 for value in each), each
-    assert printed(logs["base"], "s_cap") == pytest.approx(sum(each) / len(each), rel=1e-5)
+    assert printed(logs["base"], mean) == pytest.approx(sum(each) / len(each), rel=1e-5)
+
+
+# S_N and A0 on the extracted netlist against the study's columns of them, which doc/study.csv holds from the
+# first run of the study that measures them
+@pytest.mark.parametrize("pin", ["S_N", "A0"])
+def test_pin_cap_against_the_study(logs, pin):
+    mean, _, column = PIN_CAPACITANCES[pin]
+    theirs = study_row(STUDY, names=(column,))[column]
+    ours = printed(logs["base"], mean) * 1e15
+    assert close(ours, theirs, SHARE), f"{mean}: the deck gives {ours:.4f} fF, the study {theirs:.4f} fF"
 
 
 # the study's CSV
@@ -160,6 +175,11 @@ def test_missing_study_csv_fails(cases):
     assert not path.exists()
     with pytest.raises(BenchError, match="no .*study_absent.csv"):
         study_row(path)
+
+
+def test_study_csv_without_a_column_fails(cases):
+    with pytest.raises(BenchError, match="the header has no a0_cap_ff"):
+        study_row(cases / "study_good.csv", names=("s_cap_ff", "a0_cap_ff"))
 
 
 @pytest.mark.parametrize("case, message", [
