@@ -197,19 +197,32 @@ def one_line(problem):
     return " ".join(lines)
 
 
+def by_width(problems):
+    """(sites, reason) pairs as one line, neighbouring widths with the same reason joined ('7 to 9 sites')."""
+    groups = []
+    for sites, reason in problems:
+        if groups and groups[-1][2] == reason and groups[-1][1] == sites - 1:
+            groups[-1][1] = sites
+        else:
+            groups.append([sites, sites, reason])
+    return "; ".join(f"{first} sites: {reason}" if first == last else f"{first} to {last} sites: {reason}"
+                     for first, last, reason in groups)
+
+
 def draw(point, folder):
-    """The variant drawn at its own width or up to WIDER sites more; its GDS, schematic and LEF in `folder`.
-    A miss names what refused each width: the order search, or routing of the orders that it chose."""
+    """The variant drawn at its own width or up to WIDER sites more; its GDS, schematic and LEF in `folder`,
+    and what refused the narrower widths. A miss names what refused each width: the order search, or routing
+    of the orders that it chose."""
     problems, routed = [], False
     for sites in range(point.sites, point.sites + WIDER + 1):
         cell = variant(replace(point, sites=sites))
         try:
             drawn = layout.draw(cell)
         except place.PlaceError as problem:
-            problems.append(f"{sites} sites: the order search: {one_line(problem)}")
+            problems.append((sites, f"the order search: {one_line(problem)}"))
             continue
         except router.RouteError as problem:
-            problems.append(f"{sites} sites: routing: {one_line(problem)}")
+            problems.append((sites, f"routing: {one_line(problem)}"))
             routed = True
             continue
         gds = layout.write_gds(drawn, folder / "gds" / f"{cell.name}.gds")
@@ -217,8 +230,8 @@ def draw(point, folder):
             layout.write_rows(drawn, folder)
         schematic.write(cell, folder)
         lef.write(gds, cell, folder)
-        return cell, sites, problems
-    raise Miss("no route" if routed else "no order", "; ".join(problems))
+        return cell, sites, by_width(problems)
+    raise Miss("no route" if routed else "no order", by_width(problems))
 
 
 def config(point, folder):
@@ -420,8 +433,7 @@ def run_point(job):
     folder = WORK / point.name
     outcome = Outcome(point, sites=point.sites)
     try:
-        cell, outcome.sites, narrower = draw(point, folder)
-        outcome.message = "; ".join(narrower)
+        cell, outcome.sites, outcome.message = draw(point, folder)
         outcome.area = outcome.sites * template.SITE * template.HEIGHT / 1e6
         netlist = sign_off(point, folder)
         outcome.corners = simulate(cell, netlist, folder, slew, load)

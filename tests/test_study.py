@@ -134,6 +134,7 @@ def test_line_that_does_not_grow_fails():
     ("pfet_01v8_hvt", 0.84, 0.17, 2),
     ("pfet_01v8_hvt", 1.67, 0.17, 2),
     ("pfet_01v8_hvt", 1.68, 0.17, 3),
+    ("pfet_01v8_hvt", 2.505, 0.17, 3),      # three of the row's most
     ("pfet_01v8_hvt", 0.42, 0.39, 1),       # the models' least
 ])
 def test_fingers(kind, width, length, count):
@@ -172,7 +173,7 @@ def test_first_point_has_two_fingers_in_each_row():
     assert (first.pass_wn, first.pass_wp, first.pass_fingers_n, first.pass_fingers_p) == (0.84, 0.84, 2, 2)
 
 
-# option d's plan at one L: a line of 1 fF at 0.44 um rising 1 fF per um
+# option d's plan at one L, on lines that rise 1 fF per um from 1 fF (equal widths) and 1.1 fF (nfet held) at 0.44 um
 def lines(length=0.29):
     equal = study.Line(length, 0.44, 0.84, 1.0e-15, 1.4e-15)
     unequal = study.Line(length, 0.44, 1.68, 1.1e-15, 2.34e-15)
@@ -358,8 +359,7 @@ def test_order_search_refusing_every_width_is_no_order(monkeypatch, tmp_path):
     with pytest.raises(study.Miss) as caught:
         study.draw(study.replace(study.BASE, option="d", index=2), tmp_path)
     assert caught.value.status == "no order"
-    assert str(caught.value).startswith(f"7 sites: the order search: {ORDER_MESSAGE}; 8 sites: the order search: ")
-    assert "routing" not in str(caught.value)
+    assert str(caught.value) == f"7 to 9 sites: the order search: {ORDER_MESSAGE}"
 
 
 @pytest.mark.parametrize("first", ["order", "route"])
@@ -368,9 +368,21 @@ def test_routing_that_fails_at_any_width_is_no_route(monkeypatch, tmp_path, firs
     refusing(monkeypatch, [order, route, order] if first == "order" else [route, order, order])
     with pytest.raises(study.Miss) as caught:
         study.draw(study.BASE, tmp_path)
+    message = str(caught.value)
     assert caught.value.status == "no route"
-    assert "routing: 6 orders fail, the first with net m" in str(caught.value)
-    assert "the order search: " + ORDER_MESSAGE in str(caught.value)
+    assert "routing: 6 orders fail, the first with net m" in message
+    assert "the order search: " + ORDER_MESSAGE in message
+    if first == "order":
+        assert message.startswith("7 sites: the order search") and "; 8 sites: routing" in message
+        assert "; 9 sites: the order search" in message
+    else:
+        assert message.startswith("7 sites: routing") and "; 8 to 9 sites: the order search" in message
+
+
+def test_widths_with_one_reason_are_joined():
+    assert study.by_width([(7, "x"), (8, "x"), (9, "y")]) == "7 to 8 sites: x; 9 sites: y"
+    assert study.by_width([(7, "x"), (8, "y"), (9, "x")]) == "7 sites: x; 8 sites: y; 9 sites: x"
+    assert study.by_width([]) == ""
 
 
 # the table
