@@ -152,6 +152,8 @@ class SplitError(StudyError):
 def fingers(kind, width, length):
     """The fewest fingers of `width` that the device's row holds and the models cover. The SplitError
     names what refused each count."""
+    if kind not in tech.KINDS:
+        raise SplitError(f"unknown device kind '{kind}' (one of {', '.join(tech.KINDS)})")
     polarity = tech.KINDS[kind][0]
     row = ROW_WIDTH[polarity]
     whole = round(width * 1000)
@@ -274,7 +276,8 @@ def signed(name, report):
             raise StudyError(f"{name}: {report} judges no item of {name} in {check}")
         failed = [item for item in items if item.get("status") != "pass"]
         if failed:
-            raise Miss(check, "; ".join(f"{item.get('name')}: {item.get('text')}" for item in failed))
+            raise Miss(check, f"signoff {check}: " + "; ".join(f"{item.get('name')}: {item.get('text')}"
+                                                             for item in failed))
 
 
 def last_line(done):

@@ -156,6 +156,11 @@ def test_width_that_splits_into_no_fingers_fails(kind, width, length, message):
         study.fingers(kind, width, length)
 
 
+def test_fingers_of_an_unknown_kind_fail():
+    with pytest.raises(study.SplitError, match="unknown device kind 'nfet_nokit'"):
+        study.fingers("nfet_nokit", 0.5, 0.15)
+
+
 def test_pass_fingers_may_differ_between_the_rows():
     assert study.pass_fingers(0.555, 0.99, 0.17) == (1, 2)
     assert study.pass_fingers(0.84, 0.84, 0.15) == (2, 2)
@@ -222,6 +227,11 @@ def test_choice_with_no_width_that_splits_is_a_miss_at_the_nearest():
     width, stops, refusal = study.d_choice(plan, [(0.57, 1.13e-15), (0.56, 1.11e-15)], 1.11e-15)
     assert (width, stops) == (0.56, False)
     assert "0.56 um passes the n row's 0.555 um" in refusal
+
+
+def test_choice_with_nothing_measured_fails():
+    with pytest.raises(study.StudyError, match="no candidate width"):
+        study.d_choice(study.d_plan(*lines(), 1.11e-15), [], 1.11e-15)
 
 
 def test_choice_at_the_floor_stops():
@@ -315,7 +325,7 @@ def test_report_that_passes(cases):
 
 
 def test_report_with_a_drc_fault_is_a_miss(cases):
-    with pytest.raises(study.Miss, match="li.3") as caught:
+    with pytest.raises(study.Miss, match="^signoff drc: .*li.3") as caught:
         study.signed("bowl_ptm_1_c2", cases / "study_report_drc.json")
     assert caught.value.status == "drc"
 
