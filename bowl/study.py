@@ -54,8 +54,8 @@ D_POINTS = 16                    # L steps at most
 # pfet_01v8_hvt leaks 0.1 uA off at L = 0.39 um and 33 uA at 0.41 um (1.6 V, 100 C), against 2 pA at 0.44 um.
 D_FLOOR = 0.44
 # Where equal pass widths don't fit one n finger, the nfet is held at one finger as wide as the n row takes
-# and the pfet takes the rest of the capacitance, because two n fingers of those widths are narrower than the
-# 0.42 um that the models need above L 0.18 um.
+# and the pfet takes the rest of the capacitance. Two n fingers of those widths would be narrower than 0.42 um,
+# which the models refuse above L 0.18 um.
 D_HELD_N = math.floor(round(ROW_WIDTH["n"] * 1000) / tech.GRID) * tech.GRID / 1000
 D_HELD_P_TOP = 2 * D_START[0]    # the unequal line's widest pfet, um
 
