@@ -28,8 +28,11 @@ CORNERS = ("tt", "ss")
 C_WIDTH = 0.48                   # option c's pass W, um
 KIT = "sky130_fd_sc_hd__mux2i_1"
 
-# sites past a point's own width that are tried before the point counts as not routing
-WIDER = 2
+# A point is routed at its own width and wider ones until ROUTED widths have failed to route. Widths where
+# the order search finds no order don't count, since fingers that the rows can't pair need more sites first,
+# but no width past the point's own plus WIDEST is tried.
+ROUTED = 4
+WIDEST = 6
 
 # the widest finger that each row of the template holds, um
 ROW_WIDTH = {"n": (template.N_TOP_MAX - template.N_BOTTOM) / 1000, "p": (template.P_TOP - template.P_BOTTOM_MIN) / 1000}
@@ -212,11 +215,11 @@ def by_width(problems):
 
 
 def draw(point, folder):
-    """The variant drawn at its own width or up to WIDER sites more; its GDS, schematic and LEF in `folder`,
-    and what refused the narrower widths. A miss names what refused each width: the order search, or routing
-    of the orders that it chose."""
-    problems, routed = [], False
-    for sites in range(point.sites, point.sites + WIDER + 1):
+    """The variant drawn at its own width or a wider one; its GDS, schematic and LEF in `folder`, and what
+    refused the narrower widths. A miss names what refused each width: the order search, or routing of the
+    orders that it chose."""
+    problems, routed = [], 0
+    for sites in range(point.sites, point.sites + WIDEST + 1):
         cell = variant(replace(point, sites=sites))
         try:
             drawn = layout.draw(cell)
@@ -225,7 +228,9 @@ def draw(point, folder):
             continue
         except router.RouteError as problem:
             problems.append((sites, f"routing: {one_line(problem)}"))
-            routed = True
+            routed += 1
+            if routed == ROUTED:
+                break
             continue
         gds = layout.write_gds(drawn, folder / "gds" / f"{cell.name}.gds")
         if drawn.searched:

@@ -365,17 +365,39 @@ def refusing(monkeypatch, problems):
 
 
 def test_order_search_refusing_every_width_is_no_order(monkeypatch, tmp_path):
-    refusing(monkeypatch, [study.place.PlaceError(ORDER_MESSAGE)] * (study.WIDER + 1))
+    refusing(monkeypatch, [study.place.PlaceError(ORDER_MESSAGE)] * (study.WIDEST + 1))
     with pytest.raises(study.Miss) as caught:
         study.draw(study.replace(study.BASE, option="d", index=2), tmp_path)
     assert caught.value.status == "no order"
-    assert str(caught.value) == f"7 to 9 sites: the order search: {ORDER_MESSAGE}"
+    assert str(caught.value) == f"7 to {7 + study.WIDEST} sites: the order search: {ORDER_MESSAGE}"
+
+
+def test_routing_stops_at_its_count_of_widths(monkeypatch, tmp_path):
+    # widths with no order don't count, so routing fails at 8 to 11 and 12 is never tried
+    order, route = study.place.PlaceError(ORDER_MESSAGE), study.router.RouteError("*", ROUTER_MESSAGE)
+    refusing(monkeypatch, [order] + [route] * study.ROUTED)
+    with pytest.raises(study.Miss) as caught:
+        study.draw(study.BASE, tmp_path)
+    assert caught.value.status == "no route"
+    assert str(caught.value) == (f"7 sites: the order search: {ORDER_MESSAGE}; 8 to {7 + study.ROUTED} sites: "
+                                 "routing: 6 orders fail, the first with net m: can't reach the gate at x = 0.660 um")
+
+
+def test_one_routing_failure_short_of_the_count_goes_on(monkeypatch, tmp_path):
+    order, route = study.place.PlaceError(ORDER_MESSAGE), study.router.RouteError("*", ROUTER_MESSAGE)
+    failures = study.ROUTED - 1
+    refusing(monkeypatch, [route] * failures + [order] * (study.WIDEST + 1 - failures))
+    with pytest.raises(study.Miss) as caught:
+        study.draw(study.BASE, tmp_path)
+    assert caught.value.status == "no route"
+    assert str(caught.value).endswith(f"; {7 + failures} to {7 + study.WIDEST} sites: the order search: {ORDER_MESSAGE}")
 
 
 @pytest.mark.parametrize("first", ["order", "route"])
 def test_routing_that_fails_at_any_width_is_no_route(monkeypatch, tmp_path, first):
     order, route = study.place.PlaceError(ORDER_MESSAGE), study.router.RouteError("*", ROUTER_MESSAGE)
-    refusing(monkeypatch, [order, route, order] if first == "order" else [route, order, order])
+    rest = [order] * (study.WIDEST - 2)
+    refusing(monkeypatch, ([order, route, order] if first == "order" else [route, order, order]) + rest)
     with pytest.raises(study.Miss) as caught:
         study.draw(study.BASE, tmp_path)
     message = str(caught.value)
@@ -384,9 +406,9 @@ def test_routing_that_fails_at_any_width_is_no_route(monkeypatch, tmp_path, firs
     assert "the order search: " + ORDER_MESSAGE in message
     if first == "order":
         assert message.startswith("7 sites: the order search") and "; 8 sites: routing" in message
-        assert "; 9 sites: the order search" in message
+        assert f"; 9 to {7 + study.WIDEST} sites: the order search" in message
     else:
-        assert message.startswith("7 sites: routing") and "; 8 to 9 sites: the order search" in message
+        assert message.startswith("7 sites: routing") and f"; 8 to {7 + study.WIDEST} sites: the order search" in message
 
 
 def test_widths_with_one_reason_are_joined():
