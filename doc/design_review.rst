@@ -265,9 +265,9 @@ Cases filed against the plan
        which a held pin carries charge (this one) and a sum worked out apart
        from the bench.
      - characterisation. doc/cells.csv follows the rule, and
-tests/test_figures.py compares one edge's energy
-       and delay with benches/ptm_select_fo4.sp, a deck that shares no code
-       with bowl.figures, within 3 %.
+       tests/test_figures.py compares one edge's energy and delay with
+       benches/ptm_select_fo4.sp, a deck that shares no code with
+       bowl.figures, within 3 %.
    * - 4
      - The comparison charges Bowl for cells that are not in the counter.
        The routed Bowl block also holds one of every other row cell, so its
