@@ -9,7 +9,8 @@ is not built yet, the table names the part. The second table holds four cases
 that were filed later against the plan. Each one is decided by a stage count
 from the plan or by one short ngspice run. The third table holds the findings
 of the first review of what had landed, after the first cells, the Liberty
-views and the routed block.
+views and the routed block, and the fourth those of the second, after the
+fine-tuning study.
 
 Runs
 ----
@@ -417,3 +418,140 @@ charge or energy that went back into the source.
 The 0 V sources (A0 and the inverter's input) carry no energy. The 11.18 fJ
 under case 3 is the ideal bench's sum over every source, less the load cells'
 supply and the energy of S and S_N.
+
+Findings of the second review of the landed work
+------------------------------------------------
+
+The second review read the router, placement, characterisation and study
+code at commit c9db9a8. It re-simulated two study points with a deck of its
+own (within 0.1 ps of doc/study.csv) and drew sixteen random layout faults
+on the four logic cells, of which thirteen were caught and the other three
+were harmless. The study's figures and the cells stood. The items below
+were repaired afterwards, and the last two rows were found during those
+repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 31
+
+   * - #
+     - Finding and its failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Each dual-rail edge's energy was in Liberty twice. On an A edge of
+       bowl_xor2dr_1 both X and X_N switch, and each carried the whole
+       edge's internal energy, so a power tool that adds the groups of
+       every output counted it twice. OpenSTA's report_power gave
+       0.9272 uW against 0.4661 uW from ngspice on the same edges.
+     - high
+     - Each output that switches on an edge carries an equal share of its
+       energy, and an output that switches alone carries all of it
+       (bowl/characterise.py). The Liberty views were rebuilt.
+     - tests/test_power.py runs report_power on one bowl_xor2dr_1 with A
+       toggling and the FO4 load, against a plain ngspice deck of the same
+       edges, within 10 %. It passes at 0.4636 uW and fails on the views of
+       fe564d7. Three tests in tests/test_characterise.py check the split.
+       signoff's arcs check passes both views, so the dual-rail energy arcs
+       stay open in signoff/pending as a fault of the tool.
+   * - 2
+     - A one-column cell found no order. The order search kept a column
+       order only when its first column sorted before its last, which one
+       column never does, so an inverter with its order left open got "no
+       order of its devices fits".
+     - medium
+     - Every column order is chained and scored.
+     - tests/cases/open_inverter.py gets an order and draws at its 3 sites
+       and is refused at 2 (tests/test_place.py).
+   * - 3
+     - Mirrored orders do not score the same. chain() shares diffusion
+       greedily from the left, and 1736 of the 3240 orders of bowl_xor2dr_1
+       that the search kept score differently from their mirrors.
+     - medium
+     - Both orders of a mirrored pair are chained and scored. Orders that
+       score the same keep the order of itertools.permutations, so of a
+       tied pair the one whose first column sorts first is routed first.
+       With the rows' text as the tie-break instead, bowl_ptm_1's two tied
+       mirrors each spent 100 rounds before its drawn order routed. No
+       library cell's order changed.
+     - test_mirrored_orders_are_both_candidates (an order of bowl_xor2dr_1
+       and its mirror scoring (0, -2, 0, 48, 21) and (0, -1, 0, 52, 21)),
+       test_equal_scores_keep_their_order and
+       test_of_a_tied_mirror_the_first_permutation_leads in
+       tests/test_place.py, and cells/NAME.rows through signoff's rebuilt
+       check.
+   * - 4
+     - Option d's pick of the nearest width had no test. It took the least
+       of a list inside the ngspice loop of bowl/study.py.
+     - low
+     - ``pick`` is a pure function of the candidates, the target and the
+       floor. Of two equally near widths the narrower wins.
+     - tests/test_study.py: candidates in both orders, an equal-distance
+       tie, a floor width 1.9 % and 2.1 % off, and no candidates, which
+       fails.
+   * - 5
+     - The study's table reader did not check its own sums. A row whose
+       spread_ps was not slowest_ps less fastest_ps was read without
+       complaint.
+     - low
+     - ``study.read`` refuses a row whose spread differs from the
+       difference by more than 0.1 ps.
+     - tests/cases/study_spread_off.csv is refused, with cases just inside
+       and just past 0.1 ps in tests/test_study.py.
+   * - 6
+     - Option d's gap was a design limit, not a miss. Six points at L 0.17
+       to 0.27 um were not drawn, and the reason given was wrong: two n
+       fingers of those widths are under the models' 0.42 um above L
+       0.18 um, and the n row holds 0.555 um.
+     - medium
+     - Below L 0.29 um the pass nfet is held at 0.555 um and the pfet takes
+       the rest of the capacitance, in two fingers where it needs them. The
+       order search stands a finger that has no partner in a column of its
+       own, so the n and p rows may hold different finger counts, and pairs
+       a transmission gate across a split column only where the channel
+       holds its two gate contacts. The study widens a point past widths
+       where no order fits.
+     - ``make study`` at commit 5644e7f drew five of the six points (L 0.17
+       to 0.21 um at 10 and 11 sites, 0.25 and 0.27 um at 8). L 0.23 um,
+       with a 0.76 um pfet and a 0.595 um channel, did not route at 7 to 10
+       sites and is a miss in doc/study.csv with the router's message.
+       tests/cases/open_mux_two_p_fingers.py and open_mux_two_n_fingers.py
+       test the search, and tests/test_study.py the finger choice.
+   * - 7
+     - The study's text did not match its table: option d's range ran
+       across the gap, the load on the mux's inputs was said to stay put
+       without a measurement, the spread at ss was said not to grow (20.7
+       to 38.7 ps from L 0.33 to 0.39 um), the base inverter was said to
+       be the narrowest drawable, a fast path was given the wrong edge, and
+       a miss named the models where the order search refused.
+     - low
+     - doc/study.csv gains the capacitance of A0 and of S_N, option a gains
+       a 0.36/0.54 um inverter, each miss names what refused it, and
+       doc/study.rst was written again from the run. A0 falls from 5.65 to
+       3.51 fF across option d, so the report's reason for that option holds
+       for the select's gate only.
+     - ``make study`` at commit 5644e7f. benches/study_base.sp measures
+       the capacitances of S_N and A0 of the base, and
+       tests/test_study_bench.py holds them within 2 % of doc/study.csv.
+   * - 8
+     - A figure with no run. doc/template.rst gave drawing times for the
+       XOR and the AND with no command or commit.
+     - low
+     - The times were measured again, with the command and commit.
+     - doc/template.rst, at commit 0d3d567.
+   * - 9
+     - A gate in a strip with an empty n row took the previous strip's p
+       diffusion edge in ``place.lay``.
+     - medium
+     - Each gate stops at its own strip's diffusion.
+     - test_gates_meet_their_own_strip in tests/test_place.py.
+   * - 10
+     - Orders that could never be drawn took routing slots. A split
+       transmission-gate column needs 1.075 um between the rows for its two
+       stacked gate contacts, and for the unequal finger shapes four of the
+       six orders routed failed there, every time.
+     - medium
+     - Such a column is formed only where the channel holds both contacts.
+     - tests/test_place.py places the contacts of a split column at
+       1.075 um and refuses them at 1.070 um through layout.problem.
