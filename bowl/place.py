@@ -362,8 +362,7 @@ def candidates(cell):
 def orders(cell, count=ROUTED_ORDERS):
     """The `count` least demanding rows over every pairing and column order that fit the cell's sites. Of
     orders that score the same, the one that permutations() reaches first comes first, so of a mirrored pair
-    that ties it is the one whose first column sorts before its last. Ties broken by the rows' text put both
-    mirrors of bowl_ptm_1's drawn order first, and each spent the router's 100 rounds before it routed."""
+    that ties it is the one whose first column sorts before its last."""
     chosen = []
     for rows in rank(cell, candidates(cell).values()):
         if len(chosen) == count:
