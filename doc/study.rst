@@ -88,7 +88,8 @@ with no measurement.
 study_d.png, with the fastest and slowest paths against the swept size at
 both corners. The figures below come from the run at commit 5644e7f on
 2026-12-20, which took 6 min 1 s on eight cores, drawing of the library
-included. The base point at tt is simulated a second time by
+included. A second run at commit ed5f0e3 under ``taskset -c 6,7`` gave the
+same table in 22 min 7 s on two cores. The base point at tt is simulated a second time by
 benches/study_base.sp, a plain deck that shares no code with the study. It
 gives the fastest and slowest paths, the capacitances of S, S_N and A0 on
 the extracted netlist and that of S on the schematic, and
