@@ -251,7 +251,8 @@ At commit 0d3d567, ``taskset -c 2 python3 -m bowl.build --only
 gds,schematic,lef`` took 4.8 s for bowl_ptm_1, 12.7 s for bowl_xor2dr_1 and
 19.0 s for bowl_and2dr_1, and ``taskset -c 2,3 make -j2 drawing`` took 24 s
 for every cell, inside the drawing stage's 60 s on two cores. The XOR's
-first order now routes, because its tied mirror no longer comes ahead of it.
+drawn order now comes first. Before, an order of the same score came ahead
+of it by its text and spent its 100 rounds.
 
 Markers
 -------
