@@ -375,10 +375,15 @@ def schematic_capacitances(points, folder):
     return [charge_capacitance(time, {vector: waves[vector] for vector in vectors}, corner.vdd) for vectors in copies]
 
 
+def measured(number):
+    """A finite positive number, as a measurement must be; a bool or a text is not one."""
+    return not isinstance(number, bool) and isinstance(number, (int, float)) and math.isfinite(number) and number > 0
+
+
 def check_capacitance(reference, value, share=CAPACITANCE_SHARE):
     """Option d's rule: the gate capacitance of S within `share` of the first point's."""
     for what, number in (("the first point's", reference), ("this point's", value)):
-        if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) or number <= 0:
+        if not measured(number):
             raise StudyError(f"{what} gate capacitance of S is not measured ({number!r})")
     error = value / reference - 1
     if abs(error) > share:
@@ -529,9 +534,9 @@ def nearest(candidates, target):
         raise StudyError("no candidate width to pick from")
     for width, value in candidates:
         for what, number in (("width", width), ("capacitance", value)):
-            if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) or number <= 0:
+            if not measured(number):
                 raise StudyError(f"a candidate's {what} is not a measured positive number ({number!r})")
-    if isinstance(target, bool) or not isinstance(target, (int, float)) or not math.isfinite(target) or target <= 0:
+    if not measured(target):
         raise StudyError(f"the target capacitance is not a measured positive number ({target!r})")
 
     # Distances equal to a part in 1e9 are a tie, and the narrower width wins it, because it loads the data
