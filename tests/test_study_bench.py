@@ -153,8 +153,7 @@ def test_pin_cap_is_the_mean_of_the_four_states(logs, pin):
     assert printed(logs["base"], mean) == pytest.approx(sum(each) / len(each), rel=1e-5)
 
 
-# S_N and A0 on the extracted netlist against the study's columns of them. doc/study.csv has those columns only
-# once the study has been run with them, and until then these fail on the missing column.
+# S_N and A0 on the extracted netlist against the study's columns of them; a table without those columns fails
 @pytest.mark.parametrize("pin", ["S_N", "A0"])
 def test_pin_cap_against_the_study(logs, pin):
     mean, _, column = PIN_CAPACITANCES[pin]
