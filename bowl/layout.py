@@ -365,27 +365,35 @@ def tap(cell):
     width = cell.sites * template.SITE
     shapes = template.wells(width, implants=False) + template.rails(width)
     shapes += [
-        Shape("psdm", Rect(0, -template.WELL_OVERHANG, width, template.TAP_PSDM_TOP)),
-        Shape("nsdm", Rect(0, template.TAP_NSDM_BOTTOM, width, template.HEIGHT + template.WELL_OVERHANG)),
+        Shape("nsdm", Rect(0, -template.RAIL_BAND, width, template.RAIL_BAND)),
+        Shape("psdm", Rect(0, template.RAIL_BAND, width, template.TAP_PSDM_TOP)),
+        Shape("nsdm", Rect(0, template.TAP_NSDM_BOTTOM, width, template.HEIGHT - template.RAIL_BAND)),
+        Shape("psdm", Rect(0, template.HEIGHT - template.RAIL_BAND, width, template.HEIGHT + template.RAIL_BAND)),
     ]
     centre = width // 2
     licon = RULES["licon.1"]
-    pitch = licon + RULES["licon.2"]
     enclosure = RULES["licon.7"]
     half = 95                                   # a 190 nm tap clears nsd.10b's area with one licon
-    # substrate tap inside its psdm by nsd.5a; well tap inside its nsdm by nsd.5a and the well by difftap.10
-    low_top = template.TAP_PSDM_TOP - RULES["nsd.5a"]
-    high_bottom = max(template.TAP_NSDM_BOTTOM + RULES["nsd.5a"], template.WELL_EDGE + RULES["difftap.10"])
-    for net, bottom, count in (("VGND", low_top - 2 * enclosure - licon, 1), ("VPWR", high_bottom, 2)):
-        cuts = [Rect.centred(centre, bottom + enclosure + licon // 2 + k * pitch, licon, licon) for k in range(count)]
-        body = Rect(centre - half, bottom, centre + half, cuts[-1].y1 + enclosure)
-        shapes.append(Shape("tap", body, net))
-        shapes += [Shape("licon", cut, net) for cut in cuts]
+
+    # substrate tap below the well by difftap.11, well tap inside it by difftap.10 and in its nsdm by nsd.5a,
+    # each with its licon at the rail end
+    taps = (("VGND", template.TAP_P_BOTTOM, template.TAP_P_TOP),
+            ("VPWR", max(template.TAP_NSDM_BOTTOM + RULES["nsd.5a"], template.WELL_EDGE + RULES["difftap.10"]),
+             template.TAP_N_TOP))
+    if template.TAP_P_TOP > template.WELL_EDGE - RULES["difftap.11"]:
+        raise place.PlaceError(f"{cell.name}: the substrate tap reaches within difftap.11 of the well")
+    for net, bottom, top in taps:
+        if top - bottom < licon + 2 * enclosure:
+            raise place.PlaceError(f"{cell.name}: the {net} tap is {top - bottom} nm tall, under the "
+                                   f"{licon + 2 * enclosure} nm that one licon takes")
+        shapes.append(Shape("tap", Rect(centre - half, bottom, centre + half, top), net))
         if net == "VGND":
-            shapes.append(Shape("li1", Rect(centre - licon // 2, 0, centre + licon // 2, cuts[-1].y1 + RULES["li.5"]), net))
+            cut = Rect.centred(centre, bottom + enclosure + licon // 2, licon, licon)
+            wire = Rect(centre - licon // 2, 0, centre + licon // 2, cut.y1 + RULES["li.5"])
         else:
-            shapes.append(Shape("li1", Rect(centre - licon // 2, cuts[0].y0 - RULES["li.5"], centre + licon // 2,
-                                            template.HEIGHT), net))
+            cut = Rect.centred(centre, top - enclosure - licon // 2, licon, licon)
+            wire = Rect(centre - licon // 2, cut.y0 - RULES["li.5"], centre + licon // 2, template.HEIGHT)
+        shapes += [Shape("licon", cut, net), Shape("li1", wire, net)]
     return Layout(cell.name, width, shapes)
 
 

@@ -42,6 +42,7 @@ RULES = {
     "difftap.11": 130,      # p+ tap to nwell
     "nsd.5a": 125,          # implant enclosure of diff
     "nsd.1": 380,           # implant width and spacing
+    "nsd.7": 130,           # implant to diff or tap of the other type
     "hvtp.1": 380,          # hvtp width and spacing
     "hvtp.4": 360,          # hvtp to a standard-threshold pfet
     "poly.1a": 150,         # gate length floor

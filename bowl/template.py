@@ -21,14 +21,24 @@ LI_RAIL_HALF = RULES["li.1"] // 2
 N_BOTTOM = RULES["poly.8"] + RULES["poly.2"] // 2
 P_TOP = HEIGHT - N_BOTTOM
 WELL_EDGE = 1130
-N_TOP_MAX = WELL_EDGE - RULES["difftap.9"]
-P_BOTTOM_MIN = WELL_EDGE + RULES["difftap.8"]
 WELL_OVERHANG = 190
-# nsdm stops below the well edge and psdm starts above it; a tap turns both about, with nsd.1 between
+N_TOP_MAX = WELL_EDGE - RULES["difftap.9"]
 NSDM_TOP = N_TOP_MAX + RULES["nsd.5a"]
-PSDM_BOTTOM = P_BOTTOM_MIN - RULES["nsd.5a"]
-TAP_PSDM_TOP = PSDM_BOTTOM - RULES["nsd.1"]
+
+# Implants run past the rails as far as the wells, so the band of a shared rail carries nsdm (VGND) or psdm
+# (VPWR) from both rows, whichever cells meet there
+RAIL_BAND = WELL_OVERHANG
+
+# Taps keep nsd.7 from the opposite implant of the rail band beside them. The substrate tap is one licon tall
+# with licon.7 above and below, because a 0.46 um cell has no room for the enclosure across it, and its psdm
+# ends nsd.1 below the other cells' psdm. That psdm edge, not difftap.8, sets how low a p diffusion reaches.
+TAP_P_BOTTOM = RAIL_BAND + RULES["nsd.7"]
+TAP_P_TOP = TAP_P_BOTTOM + RULES["licon.1"] + 2 * RULES["licon.7"]
+TAP_PSDM_TOP = TAP_P_TOP + RULES["nsd.5a"]
 TAP_NSDM_BOTTOM = NSDM_TOP + RULES["nsd.1"]
+TAP_N_TOP = HEIGHT - RAIL_BAND - RULES["nsd.7"]
+PSDM_BOTTOM = TAP_PSDM_TOP + RULES["nsd.1"]
+P_BOTTOM_MIN = max(WELL_EDGE + RULES["difftap.8"], PSDM_BOTTOM + RULES["nsd.5a"])
 
 # Keep-outs from the left and right edges: half of each layer's spacing
 EDGE_MARGIN = {
@@ -86,8 +96,8 @@ def wells(width, implants=True, standard=()):
     shapes += [Shape("hvtp", Rect(low, WELL_EDGE, high, HEIGHT)) for low, high in hvtp_spans(width, standard)]
     if implants:
         shapes += [
-            Shape("nsdm", Rect(0, -WELL_OVERHANG, width, NSDM_TOP)),
-            Shape("psdm", Rect(0, PSDM_BOTTOM, width, HEIGHT + WELL_OVERHANG)),
+            Shape("nsdm", Rect(0, -RAIL_BAND, width, NSDM_TOP)),
+            Shape("psdm", Rect(0, PSDM_BOTTOM, width, HEIGHT + RAIL_BAND)),
         ]
     return shapes
 

@@ -31,8 +31,8 @@ MACRO bowl_tap_1
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 0.460 0.085 ;
-        RECT 0.145 0.085 0.315 0.640 ;
-        RECT 0.145 1.460 0.315 2.295 ;
+        RECT 0.145 0.085 0.315 0.690 ;
+        RECT 0.145 1.690 0.315 2.295 ;
         RECT 0.000 2.295 0.460 2.465 ;
   END
 END bowl_tap_1

@@ -56,8 +56,8 @@ def test_sliver_left_at_an_edge_is_dropped():
 
 
 # the drawn cells against the template's table (doc/template.rst, Site and rails, Wells and implants)
-LAYERS = {"nwell": (64, 20), "nsdm": (93, 44), "psdm": (94, 20), "hvtp": (78, 44), "li1": (67, 20),
-          "mcon": (67, 44), "met1": (68, 20), "areaid.standardc": (81, 4), "prBoundary": (236, 0)}
+LAYERS = {"nwell": (64, 20), "nsdm": (93, 44), "psdm": (94, 20), "hvtp": (78, 44), "tap": (65, 44),
+          "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "areaid.standardc": (81, 4), "prBoundary": (236, 0)}
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
 
@@ -100,13 +100,12 @@ def rails(found, width, half):
 def template_of(path, name, tap=False):
     """The template's values as drawn: boundary, rails, wells and implants, in nm."""
     width = boxes(path, name, "prBoundary")[0][2]
-    low, high = (1295, 2570), (-190, 805)
     return {
         "prBoundary": [(0, 0, width, 2380)],
         "areaid.standardc": [(0, 0, width, 2380)],
         "nwell": [(-190, 1130, width + 190, 2570)],
-        "nsdm": [(0, low[0] if tap else -190, width, low[1] if tap else 915)],
-        "psdm": [(0, high[0] if tap else 1185, width, high[1] if tap else 2570)],
+        "nsdm": [(0, -190, width, 190), (0, 1295, width, 2190)] if tap else [(0, -190, width, 915)],
+        "psdm": [(0, 190, width, 855), (0, 2190, width, 2570)] if tap else [(0, 1235, width, 2570)],
         "rails": [(0, -240, width, 240), (0, 2140, width, 2620)],
         "li1 rails": [(0, -85, width, 85), (0, 2295, width, 2465)],
         "mcon": [(230 + 460 * k - 85, y - 85, 230 + 460 * k + 85, y + 85) for y in (0, 2380)
@@ -146,6 +145,13 @@ def test_tap_and_fill_follow_the_template(tmp_path, name, tap):
     found, wanted = drawn_template(gds, name), template_of(gds, name, tap)
     wanted["mcon"] = sorted(wanted["mcon"])
     assert found == wanted
+
+
+# the tap table of doc/template.rst (Taps): p+ from 0.32 to 0.73 and n+ from 1.42 to 2.06, 0.135 from each side
+def test_tap_diffusions_sit_as_the_table_gives(tmp_path):
+    drawing = layout.draw(describe.load(ROOT / "cells" / "bowl_tap_1.py"))
+    gds = layout.write_gds(drawing, tmp_path / "bowl_tap_1.gds")
+    assert boxes(gds, "bowl_tap_1", "tap") == [(135, 320, 325, 730), (135, 1420, 325, 2060)]
 
 
 def test_a_moved_well_edge_is_seen(tmp_path):
