@@ -53,6 +53,7 @@ check:
 	$(call stage,drawing every cell and its views,60,$(MAKE) --no-print-directory -j$(JOBS) drawing)
 	$(call stage,signoff extract and characterisation at tt and ss,900,$(MAKE) --no-print-directory liberty)
 	$(call stage,routed block Verilog to GDS,300,$(MAKE) --no-print-directory block)
+	$(call stage,implant check of cell pairs and the block,60,$(MAKE) --no-print-directory implants)
 	$(call stage,unit tests,120,$(PYTHON) -m pytest -q tests)
 	$(call stage,signoff run with its faults,1800,signoff run signoff/bowl.toml)
 
@@ -82,7 +83,7 @@ build/doc/%.png: build/stamp/% doc/render.py
 clean:
 	rm -rf build
 
-.PHONY: platform block
+.PHONY: platform block implants
 
 # the OpenROAD platform of our cells in build/platform/bowl, with the kit's technology LEF and the
 # flow's KLayout layer files copied in
@@ -95,3 +96,11 @@ block: platform
 	rm -rf build/block
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
 	    WORK_HOME=$(CURDIR)/build/block PLATFORM_DIR=$(CURDIR)/build/platform/bowl NUM_CORES=$(shell nproc)
+
+# our own deck for n/psd.7 and nsdm over psdm, which the kit's decks leave out: every cell against every other
+# across both rails, and the routed block
+BLOCK_GDS := build/block/results/bowl/bowl_column/base/6_final.gds
+
+implants:
+	$(PYTHON) -m bowl.implants --pairs $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) -m bowl.implants --block $(BLOCK_GDS)

@@ -35,36 +35,38 @@ Wells and implants
 
 The n-well edge is at y = 1.13, between the widest diffusions the rows
 allow. An n diffusion may rise from 0.235 to 0.79, which keeps difftap.9
-(0.34) from the well, and a p diffusion may reach down from 2.145 to 1.31,
-which keeps it difftap.8 (0.18) inside. The well runs 0.19 past both cell
-sides and past the top, so the wells of abutting cells and of the flipped
-row above overlap into one, and a p diffusion at the end of a row is still
-enclosed by more than difftap.8. sky130_fd_sc_hd has the same 0.19
-overhang and 0.48 rails, which tests/test_template.py also reads from
-sky130_fd_sc_hd__inv_1 in the kit's GDS.
+(0.34) from the well, and a p diffusion may reach down from 2.145 to 1.36,
+which keeps it inside its psdm by nsd.5a (0.125) and more than difftap.8
+(0.18) inside the well. The well runs 0.19 past both cell sides and past
+the top, so the wells of abutting cells and of the flipped row above
+overlap into one, and a p diffusion at the end of a row is still enclosed
+by more than difftap.8. sky130_fd_sc_hd has the same 0.19 overhang and 0.48
+rails, which tests/test_template.py also reads from sky130_fd_sc_hd__inv_1
+in the kit's GDS.
 
 ==========  ==============================  ==============================  ===========
 Layer       Logic and fill cells            bowl_tap_1                      Rule
 ==========  ==============================  ==============================  ===========
 nwell       y 1.13 to 2.57, x -0.19 to      same                            difftap.8,
             width + 0.19                                                    difftap.9
-nsdm        y -0.19 to 0.915                y 1.295 to 2.57                 nsd.5a, nsd.1
-psdm        y 1.185 to 2.57                 y -0.19 to 0.805                nsd.5a, nsd.1
-no implant  y 0.915 to 1.185                y 0.805 to 1.295
+nsdm        y -0.19 to 0.915                y -0.19 to 0.19 and             nsd.5a, nsd.1
+                                            1.295 to 2.19
+psdm        y 1.235 to 2.57                 y 0.19 to 0.855 and             nsd.5a, nsd.1
+                                            2.19 to 2.57
+no implant  y 0.915 to 1.235                y 0.855 to 1.295
 hvtp        y 1.13 to 2.38                  same
 ==========  ==============================  ==============================  ===========
 
-In logic and fill cells nsdm ends nsd.5a (0.125) above the highest n
-diffusion edge, and psdm starts nsd.5a below the lowest p diffusion edge.
-The 0.27 band between them is left without implant so that the tap cell
-can turn both implants about. Where bowl_tap_1 abuts another cell, its nsdm
-starts 0.38 above the neighbour's and its psdm ends 0.38 below the
-neighbour's, so nsd.1 (0.38) holds across the shared side. hvtp covers the
-p row from the well edge to the top edge, so a pfet drawn on the template is
-a pfet_01v8_hvt. A p strip that holds pfet_01v8 devices is cut out of hvtp
-with hvtp.4 (0.36) to spare, and a gap that would end within hvtp.1 (0.38)
-of a cell side is widened to 0.38, so that a neighbour's hvtp keeps its
-spacing.
+Rows are mirrored, so every cell meets the cell across each rail upside
+down. Each rail therefore has one implant across its band, 0.19 either
+side of the cell edge: nsdm over VGND and psdm over VPWR, in every cell,
+bowl_tap_1 included. In logic and fill cells nsdm ends nsd.5a above the
+highest n diffusion edge, and psdm starts nsd.5a below the lowest p
+diffusion edge. hvtp covers the p row from the well edge to the top edge,
+so a pfet drawn on the template is a pfet_01v8_hvt. A p strip that holds
+pfet_01v8 devices is cut out of hvtp with hvtp.4 (0.36) to spare, and a gap
+that would end within hvtp.1 (0.38) of a cell side is widened to 0.38, so
+that a neighbour's hvtp keeps its spacing.
 
 Because of the overhang, a gap of up to three sites (1.38) between two
 cells leaves their wells only 1.00 apart, under nwell.2a (1.27). Fill cells
@@ -74,13 +76,55 @@ Taps
 ----
 
 Logic cells are tapless. Their VPB and VNB pins are the n-well and the
-substrate, and bowl_tap_1 ties both to the rails. It is one site wide, with
-a p+ substrate tap in psdm (0.19 by 0.41 from y = 0.27, one licon) joined
-by li1 to VGND, and an n+ well tap in nsdm (0.19 by 0.75 from y = 1.42, two
-licons) joined to VPWR. The well tap sits nsd.5a inside its nsdm and
-difftap.10 (0.18) inside the well. bowl_tap_1 is placed at most 14 apart in
-every row, inside the 15 that signoff's tap_distance_um allows for sky130
-and that the kit's latch-up rules LU.2 and LU.3 set from diffusion to tap.
+substrate, and bowl_tap_1 ties both to the rails. It is one site wide. Its
+p+ substrate tap (0.19 by 0.41 from y = 0.32, one licon) is joined by li1
+to VGND, and its n+ well tap (0.19 by 0.64 from y = 1.42, one licon at the
+top) to VPWR. Each tap keeps the opposite implant at n/psd.7 (0.13) or
+more, whichever cell that implant belongs to:
+
+===================  =======================================================  =====================
+Edge                 Value                                                    Set by
+===================  =======================================================  =====================
+p+ tap bottom        0.32, 0.13 above the nsdm of the VGND band               nsd.7
+p+ tap top           0.73, one licon with 0.12 above and below it             licon.1, licon.7
+tap psdm top         0.855                                                    nsd.5a
+other cells' psdm    1.235, nsd.1 (0.38) above the tap's psdm                 nsd.1
+tap nsdm bottom      1.295, nsd.1 above the other cells' nsdm                 nsd.1
+n+ tap               1.42 to 2.06, nsd.5a inside its nsdm and 0.13 below the  nsd.5a, nsd.7,
+                     psdm of the VPWR band                                    difftap.10
+tap to cell side     0.135 on each side, which keeps both taps 0.13 from the  nsd.7
+                     neighbours' implants
+===================  =======================================================  =====================
+
+The substrate tap sets the p row's floor. A cell of 0.46 has no room for
+licon.7 across the tap, so the tap is a licon and twice licon.7 tall, and
+its psdm must still end nsd.1 below the psdm of the cells beside it. That
+puts every cell's psdm edge at 1.235 and the lowest p diffusion edge at
+1.36, 0.05 higher than difftap.8 alone would allow, so a p finger is at
+most 0.785 wide. Running the tap's psdm up to meet its neighbours' instead
+leaves a psdm neck 0.11 wide at the cell side, which the kit's KLayout deck
+reports as psdm.2. sky130_fd_sc_hd__tapvpwrvgnd_1 draws its taps the same
+way, 0.32 from each rail centre, in a taller row.
+
+bowl_tap_1 is placed at most 14 apart in every row, inside the 15 that
+signoff's tap_distance_um allows for sky130 and that the kit's latch-up
+rules LU.2 and LU.3 set from diffusion to tap.
+
+The kit's decks do not see a tap too near the opposite implant. The
+KLayout deck checks nsdm over psdm only over diff, and Magic rebuilds the
+implants from its device types, so signoff's drc, abutment and routed
+checks all passed the tap of commit 8f31b92, whose psdm covered its VGND
+band and whose nsdm covered its VPWR band. bowl/implants.py is our own deck
+for what they miss. It reports every diff or tap within nsd.7 (euclidean)
+of the opposite implant, touching or under it included, since we draw no
+butted junction, and every overlap of nsdm and psdm. ``make implants``
+runs it on every cell placed against every other (side by side in each
+flip, and across each rail at each site offset, turned either way) and on
+the routed block, and CI runs it after the block. On the block that ``make
+block`` routes at 8f31b92, ``python3 -m bowl.implants --block`` reports 52
+findings: 18 overlaps of nsdm and psdm (3.15 um2 in all), 17 under nsd.7
+and 17 under psd.7. With the tap above, ``make implants`` reports none in
+the 3520 placements of the eight row cells and none in the routed block.
 
 Pins and tracks
 ---------------
@@ -130,8 +174,8 @@ Item                 Value                                       Rule
 ===================  ==========================================  =======================
 n diffusion          from y = 0.235, top at most 0.79 (W up to   poly.8, poly.2,
                      0.555)                                      difftap.9
-p diffusion          down from y = 2.145, bottom at least 1.31   poly.8, poly.2,
-                     (W up to 0.835)                             difftap.8
+p diffusion          down from y = 2.145, bottom at least 1.36   poly.8, poly.2,
+                     (W up to 0.785)                             nsd.5a
 Gate contact         licon centre 0.275 or more above the n      licon.14, licon.9
                      diffusion, 0.32 or more below the p
 Contact to gate      0.23 for L up to 0.19, so a contacted gate  licon.1, licon.11
