@@ -137,17 +137,26 @@ edge's energy in its internal_power group of A (X's rise_power and X_N's
 fall_power for an edge on which X rises). An output that switches alone on
 an edge, as Y of a single-output cell always does, carries the whole edge.
 
-A unit test (tests/test_power.py) checks the split through a power tool.
-OpenSTA's report_power on one bowl_xor2dr_1, with A and A_N at 0.1
-transitions a ns, B and B_N held, 53.13 ps inputs (the kit's third slew
-index) and the FO4 load on X and X_N (18.75 fF, four A0 pins of
-bowl_ptm_1 in the tt view), must agree within 10 % with a plain ngspice
-deck of the same edges (tests/cases/xor2dr_energy.sp). The deck takes
-VPWR's energy less the rising output's CV2 over A's rise and fall at
-B = 0 and B = 1, 4.661 fJ an edge on the mean. The figures below were
-printed by ``python3 -m pytest -q -rP tests/test_power.py -k
-against_the_deck`` at commit e38a202, once with the committed views and
-once with the views of fe564d7 copied into lib/.
+A unit test (tests/test_power.py) checks the split through a power tool
+in two cases. In each, OpenSTA's report_power on one cell, with one input
+pair at 0.1 transitions a ns, the other pair held and 53.13 ps inputs
+(the kit's third slew index), must agree within 10 % with a plain ngspice
+deck of the same edges. The deck takes VPWR's energy less the rising
+output's CV2 as the mean over the input's rise and fall. The first case
+is A of bowl_xor2dr_1 at tt, with the FO4 load on X and X_N (18.75 fF,
+four A0 pins of bowl_ptm_1 in the tt view). Its deck
+(tests/cases/xor2dr_energy.sp) also takes the mean over B = 0 and B = 1,
+4.661 fJ an edge. The second is B of bowl_and2dr_1 at ss with A held at
+1, which moves both outputs on every edge, and 3.41 fF on X and X_N. That
+load is the third load index of the AND's tables, so OpenSTA reads them
+at a grid point. Its deck (tests/cases/and2dr_energy_ss.sp) gives
+3.6485 fJ an edge, or 0.3648 uW at 1e8 edges a second, against 0.3645 uW
+from OpenSTA (a ratio of 0.9991). That was ``python3 -m pytest -q -rP
+tests/test_power.py`` at commit a2af3f1, which gave the XOR 0.4636 uW
+against 0.4661 uW as before. The XOR figures below were printed by
+``python3 -m pytest -q -rP tests/test_power.py -k against_the_deck`` at
+commit e38a202, once with the committed views and once with the views of
+fe564d7 copied into lib/.
 
 ============  =======================  =============================
 Views         OpenSTA internal power   ngspice deck, 1e8 edges a s
