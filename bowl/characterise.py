@@ -286,8 +286,10 @@ def capacitance_deck(cell, corner, netlist, groups, slew, load, step, settling):
 
 
 def leakage_deck(cell, corner, netlist, states):
-    """The supplies' power in the operating point of each legal state. gmin is lowered from ngspice's 1e-12 S,
-    which alone would put about 2 pA across every reversed junction at 1.8 V and swamp the leakage."""
+    """The power of every source, the supply and each held input, in the operating point of each legal state.
+    A data pin of a pass-transistor cell feeds diffusion, so part of the leakage comes in through the inputs,
+    and a power tool sees it only in the cell's own figure. gmin is lowered from ngspice's 1e-12 S, which alone
+    would put about 2 pA across every reversed junction at 1.8 V and swamp the leakage."""
     ports = subckt_ports(netlist, cell.name)
     vdd = corner.vdd
     lines = [f"* {cell.name} {corner.name}: leakage", spice.models(corner), f".include {netlist.resolve()}",
@@ -296,13 +298,16 @@ def leakage_deck(cell, corner, netlist, states):
     for copy, state in enumerate(states):
         nets = {}
         lines.append(f"vdd{copy} vdd{copy} 0 {vdd}")
+        terms = [f"-{vdd}*i(vdd{copy})"]
         for name, bit in state.items():
-            lines.append(f"v{copy}_{name} in{copy}_{name} 0 {vdd if bit else 0}")
+            level = vdd if bit else 0
+            lines.append(f"v{copy}_{name} in{copy}_{name} 0 {level}")
             nets[name] = f"in{copy}_{name}"
+            terms.append(f"-{level}*i(v{copy}_{name})")
         for output in cell.outputs:
             nets[output] = f"out{copy}_{output}"
         lines.append(instance(cell, ports, copy, nets))
-        prints += [f"let supplies{copy} = -{vdd}*i(vdd{copy})", f"print supplies{copy}"]
+        prints += [f"let sources{copy} = {' '.join(terms)}", f"print sources{copy}"]
     lines += [".control", "op"] + prints + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -400,8 +405,8 @@ def run_job(job):
         return measure_charge(time, waves, copies, corner.vdd, back, stop)
     states = extra
     log = spice.run(leakage_deck(cell, corner, netlist, states), folder, "leakage")
-    values = spice.read_values(log, [f"supplies{copy}" for copy in range(len(states))])
-    return [values[f"supplies{copy}"] for copy in range(len(states))]
+    values = spice.read_values(log, [f"sources{copy}" for copy in range(len(states))])
+    return [values[f"sources{copy}"] for copy in range(len(states))]
 
 
 def plan(cell, corner_name, grid, expected=None):

@@ -380,12 +380,15 @@ def test_measure_charge_without_a_current_fails():
 
 
 # leakage deck
-def test_leakage_deck_reads_the_supplies_only(dly, tmp_path):
+# the held input counts in each state, at 0 V where it gives no power and at VDD where it may
+def test_leakage_deck_adds_every_source(dly, tmp_path):
     netlist = tmp_path / "bowl_dly_1.spice"
     netlist.write_text(".subckt bowl_dly_1 A Y VPWR VGND VPB VNB\n.ends\n")
-    deck = characterise.leakage_deck(dly, spice.CORNERS["tt"], netlist, [{"A": 0}, {"A": 1}])
-    assert re.findall(r"^print (\S+)$", deck, re.M) == ["supplies0", "supplies1"]
-    assert "let supplies1 = -1.8*i(vdd1)" in deck
+    deck = characterise.leakage_deck(dly, spice.CORNERS["ss"], netlist, [{"A": 0}, {"A": 1}])
+    assert re.findall(r"^print (\S+)$", deck, re.M) == ["sources0", "sources1"]
+    assert "let sources0 = -1.6*i(vdd0) -0*i(v0_A)" in deck
+    assert "let sources1 = -1.6*i(vdd1) -1.6*i(v1_A)" in deck
+    assert "v1_A in1_A 0 1.6" in deck
     assert ".option gmin=1e-15" in deck
 
 
