@@ -116,19 +116,34 @@ internal energy     energy from VPWR over the input edge, less the CV2 of each o
                     on the edge, and the mean of the shares over the side states
 pin capacitance     charge into the pin over the swing; the largest over the legal
                     states in which the pin moves
-leakage             the supplies' power in each legal state at gmin 1e-15 S, and
-                    its mean as cell_leakage_power
+leakage             V times I over every source in each legal state, the supply and
+                    each held input, at gmin 1e-15 S with the output open, and its
+                    mean as cell_leakage_power
 ==================  ================================================================
 
-Liberty keeps to the supplies for energy and leakage, as signoff's arcs
-check compares them. The leakage runs lower gmin from ngspice's 1e-12 S,
-which alone would put about 2 pA across every reversed junction at 1.8 V.
-A data pin of a transmission-gate cell can charge the output's node
-itself, so the supplies see less than the cell really costs. The figures
-that we set beside the kit's (doc/cells.csv, ``make figures``) count every
-source instead, held inputs included, and drive every data pin from a Bowl
-output inverter, following finding 7 of *Design review*. Sleep leakage has
-that one definition, in bowl/figures.py, and the Liberty views carry none.
+Energy is taken from the supply alone. Leakage counts the held inputs too,
+because a data pin of a pass-transistor cell feeds diffusion, so in some
+states most of the cell's leakage comes in through its inputs. A power tool
+adds up each cell's own leakage and never sees that power anywhere else.
+At ss, with A0 = A1 = 1 and S = 0, bowl_ptm_1 draws 3.29 pW from VPWR and
+9.36 pW from every source, and at tt the two agree within 2 %. This is the
+definition of sleep leakage in bowl/figures.py (finding 7 of *Design
+review*), there on a bench whose data pins come from Bowl output
+inverters, at gmin 1e-18 S. The leakage runs lower gmin from ngspice's
+1e-12 S, which alone would put about 2 pA across every reversed junction
+at 1.8 V, and use 1e-15 S as signoff's arcs check does. That check sets
+three states of each cell beside every source at 1e-15 S, and the views
+agree with it.
+
+A unit test (tests/test_leakage.py) runs a plain ngspice deck of
+bowl_ptm_1 at ss in that state (tests/cases/ptm_leakage_ss.sp), on the
+netlist from ``signoff extract``, and holds the ss view's leakage_power to
+the deck's sum over every source within 2 %. It also requires the supply
+alone to be well under that sum, so a view of the supply alone fails.
+``python3 -m pytest -q -rP tests/test_leakage.py`` at commit e08632b
+printed 9.3555 pW in the view, 9.3555 pW in the deck and 3.2945 pW from
+the supply. The views before that commit held the supply alone and read
+3.2945 pW.
 
 A power tool adds up the internal power of every output that switches, so
 each edge's energy must appear in Liberty once. On an A edge of
