@@ -25,6 +25,9 @@ bowl_ptm_1 from its GDS for `doc/template.rst`, and `make figures` writes `doc/c
 cell's figures beside its sky130_fd_sc_hd equivalent. `make block` places and routes the block in
 `flow/block` with OpenROAD-flow-scripts on our own platform (`flow/platform`, assembled into
 `build/platform/bowl` by `make platform`), and sign-off's `routed` check judges its GDS.
+`make implants` runs our own implant deck (`bowl/implants.py`, n/psd.7 and nsdm over psdm, which
+the kit's decks miss beside a tap) on every cell placed against every other and on the routed
+block; `make check` runs it after the block.
 
 `make study` runs the fine-tuning study of `doc/study.rst` outside CI. It redraws bowl_ptm_1 at
 every size of four sweeps, signs off each variant for drc and lvs, extracts it and simulates it at
