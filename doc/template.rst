@@ -125,6 +125,9 @@ block`` routes at 8f31b92, ``python3 -m bowl.implants --block`` reports 52
 findings: 18 overlaps of nsdm and psdm (3.15 um2 in all), 17 under nsd.7
 and 17 under psd.7. With the tap above, ``make implants`` reports none in
 the 3520 placements of the eight row cells and none in the routed block.
+The fault fill_nsdm_past_the_band in signoff/bowl.toml draws the fill
+cells' nsdm 0.32 below their edge, over the substrate tap of a bowl_tap_1
+mirrored across VGND, and the deck must fail on it.
 
 Pins and tracks
 ---------------
