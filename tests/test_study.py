@@ -130,11 +130,11 @@ def test_line_that_does_not_grow_fails():
     ("nfet_01v8", 0.72, 0.18, 2),           # two of 0.36 um, legal up to L 0.18 um
     ("nfet_01v8", 0.84, 0.19, 2),           # two of 0.42 um, legal at any L
     ("nfet_01v8", 1.665, 0.15, 3),          # three of the row's most
-    ("pfet_01v8_hvt", 0.835, 0.17, 1),      # the p row's most
+    ("pfet_01v8_hvt", 0.785, 0.17, 1),      # the p row's most
     ("pfet_01v8_hvt", 0.84, 0.17, 2),
-    ("pfet_01v8_hvt", 1.67, 0.17, 2),
-    ("pfet_01v8_hvt", 1.68, 0.17, 3),
-    ("pfet_01v8_hvt", 2.505, 0.17, 3),      # three of the row's most
+    ("pfet_01v8_hvt", 1.57, 0.17, 2),
+    ("pfet_01v8_hvt", 1.575, 0.17, 3),
+    ("pfet_01v8_hvt", 2.355, 0.17, 3),      # three of the row's most
     ("pfet_01v8_hvt", 0.42, 0.39, 1),       # the models' least
 ])
 def test_fingers(kind, width, length, count):
@@ -148,7 +148,8 @@ def test_fingers(kind, width, length, count):
     ("nfet_01v8", 0.71, 0.17, "2 fingers: nfet_01v8 W = 0.355 um is outside the models"),
     ("nfet_01v8", 1.68, 0.15, "3 fingers: 0.56 um passes the n row's 0.555 um"),
     ("pfet_01v8_hvt", 0.415, 0.39, "one finger: pfet_01v8_hvt W = 0.415 um is outside the models"),
-    ("pfet_01v8_hvt", 2.52, 0.17, "3 fingers: 0.84 um passes the p row's 0.835 um"),
+    ("pfet_01v8_hvt", 0.79, 0.17, "one finger: 0.79 um passes the p row's 0.785 um; 2 fingers: .* outside the models"),
+    ("pfet_01v8_hvt", 2.37, 0.17, "3 fingers: 0.79 um passes the p row's 0.785 um"),
     ("pfet_01v8_hvt", 0.985, 0.17, "one finger: .* passes the p row's .* 2 fingers: off the 5 nm grid"),
 ])
 def test_width_that_splits_into_no_fingers_fails(kind, width, length, message):
