@@ -10,6 +10,7 @@ import itertools
 import json
 import math
 import multiprocessing
+import re
 import shlex
 import subprocess
 import sys
@@ -56,11 +57,16 @@ D_POINTS = 16                    # L steps at most
 # The sweep stops at a pass W of 0.44 um rather than the models' 0.42 um. At 0.42 um the ss model of
 # pfet_01v8_hvt leaks 0.1 uA off at L = 0.39 um and 33 uA at 0.41 um (1.6 V, 100 C), against 2 pA at 0.44 um.
 D_FLOOR = 0.44
-# Where equal pass widths don't fit one n finger, the nfet is held at one finger as wide as the n row takes
-# and the pfet takes the rest of the capacitance. Two n fingers of those widths would be narrower than 0.42 um,
-# which the models refuse above L 0.18 um.
+# Where equal pass widths split into no fingers that the rows and the models allow, the nfet is held at one
+# finger as wide as the n row takes and the pfet takes the rest of the capacitance. Above L 0.18 um the models
+# take no nfet finger under 0.42 um, so equal widths between the n row's most and 0.84 um have no split there.
 D_HELD_N = math.floor(round(ROW_WIDTH["n"] * 1000) / tech.GRID) * tech.GRID / 1000
 D_HELD_P_TOP = 2 * D_START[0]    # the unequal line's widest pfet, um
+
+
+# every status that a point's outcome can take: measured, or the kind of miss
+STATUSES = ("ok", "no finger split", "no order", "no route", "drc", "lvs", "error")
+COUNTS = ("pass_fingers_n", "pass_fingers_p", "inv_fingers")
 
 
 class StudyError(RuntimeError):
@@ -494,12 +500,9 @@ class Plan:
         return replace(BASE, pass_wn=wn, pass_wp=wp, pass_l=self.length)
 
     def fingers(self, width):
-        """The pass nfet's and pfet's finger counts at a swept width, one each where the widths are equal."""
-        counts = pass_fingers(*self.widths(width), self.length)
-        if self.held is None and counts != (1, 1):
-            raise SplitError(f"equal pass widths of {width:g} um at L {self.length:g} um take {counts[0]} n and "
-                             f"{counts[1]} p fingers, not one each")
-        return counts
+        """The pass nfet's and pfet's finger counts at a swept width, each the fewest that its row and the
+        models allow."""
+        return pass_fingers(*self.widths(width), self.length)
 
     def candidates(self, target):
         """The line's width for `target` and one step of twice the grid either side, within the line."""
@@ -521,11 +524,15 @@ def d_lengths():
 
 
 def d_plan(equal, unequal, target):
-    """Equal widths where the equal line's width for `target` fits one n finger. Otherwise the nfet is held at
-    the n row's most and the pfet's width comes from the unequal line, simulated at that nfet width."""
-    if equal.width(target) <= D_HELD_N + 1e-9:
-        return Plan(equal.length, equal)
-    return Plan(unequal.length, unequal, D_HELD_N)
+    """Equal widths where the equal line's width for `target` splits into fingers that the rows and the models
+    allow, n and p counts apart. Otherwise the nfet is held at the n row's most and the pfet's width comes from
+    the unequal line, simulated at that nfet width."""
+    width = equal.width(target)
+    try:
+        pass_fingers(width, width, equal.length)
+    except SplitError:
+        return Plan(unequal.length, unequal, D_HELD_N)
+    return Plan(equal.length, equal)
 
 
 def nearest(candidates, target):
@@ -692,8 +699,9 @@ def write(path, command, slew, table, made=None, revision=None):
               "# s_gate_ff: the S measurement on the point's schematic at tt, each device as one finger, so the "
               "devices' own gate capacitance with no wiring",
               f"# option d holds s_gate_ff within {CAPACITANCE_SHARE * 100:g} % of its first point's; where equal pass "
-              f"widths need more than one n finger, the pass nfet is held at {D_HELD_N:g} um, one finger as wide as the "
-              f"n row takes, and the pass pfet takes the rest in as few fingers as its row and the models allow",
+              f"widths split into no fingers that the rows and the models allow, the pass nfet is held at {D_HELD_N:g} "
+              f"um, one finger as wide as the n row takes, and the pass pfet takes the rest in as few fingers as its "
+              f"row and the models allow",
               ",".join(COLUMNS)]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -705,7 +713,7 @@ def write(path, command, slew, table, made=None, revision=None):
 
 
 def read(path):
-    """doc/study.csv's rows, each checked for its columns and numbers."""
+    """doc/study.csv's rows, each checked for its columns, status, numbers and counts."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"no study table at {path}; `make study` writes it")
@@ -725,6 +733,9 @@ def read(path):
             raise StudyError(f"{path}: row {number} does not have {len(COLUMNS)} fields")
         if row["corner"] not in CORNERS:
             raise StudyError(f"{path}: row {number} is at corner '{row['corner']}'")
+        if row["status"] not in STATUSES:
+            raise StudyError(f"{path}: row {number}: status '{row['status']}' is none that the study writes "
+                             f"({', '.join(STATUSES)})")
         numbers = ["swept_um", "pass_wn", "pass_wp", "pass_l", "inv_wn", "inv_wp", "s_gate_ff"]
         if row["status"] == "ok":
             numbers += ["area_um2", "s_cap_ff", "s_n_cap_ff", "a0_cap_ff", "fastest_ps", "slowest_ps", "spread_ps"]
@@ -735,6 +746,13 @@ def read(path):
                 raise StudyError(f"{path}: row {number}: {column} '{row[column]}' is not a number") from None
             if not math.isfinite(row[column]):
                 raise StudyError(f"{path}: row {number}: {column} is {row[column]}")
+        counts = COUNTS + ("sites",) if row["status"] == "ok" else COUNTS
+        for column in counts:
+            if not re.fullmatch("[0-9]+", row[column]) or int(row[column]) < 1:
+                raise StudyError(f"{path}: row {number}: {column} '{row[column]}' is not a positive whole number")
+            row[column] = int(row[column])
+        if row["status"] != "ok" and row["sites"]:
+            raise StudyError(f"{path}: row {number} is a miss ({row['status']}) with sites '{row['sites']}'")
         if row["status"] == "ok":
             if not row["fastest_ps"] <= row["slowest_ps"]:
                 raise StudyError(f"{path}: row {number}: the fastest path is slower than the slowest")

@@ -199,12 +199,39 @@ def test_plan_holds_the_nfet_where_equal_widths_pass_the_n_row():
     assert plan.sized(0.99).pass_wn == study.D_HELD_N and plan.sized(0.99).pass_wp == 0.99
 
 
-def test_equal_plan_refuses_a_second_finger():
+def test_equal_plan_refuses_a_width_that_splits_into_no_fingers():
     plan = study.d_plan(*lines(0.17), 1.11e-15)
-    with pytest.raises(study.SplitError, match="passes the n row"):
+    with pytest.raises(study.SplitError, match="passes the n row.* 2 fingers: nfet_01v8 W = 0.28 um is outside"):
         plan.fingers(0.56)
-    with pytest.raises(study.SplitError, match="take 2 n and 2 p fingers, not one each"):
-        plan.fingers(0.84)
+
+
+# Up to L 0.18 um the models take an nfet finger down to 0.36 um, so equal widths past the n row's 0.555 um
+# split into two n fingers while the pfet may stay in one
+def test_equal_plan_splits_the_nfet_into_two_fingers_at_l_017():
+    plan = study.d_plan(*lines(0.17), 1.33e-15)
+    assert plan.held is None and plan.line.width(1.33e-15) == pytest.approx(0.77)
+    assert plan.widths(0.77) == (0.77, 0.77) and plan.fingers(0.77) == (2, 1)
+    assert plan.fingers(0.84) == (2, 2)
+    point = plan.sized(0.77)
+    assert (point.pass_wn, point.pass_wp, point.pass_l) == (0.77, 0.77, 0.17)
+
+
+@pytest.mark.parametrize("length, held", [(0.17, None), (0.18, None), (0.185, study.D_HELD_N), (0.19, study.D_HELD_N)])
+def test_plan_holds_the_nfet_just_past_the_models_narrow_limit(length, held):
+    plan = study.d_plan(*lines(length), 1.33e-15)
+    assert plan.held == held
+    if held is None:
+        assert plan.fingers(0.77) == (2, 1)
+    else:
+        assert plan.widths(0.99) == (study.D_HELD_N, 0.99) and plan.fingers(0.99) == (1, 2)
+        with pytest.raises(study.SplitError, match="narrower than 0.42 um"):
+            study.pass_fingers(0.77, 0.77, length)
+
+
+def test_plan_holds_the_nfet_where_the_equal_width_is_under_two_of_the_models_least():
+    # 0.70 um at L 0.17 um is two n fingers of 0.35 um, under the models' 0.36 um
+    plan = study.d_plan(*lines(0.17), 1.26e-15)
+    assert plan.held == pytest.approx(study.D_HELD_N)
 
 
 def test_plan_candidates_stay_on_the_line():
@@ -220,6 +247,26 @@ def test_plan_candidates_stay_on_the_line():
 def test_choice_passes_over_a_width_that_does_not_split(measured):
     plan = study.d_plan(*lines(), 1.11e-15)
     assert study.d_choice(plan, measured, 1.111e-15) == (0.55, False, "")
+
+
+@pytest.mark.parametrize("measured", [
+    [(0.76, 1.32e-15), (0.77, 1.331e-15), (0.78, 1.34e-15)],
+    [(0.78, 1.34e-15), (0.77, 1.331e-15), (0.76, 1.32e-15)],
+])
+def test_choice_of_equal_widths_in_two_n_fingers_in_either_order(measured):
+    plan = study.d_plan(*lines(0.17), 1.33e-15)
+    assert study.d_choice(plan, measured, 1.331e-15) == (0.77, False, "")
+
+
+# 0.70 and 0.71 um are two n fingers under 0.36 um at L 0.17 um, 0.72 um is two of 0.36 um
+@pytest.mark.parametrize("measured", [
+    [(0.70, 1.26e-15), (0.71, 1.27e-15), (0.72, 1.28e-15)],
+    [(0.72, 1.28e-15), (0.71, 1.27e-15), (0.70, 1.26e-15)],
+])
+def test_choice_passes_over_two_n_fingers_under_the_models_least(measured):
+    plan = study.Plan(0.17, lines(0.17)[0])
+    assert study.d_choice(plan, measured, 1.26e-15) == (0.72, False, "")
+    assert plan.fingers(0.72) == (2, 1)
 
 
 def test_choice_with_no_width_that_splits_is_a_miss_at_the_nearest():
@@ -300,6 +347,13 @@ def test_point_sizes_with_more_p_fingers_than_n():
     cell = study.variant(point)
     assert [(device.name, device.w, device.nf) for device in cell.devices[:4]] == [
         ("pass0n", 0.555, 1), ("pass0p", 0.495, 2), ("pass1n", 0.555, 1), ("pass1p", 0.495, 2)]
+
+
+def test_point_sizes_with_more_n_fingers_than_p():
+    point = study.replace(study.BASE, pass_wn=0.77, pass_wp=0.77, pass_l=0.17, pass_fingers_n=2)
+    cell = study.variant(point)
+    assert [(device.name, device.w, device.nf) for device in cell.devices[:4]] == [
+        ("pass0n", 0.385, 2), ("pass0p", 0.77, 1), ("pass1n", 0.385, 2), ("pass1p", 0.77, 1)]
 
 
 def test_point_off_the_grid_fails():
@@ -487,6 +541,8 @@ def test_table_case_is_read(cases):
     table = study.read(cases / "study_table.csv")
     assert [(row["option"], row["corner"], row["status"]) for row in table] == [
         ("base", "tt", "ok"), ("base", "ss", "ok"), ("d", "tt", "no order"), ("d", "ss", "no order")]
+    assert [(row["sites"], row["pass_fingers_n"], row["pass_fingers_p"], row["inv_fingers"]) for row in table] == [
+        (7, 1, 1, 1), (7, 1, 1, 1), ("", 1, 2, 1), ("", 1, 2, 1)]
     assert (table[0]["s_cap_ff"], table[0]["s_n_cap_ff"], table[0]["a0_cap_ff"]) == (1.1135, 1.0912, 1.427)
 
 
@@ -568,8 +624,37 @@ def test_table_is_read_as_written(tmp_path):
     table = study.read(path)
     base, miss = table[0], table[2]
     assert (base["s_cap_ff"], base["s_n_cap_ff"], base["a0_cap_ff"], base["spread_ps"]) == (1.1135, 1.0912, 1.427, 91.2)
-    assert (miss["pass_wn"], miss["pass_wp"], miss["pass_fingers_n"], miss["pass_fingers_p"]) == (0.555, 0.99, "1", "2")
-    assert miss["status"] == "no order" and miss["s_n_cap_ff"] == ""
+    assert (miss["pass_wn"], miss["pass_wp"], miss["pass_fingers_n"], miss["pass_fingers_p"]) == (0.555, 0.99, 1, 2)
+    assert miss["status"] == "no order" and miss["s_n_cap_ff"] == "" and miss["sites"] == ""
+    assert (base["sites"], base["inv_fingers"]) == (7, 1)
+
+
+@pytest.mark.parametrize("status", study.STATUSES)
+def test_every_status_is_read_as_written(tmp_path, status):
+    path = study.write(tmp_path / "study.csv", "python3 -m bowl.study", 53.13e-12,
+                       study.rows([outcome(study.replace(study.BASE, option="d", index=2), status)]), made="now",
+                       revision="abc")
+    assert [row["status"] for row in study.read(path)] == [status, status]
+
+
+def test_point_with_no_finger_split_is_a_status_that_reads():
+    found = study.run_d_point((study.BASE, 53.13e-12, None, "nfet_01v8 W 0.7 um at L 0.19 um fits no finger count"))
+    assert found.status == "no finger split" and found.status in study.STATUSES
+
+
+@pytest.mark.parametrize("case, message", [
+    ("study_status_unknown.csv", "row 2: status 'passed' is none that the study writes"),
+    ("study_sites_fraction.csv", "row 2: sites '7.5' is not a positive whole number"),
+    ("study_sites_zero.csv", "row 3: sites '0' is not a positive whole number"),
+    ("study_sites_empty.csv", "row 2: sites '' is not a positive whole number"),
+    ("study_fingers_n.csv", "row 2: pass_fingers_n 'two' is not a positive whole number"),
+    ("study_fingers_p.csv", "row 4: pass_fingers_p '0' is not a positive whole number"),
+    ("study_inv_fingers.csv", r"row 3: inv_fingers '1\.0' is not a positive whole number"),
+    ("study_miss_sites.csv", r"row 5 is a miss \(no order\) with sites '7'"),
+])
+def test_garbled_status_sites_or_fingers_fail(cases, case, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.read(cases / case)
 
 
 def test_header_names_each_capacitance_column(tmp_path):
