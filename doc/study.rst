@@ -75,24 +75,31 @@ capacitance scales with W alone. The search runs two schematic decks: one
 gives a straight line of capacitance against W at each L, and the second
 checks the line's width and one 10 nm step either side, keeping the
 nearest (``pick`` in bowl/study.py, the narrower of two equally near).
-Where equal pass widths fit one n finger (L 0.29 um and up) the nfet and
-pfet share the width. Below that the pass nfet is held at 0.555 um, one
-finger as wide as the n row takes, and the pfet takes the rest of the
-capacitance in as few fingers as its row and the models allow. Two n
-fingers are not an option there, because the models refuse an nfet finger
-under 0.42 um above L 0.18 um. ``check_capacitance`` enforces the 2 % rule,
-and the unit tests check it with a point 1.9 % off, one 2.1 % off and one
-with no measurement.
+The nfet and pfet share the width wherever it splits into fingers that the
+rows and the models allow, each device in as few fingers as it can take, so
+the two counts may differ. The n row takes one finger of up to 0.555 um,
+and the models take an nfet finger down to 0.36 um up to L 0.18 um but only
+down to 0.42 um above it. Equal widths therefore hold at L 0.15 and 0.17
+um, where 0.84 and 0.77 um go into two n fingers (beside two p fingers and
+one), and from L 0.29 um up in one finger each. From L 0.19 to 0.27 um the
+equal width is too wide for one n finger and too narrow for two. There the
+pass nfet is held at 0.555 um, one finger as wide as the n row takes, and
+the pfet takes the rest of the capacitance in as few fingers as its row and
+the models allow. ``check_capacitance`` enforces the 2 % rule, and the unit
+tests check it with a point 1.9 % off, one 2.1 % off and one with no
+measurement.
 
 ``make study`` writes doc/study.csv and the plots build/doc/study_a.png to
 study_d.png, with the fastest and slowest paths against the swept size at
-both corners. The figures below come from the run at commit 5644e7f on
-2026-12-20, which took 6 min 1 s on eight cores, drawing of the library
-included. A second run at commit ed5f0e3 under ``taskset -c 6,7`` gave the
-same table in 22 min 7 s on two cores. The base point at tt is simulated a second time by
-benches/study_base.sp, a plain deck that shares no code with the study. It
-gives the fastest and slowest paths, the capacitances of S, S_N and A0 on
-the extracted netlist and that of S on the schematic, and
+both corners. The figures below come from ``make study`` under
+``taskset -c 5,6,7`` at commit f9e8a4e on 2026-12-20, which took 19 min 21
+s on three cores, drawing of the library included. Every point but option
+d's at L 0.17 um gave the same figures as the run at commit 5644e7f (6 min
+1 s on eight cores, repeated at ed5f0e3 in 22 min 7 s on two), which drew
+that point with the nfet held. The base point at tt is simulated a second
+time by benches/study_base.sp, a plain deck that shares no code with the
+study. It gives the fastest and slowest paths, the capacitances of S, S_N
+and A0 on the extracted netlist and that of S on the schematic, and
 tests/test_study_bench.py holds each within 2 % of doc/study.csv.
 
 Results
@@ -106,10 +113,11 @@ base (pass 0.36/0.42 um, inverter 0.42/0.63 um, all at L 0.15 um, 7 sites,
 mean over the states in which its transmission gate is on and off.
 
 The wiring on the two selects changes from one layout to the next, because
-the router can run the select's met1 over the cell from either S or S_N.
-At a given size the two pins differ by up to 0.6 fF (option a at 0.72 and
-0.96 um), so a select driver sees one figure or the other depending on the
-layout, and the tables give both.
+the router can run the select's met1 over the cell from either S or S_N. At
+a given size the two pins differ by up to 1.1 fF (option d at L 0.17 um),
+and by 0.5 to 0.6 fF in option a (at 0.72 and 0.96 um), so a select driver
+sees one figure or the other depending on the layout, and the tables give
+both.
 
 Option a: output inverter
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -201,14 +209,14 @@ and ngspice, run with that check off, then stops on a time step too small.
 Option d: width and length at constant gate capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A width marked x2 is drawn as two fingers. Below L 0.29 um the pass nfet
-is held at 0.555 um and the pfet is wider, as above.
+A width marked x2 is drawn as two fingers. From L 0.19 to 0.27 um the
+pass nfet is held at 0.555 um and the pfet is wider, as above.
 
 ======  =======  =======  =====  ======  ====  ====  ====  ======  ======  ======  ======  ======  ======
 Pass L  nfet W   pfet W   Sites  S gate  S     S_N   A0    tt min  tt max  spread  ss min  ss max  spread
 ======  =======  =======  =====  ======  ====  ====  ====  ======  ======  ======  ======  ======  ======
 0.15    0.84 x2  0.84 x2  12     1.482   2.32  2.29  5.65  214     300     86      396     440     45
-0.17    0.555    1.06 x2  10     1.484   2.10  2.11  4.63  200     299     100     346     428     82
+0.17    0.77 x2  0.77     11     1.483   3.24  2.16  4.60  201     288     87      357     422     66
 0.19    0.555    0.94 x2  10     1.485   2.77  2.52  5.01  200     296     96      348     420     72
 0.21    0.555    0.85 x2  11     1.481   2.17  2.26  4.45  211     303     92      373     434     60
 0.23    0.555    0.76     -      1.477   -     -     -     -       -       -       -       -       -
@@ -226,12 +234,13 @@ The gate capacitance of S stays within 0.8 % of the first point's at every
 point. The sweep has three parts, and we read the ranges within each
 rather than across them, because the layouts differ in kind.
 
-* L 0.15 to 0.21 um, where the first point has two fingers of each pass
-  device and the next three hold the nfet at one finger of 0.555 um beside
-  a pfet of two fingers (10 to 12 sites). Here the pfet is up to twice the
-  nfet, and the fastest path (a data input rising, so Y falling) is up to
-  14 ps faster than at the first point. The spread is the widest of the sweep,
-  86 to 100 ps at tt and 45 to 82 ps at ss.
+* L 0.15 to 0.21 um, at 10 to 12 sites. The first point has two fingers
+  of each pass device, and the second has equal widths of 0.77 um in two
+  n fingers and one p finger. The next two hold the nfet at one finger of
+  0.555 um beside a pfet of two fingers, up to 1.7 times the nfet. The
+  fastest path (a data input rising, so Y falling) is up to 14 ps faster
+  than at the first point. The spread is the widest of the sweep, 86 to
+  96 ps at tt and 45 to 72 ps at ss.
 * L 0.23 um was not drawn (see below).
 * L 0.25 to 0.39 um, one finger of each device at 7 or 8 sites. The
   fastest path slows by 47 ps at tt (222 to 269 ps) and 77 ps at ss, and
@@ -251,8 +260,16 @@ the gate of S and not for the data inputs. A0 falls from 5.65 fF at the
 first point to 3.51 to 3.90 fF at the narrowest widths, because a data
 input sees the pass devices' diffusion and the mux node, and those shrink
 with W. The wiring on S is not held either. It comes to 2.32 fF on the
-12-site first point, 2.10 to 2.77 fF on the two-finger pfets and 1.86 to
-2.17 fF on the single-finger points.
+12-site first point, 3.24 fF at L 0.17 um (where S_N carries 2.16 fF),
+2.17 to 2.77 fF on the two-finger pfets and 1.86 to 2.17 fF on the
+single-finger points.
+
+At L 0.17 um the run at 5644e7f drew the nfet held at 0.555 um beside a
+pfet of 1.06 um in two fingers, at 10 sites. Against that point the equal
+widths take 11 ps off the slowest path at tt (299 to 288 ps) and narrow
+the spread from 100 to 87 ps, and at ss they slow the fastest path by
+10 ps (346 to 357 ps) and narrow the spread from 82 to 66 ps. They need
+one site more, and S carries 1.1 fF more.
 
 At L 0.23 um the pfet that holds the capacitance is 0.76 um in one finger,
 since two fingers of 0.38 um are under the models' 0.42 um. With the nfet
@@ -285,6 +302,10 @@ Misses and faults found
 
 * Option d at L 0.23 um: no width routes with the pfet in one finger of
   0.76 um, as above.
+* The runs at 5644e7f and ed5f0e3 held the nfet at L 0.17 um as well,
+  because the plan asked one finger of each device for equal widths,
+  although the models take two n fingers of 0.385 um there. The plan now
+  keeps equal widths wherever the rows and the models allow a split.
 * In an earlier run the generator drew five two-finger variants (a at
   0.84 and 0.96 um, b at 0.72, 0.84 and 1.08 um) with poly gaps under
   poly.2 between the gate contacts of neighbouring fingers, and a at
