@@ -9,8 +9,8 @@ is not built yet, the table names the part. The second table holds four cases
 that were filed later against the plan. Each one is decided by a stage count
 from the plan or by one short ngspice run. The third table holds the findings
 of the first review of what had landed, after the first cells, the Liberty
-views and the routed block, and the fourth those of the second, after the
-fine-tuning study.
+views and the routed block, the fourth those of the second, after the
+fine-tuning study, and the fifth those of the third, at commit 8f31b92.
 
 Runs
 ----
@@ -555,3 +555,118 @@ repairs.
      - Such a column is formed only where the channel holds both contacts.
      - tests/test_place.py places the contacts of a split column at
        1.075 um and refuses them at 1.070 um through layout.problem.
+
+Findings of the third review of the landed work
+-----------------------------------------------
+
+The third review ran CI on a clean clone of commit 8f31b92, a random draw
+of layout faults with a new seed, a power deck of its own and a read of
+the landed code. CI was green, with the specification rows and the AND's
+area goal open. The items below were repaired afterwards, and the last row
+was found during those repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 31
+
+   * - #
+     - Finding and its failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - bowl_tap_1 broke n/psd.7 across every shared rail. It drew psdm over
+       its VGND band with its p+ tap from y = 0.27, and nsdm over its VPWR
+       band with its n+ tap up to 2.17, while every other cell carries the
+       opposite implant there. Across VGND a neighbour's nsdm came 0.08
+       from the p+ tap, across VPWR a neighbour's psdm came 0.02 from the
+       n+ tap, the tap's own implants came 0.045 from the diffusions of
+       the cells across each rail, and the two implants overlapped over
+       the band. The routed
+       block of 8f31b92 had 18 such overlaps (3.15 um2), and signoff's drc,
+       abutment and routed checks passed it, because the kit's KLayout
+       deck checks nsdm over psdm only over diff and Magic rebuilds
+       implants from its device types.
+     - high
+     - The tap carries nsdm over VGND and psdm over VPWR like every cell,
+       with its taps 0.32 from the rail centres. Its p+ tap is one licon
+       tall with licon.7 above and below, and its psdm ends nsd.1 below
+       the other cells' psdm, so every cell's psdm edge moved from 1.185
+       to 1.235 and a p finger is now at most 0.785. bowl/implants.py is
+       our own deck for n/psd.7 and nsdm over psdm, and the kit decks' gap
+       is a 'tool:' row in signoff/pending.
+     - ``make implants``, a CI stage after ``make block``, on every cell
+       pair across both rails (3520 placements, no finding) and on the
+       routed block (no finding; 52 on the block of 8f31b92).
+       tests/test_implants.py: 0.125 and 0.135 um for both kinds, corners
+       at 0.127 and 0.141 um, an overlap, a touch, a missing, unreadable
+       or empty GDS, the earlier tap built from shapes, and the random
+       draw's surviving fault (a bowl_fill_1 whose nsdm reaches 0.32 below
+       its edge over a mirrored tap). The [[fault]] fill_nsdm_past_the_band
+       plants that fault in signoff's copy. tests/test_template.py reads
+       the tap's diffusions and implants back.
+   * - 2
+     - Liberty's leakage left out what the held inputs supply. A data pin
+       of a pass-transistor cell feeds diffusion, so a power tool, which
+       adds each cell's own leakage, never saw that power. At ss with
+       A0 = A1 = 1 and S = 0, bowl_ptm_1 gave 3.295 pW in Liberty against
+       9.356 pW from every source, and bowl_xor2dr_1 12.43 against 19.79 pW
+       with A = B = 1.
+     - medium
+     - leakage_power and cell_leakage_power are V times I over every
+       source, the supply and each held input, at gmin 1e-15 S. The views
+       were rebuilt by ``make liberty``, and signoff's arcs check, which
+       sets three states of each cell beside every source, agrees with
+       them.
+     - tests/test_leakage.py: a plain ss deck of bowl_ptm_1 in that state
+       against the ss view within 2 % (9.3555 against 9.3555 pW at commit
+       e08632b; 3.2945 pW with the earlier views), and a view of the supply
+       alone fails it. tests/test_characterise.py checks that the deck sums
+       every source.
+   * - 3
+     - Option d at L 0.17 um was held by choice. doc/study.rst gave the
+       models as the reason that two n fingers were refused below L
+       0.29 um, but at L 0.17 um an nfet finger of 0.385 um is legal, and
+       equal widths of 0.77 um hold the gate capacitance within 0.09 %.
+       ``Plan(0.17, equal).fingers(0.77)`` demanded one finger each, so d2
+       was drawn at 0.555/1.06 um with the nfet held.
+     - low
+     - An equal plan takes the fewest fingers that each row and the models
+       allow, and the n and p counts may differ. d2 is drawn at 0.77/0.77
+       um with two n fingers and one p, at 11 sites, and its spread at tt
+       falls from 100 to 87 ps.
+     - tests/test_study.py: equal widths at L 0.17 and 0.18 um, the held
+       nfet at 0.185 and 0.19 um, and the choice of width in both orders.
+       doc/study.csv comes from ``make study``, and doc/study.rst names the
+       run.
+   * - 4
+     - The energy row's stand-in covered one cell, one edge and one corner.
+       The row stands for both dual-rail cells on every pin at both
+       corners, and tests/test_power.py simulated only the A edges of
+       bowl_xor2dr_1 at tt.
+     - low
+     - A second case, the B edges of bowl_and2dr_1 at ss (A = 1, 53.13 ps,
+       3.41 fF), runs through the same test. The row's reason now says
+       that signoff sets one output's share beside the whole cell's
+       energy, 0.46 to 0.50 of it on all eight dual-rail items, so it can
+       judge the split neither way.
+     - tests/test_power.py: OpenSTA's report_power gives 0.3645 uW against
+       the deck's 0.3648 uW for the AND at ss (0.9991), and 0.4636 against
+       0.4661 uW for the XOR at tt, at commit a2af3f1.
+   * - 5
+     - ``study.read`` took garbled status, sites and finger columns.
+     - low
+     - Each fails with the row and column named, and a miss that gives
+       sites is refused.
+     - tests/cases/study_status_unknown.csv, study_sites_*.csv,
+       study_fingers_*.csv, study_inv_fingers.csv and study_miss_sites.csv
+       in tests/test_study.py.
+   * - 6
+     - The first redraw of the tap ran its psdm up to y = 1.295 to meet its
+       neighbours', which start at 1.185. The join leaves a psdm neck of
+       0.11 at each cell side, and the kit's KLayout deck reported it as
+       psdm.2 on all eight cells in drc and in the abutment array.
+     - medium
+     - The tap's psdm ends at 0.855, nsd.1 below the other cells' psdm,
+       which now starts at 1.235.
+     - signoff's drc and abutment checks.
