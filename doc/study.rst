@@ -96,7 +96,11 @@ both corners. The figures below come from ``make study`` under
 s on three cores, drawing of the library included. Every point but option
 d's at L 0.17 um gave the same figures as the run at commit 5644e7f (6 min
 1 s on eight cores, repeated at ed5f0e3 in 22 min 7 s on two), which drew
-that point with the nfet held. The base point at tt is simulated a second
+that point with the nfet held. The tap's repair then raised every cell's
+psdm edge and brought the p row's widest finger down from 0.835 to 0.785
+um. No point here has a p finger wider than 0.785 um, and ``make study``
+under ``taskset -c 2-7`` at commit 045ec86, after that change, wrote the
+same table row for row in 13 min 24 s on six cores. The base point at tt is simulated a second
 time by benches/study_base.sp, a plain deck that shares no code with the
 study. It gives the fastest and slowest paths, the capacitances of S, S_N
 and A0 on the extracted netlist and that of S on the schematic, and

@@ -32,7 +32,7 @@ block; `make check` runs it after the block.
 `make study` runs the fine-tuning study of `doc/study.rst` outside CI. It redraws bowl_ptm_1 at
 every size of four sweeps, signs off each variant for drc and lvs, extracts it and simulates it at
 tt and ss, writing `doc/study.csv` and one plot per option into `build/doc`. It needs `matplotlib`
-from PyPI as well. The run in `doc/study.rst` took 6 minutes on eight cores, and 22 minutes on two.
+from PyPI as well. The runs in `doc/study.rst` took 13 minutes on six cores and 19 minutes on three.
 
 ## Sign-off
 
