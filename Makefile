@@ -22,7 +22,7 @@ define stage
 	[ "$$verdict" = ok ]
 endef
 
-.PHONY: library drawing liberty views check test signoff figures picture study clean
+.PHONY: library drawing liberty views check test signoff figures picture study tune clean
 
 library: drawing liberty
 
@@ -72,6 +72,15 @@ figures: library
 study: drawing
 	signoff extract signoff/bowl.toml bowl_ptm_1
 	$(PYTHON) -m bowl.study --out doc/study.csv --plots build/doc
+
+# doc/tune.csv: each logic cell of TUNE redrawn at every point of its grid, signed off for drc and lvs,
+# extracted and simulated at tt and ss in build/tune, and ranked. bowl_ptm_1 goes first, because it is the FO4
+# load of the others: its chosen sizes go into its description and `make views` before the rest are tuned.
+TUNE ?= bowl_ptm_1 bowl_xor2dr_1 bowl_and2dr_1
+
+tune: drawing
+	signoff extract signoff/bowl.toml bowl_ptm_1
+	$(PYTHON) -m bowl.tune --out doc/tune.csv $(TUNE:%=cells/%.py)
 
 # the template drawing for doc/template.rst, rendered by KLayout from bowl_ptm_1's GDS
 picture: build/doc/bowl_ptm_1.png

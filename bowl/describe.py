@@ -55,6 +55,9 @@ class Cell:
     pitch: dict = field(default_factory=dict)        # strip number: contact to gate distance, um
     kit: str = ""                                    # the sky130_fd_sc_hd cells set beside it
     source: str = ""
+    grid: dict = field(default_factory=dict)         # size: the values that the tuning loop tries, in order
+    candidates: int = 0                              # the loop's count of grid points
+    bench: str = ""                                  # the FO4 bench that the specification's rows name
 
     @property
     def kits(self):
@@ -224,6 +227,33 @@ def check_nets(cell):
             raise CellError(f"{cell.name}: output {output} has no FUNCTION")
 
 
+def check_grid(cell, grid, candidates, bench):
+    """The tuning grid: sizes of SIZES, each with a list of values, and a count of candidates."""
+    if not grid:
+        if candidates or bench:
+            raise CellError(f"{cell.name}: CANDIDATES and BENCH go with a GRID")
+        return
+    if not isinstance(grid, dict):
+        raise CellError(f"{cell.name}: GRID must map size names to lists of values")
+    for key, values in grid.items():
+        if key not in cell.sizes:
+            raise CellError(f"{cell.name}: GRID moves '{key}', which is not in SIZES")
+        if not isinstance(values, (list, tuple)) or not values:
+            raise CellError(f"{cell.name}: GRID gives '{key}' no list of values")
+        if len(set(values)) != len(values):
+            raise CellError(f"{cell.name}: GRID gives '{key}' a value twice")
+        kinds = {type(value) for value in values} | {type(cell.sizes[key])}
+        if not kinds <= {int, float} and len(kinds) != 1:
+            raise CellError(f"{cell.name}: GRID gives '{key}' values of another type than its SIZES entry")
+    if isinstance(candidates, bool) or not isinstance(candidates, int) or candidates < 1:
+        raise CellError(f"{cell.name}: CANDIDATES must be a positive whole number")
+    if not bench:
+        raise CellError(f"{cell.name}: a cell with a GRID names its BENCH")
+    cell.grid = {key: list(values) for key, values in grid.items()}
+    cell.candidates = candidates
+    cell.bench = bench
+
+
 def from_module(module, sizes=None):
     name = getattr(module, "NAME", None)
     if not name:
@@ -256,6 +286,7 @@ def from_module(module, sizes=None):
         elif cell.pitch:
             raise CellError(f"{name}: PITCH numbers the strips of ROWS, which this cell leaves open")
         check_nets(cell)
+        check_grid(cell, getattr(module, "GRID", {}), getattr(module, "CANDIDATES", 0), getattr(module, "BENCH", ""))
     elif cell.sites <= 0:
         raise CellError(f"{name}: a {kind} cell needs SITES")
     return cell

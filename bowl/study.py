@@ -7,33 +7,24 @@ import argparse
 import csv
 import datetime
 import itertools
-import json
 import math
 import multiprocessing
 import re
 import shlex
-import subprocess
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 from types import SimpleNamespace
 
-from . import characterise, describe, figures, layout, lef, place, router, schematic, spice, template, tech
+from . import characterise, describe, figures, schematic, spice, template, tech, variant as variants
+from .variant import Miss
 
 DESCRIPTION = "cells/bowl_ptm_1.py"
 BASE_NAME = "bowl_ptm_1"
 WORK = Path("build/study")
-LIMITS = "signoff/bowl.limits.toml"
-TAP = "bowl_tap_1"
 CORNERS = ("tt", "ss")
 C_WIDTH = 0.48                   # option c's pass W, um
 KIT = "sky130_fd_sc_hd__mux2i_1"
-
-# A point is routed at its own width and wider ones until ROUTED widths have failed to route. Widths where
-# the order search finds no order don't count, since fingers that the rows can't pair need more sites first,
-# but no width past the point's own plus WIDEST is tried.
-ROUTED = 4
-WIDEST = 6
 
 # the widest finger that each row of the template holds, um
 ROW_WIDTH = {"n": (template.N_TOP_MAX - template.N_BOTTOM) / 1000, "p": (template.P_TOP - template.P_BOTTOM_MIN) / 1000}
@@ -69,16 +60,8 @@ STATUSES = ("ok", "no finger split", "no order", "no route", "drc", "lvs", "erro
 COUNTS = ("pass_fingers_n", "pass_fingers_p", "inv_fingers")
 
 
-class StudyError(RuntimeError):
+class StudyError(variants.VariantError):
     pass
-
-
-class Miss(RuntimeError):
-    """A point that can't be drawn, routed or signed off as it stands: recorded, and the sweep goes on."""
-
-    def __init__(self, status, message):
-        super().__init__(message)
-        self.status = status
 
 
 @dataclass(frozen=True)
@@ -199,116 +182,9 @@ def variant(point):
     return cell
 
 
-def one_line(problem):
-    """A router's or placer's message in one line: the first order's reason where it lists several."""
-    lines = [line.strip() for line in str(problem).splitlines() if line.strip()]
-    if len(lines) > 3 and lines[0].endswith("routes:"):
-        count = lines[0].removeprefix("net *: ").split(" least")[0].replace("none of the ", "")
-        return f"{count} orders fail, the first with {lines[3]}"
-    return " ".join(lines)
-
-
-def by_width(problems):
-    """(sites, reason) pairs as one line, neighbouring widths with the same reason joined ('7 to 9 sites')."""
-    groups = []
-    for sites, reason in problems:
-        if groups and groups[-1][2] == reason and groups[-1][1] == sites - 1:
-            groups[-1][1] = sites
-        else:
-            groups.append([sites, sites, reason])
-    return "; ".join(f"{first} sites: {reason}" if first == last else f"{first} to {last} sites: {reason}"
-                     for first, last, reason in groups)
-
-
 def draw(point, folder):
-    """The variant drawn at its own width or a wider one; its GDS, schematic and LEF in `folder`, and what
-    refused the narrower widths. A miss names what refused each width: the order search, or routing of the
-    orders that it chose."""
-    problems, routed = [], 0
-    for sites in range(point.sites, point.sites + WIDEST + 1):
-        cell = variant(replace(point, sites=sites))
-        try:
-            drawn = layout.draw(cell)
-        except place.PlaceError as problem:
-            problems.append((sites, f"the order search: {one_line(problem)}"))
-            continue
-        except router.RouteError as problem:
-            problems.append((sites, f"routing: {one_line(problem)}"))
-            routed += 1
-            if routed == ROUTED:
-                break
-            continue
-        gds = layout.write_gds(drawn, folder / "gds" / f"{cell.name}.gds")
-        if drawn.searched:
-            layout.write_rows(drawn, folder)
-        schematic.write(cell, folder)
-        lef.write(gds, cell, folder)
-        return cell, sites, by_width(problems)
-    raise Miss("no route" if routed else "no order", by_width(problems))
-
-
-def config(point, folder):
-    """A sign-off configuration of the variant alone, with the library's tap cell for the well ties."""
-    path = folder / "variant.toml"
-    path.write_text(f"""include = "{LIMITS}"
-name = "{point.name}"
-
-[library]
-cells = ["{point.name}", "{TAP}"]
-layout = "{folder.as_posix()}/gds/{{cell}}.gds"
-schematic = "{folder.as_posix()}/{{cell}}.spice"
-lef = ["{folder.as_posix()}/{{cell}}.lef", "lef/bowl_site.lef"]
-tap = "{TAP}"
-
-[[cell]]
-name = "{TAP}"
-layout = "build/gds/{TAP}.gds"
-schematic = "cells/{TAP}.spice"
-lef = ["lef/{TAP}.lef", "lef/bowl_site.lef"]
-""")
-    return path
-
-
-def signed(name, report):
-    """drc and lvs of the variant from sign-off's report: a Miss for the first that fails."""
-    report = Path(report)
-    if not report.is_file():
-        raise StudyError(f"{name}: sign-off wrote no {report}")
-    try:
-        checks = dict(json.loads(report.read_text())["checks"])
-    except (ValueError, KeyError, TypeError) as problem:
-        raise StudyError(f"{name}: {report} can't be read ({problem})") from None
-    for check in ("drc", "lvs"):
-        if check not in checks:
-            raise StudyError(f"{name}: {report} has no {check} check")
-        items = [item for item in checks[check].get("items", [])
-                 if item.get("name") == name or str(item.get("name", "")).startswith(name + "/")]
-        if not items:
-            raise StudyError(f"{name}: {report} judges no item of {name} in {check}")
-        failed = [item for item in items if item.get("status") != "pass"]
-        if failed:
-            raise Miss(check, f"signoff {check}: " + "; ".join(f"{item.get('name')}: {item.get('text')}"
-                                                             for item in failed))
-
-
-def last_line(done):
-    lines = (done.stdout + done.stderr).strip().splitlines()
-    return lines[-1] if lines else f"exit status {done.returncode}"
-
-
-def sign_off(point, folder):
-    path = config(point, folder)
-    done = subprocess.run(["signoff", "run", str(path), "--only", "drc,lvs"], capture_output=True, text=True)
-    report = Path("build/signoff") / point.name / "report.json"
-    if done.returncode not in (0, 1):
-        raise StudyError(f"{point.name}: signoff run failed: {last_line(done)}")
-    signed(point.name, report)
-    extracted = folder / "extracted"
-    done = subprocess.run(["signoff", "extract", str(path), point.name, "--to", str(extracted)], capture_output=True, text=True)
-    netlist = extracted / f"{point.name}.spice"
-    if done.returncode != 0 or not netlist.is_file():
-        raise StudyError(f"{point.name}: signoff extract failed: {last_line(done)}")
-    return netlist
+    """The variant drawn at the point's own width or a wider one, as bowl.variant draws it."""
+    return variants.draw(lambda sites: variant(replace(point, sites=sites)), point.sites, folder)
 
 
 # pin capacitances
@@ -399,11 +275,6 @@ def check_capacitance(reference, value, share=CAPACITANCE_SHARE):
 
 
 # the FO4 bench
-def path_text(edge):
-    side = " ".join(f"{name}={bit}" for name, bit in edge.side.items())
-    return f"{edge.pin} {edge.input_edge} to {edge.output} {'rise' if edge.output_rose else 'fall'} ({side})"
-
-
 def extremes(edges):
     """The fastest and the slowest edge; the first of equals."""
     if not edges:
@@ -454,11 +325,11 @@ def run_point(job):
     try:
         cell, outcome.sites, outcome.message = draw(point, folder)
         outcome.area = outcome.sites * template.SITE * template.HEIGHT / 1e6
-        netlist = sign_off(point, folder)
+        netlist = variants.sign_off(point.name, folder)
         outcome.corners = simulate(cell, netlist, folder, slew, load)
     except Miss as miss:
         outcome.status, outcome.message = miss.status, str(miss)
-    except (spice.SpiceError, spice.MeasureError, StudyError) as problem:
+    except (spice.SpiceError, spice.MeasureError, variants.VariantError) as problem:
         # kept so that the rest of the sweep is written; the run still fails at the end
         outcome.status, outcome.message = "error", " ".join(str(problem).split())
     return outcome
@@ -673,8 +544,8 @@ def rows(outcomes):
                 capacitance = figures_at["capacitance"]
                 row |= {"s_cap_ff": f"{capacitance['S'] * 1e15:.4f}", "s_n_cap_ff": f"{capacitance['S_N'] * 1e15:.4f}",
                         "a0_cap_ff": f"{capacitance['A0'] * 1e15:.4f}",
-                        "fastest_ps": f"{fastest.delay * 1e12:.1f}", "fastest_path": path_text(fastest),
-                        "slowest_ps": f"{slowest.delay * 1e12:.1f}", "slowest_path": path_text(slowest),
+                        "fastest_ps": f"{fastest.delay * 1e12:.1f}", "fastest_path": figures.edge_text(fastest),
+                        "slowest_ps": f"{slowest.delay * 1e12:.1f}", "slowest_path": figures.edge_text(slowest),
                         "spread_ps": f"{(slowest.delay - fastest.delay) * 1e12:.1f}"}
             found.append({column: row.get(column, "") for column in COLUMNS})
     return found
