@@ -1,6 +1,6 @@
 * bowl_ptm_1, the study's base at tt: every FO4 edge and the capacitances of S, S_N and A0, simulated apart from
 * bowl.figures and bowl.study
-* Run from the repository root after `make liberty` (or `signoff extract signoff/bowl.toml bowl_ptm_1`):
+* Run from the repository root after `python3 -m bowl.study --base`, which draws the base point and extracts it:
 *     ngspice -b benches/study_base.sp
 * ngspice expands $PDK_ROOT in the .lib line. tt, 1.80 V, 25 C.
 * FO4 copies: every ramp is straight, 88.55 ps from rail to rail (53.13 ps from 20 % to 80 %), leaves at 0.2 ns
@@ -9,12 +9,12 @@
 * S_N are ideal ramps.
 * Capacitance copies: S rises from 0 to 1.8 V in a straight ramp of 100 ps from 0.2 ns while S_N falls in the
 * opposite ramp. A0 and A1 are held by ideal sources and Y is open. They run on the extracted netlist and on
-* the schematic's devices, copied below from cells/bowl_ptm_1.spice (the test compares the two). S_N is
+* the schematic's devices, copied below from the base point's (the test compares the two). S_N is
 * measured the same way on the extracted netlist, rising while S falls. A0 rises in the same ramp alone, with
 * S, S_N and A1 held in each of their four legal states.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/extracted/bowl_ptm_1.spice
+.include build/study/bowl_ptm_1_base/extracted/bowl_ptm_1_base.spice
 .temp 25
 .option gmin=1e-18
 
@@ -42,7 +42,7 @@ vdrv1_a1 drv1_a1 0 1.8
 x1_a1n   a1_1 high 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
 x1_a1p   a1_1 high drv1_a1 drv1_a1 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
 c1_a1    a1_1 0 2f
-xdut1    a0_1 a1_1 0 high y1 pwr1 0 pwr1 0 bowl_ptm_1
+xdut1    a0_1 a1_1 0 high y1 pwr1 0 pwr1 0 bowl_ptm_1_base
 
 * copy 2: A0 switching, A1 = 1, S = 0, S_N = 1
 vdd2     pwr2 0 1.8
@@ -55,7 +55,7 @@ vdrv2_a1 drv2_a1 0 1.8
 x2_a1n   a1_2 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
 x2_a1p   a1_2 0 drv2_a1 drv2_a1 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
 c2_a1    a1_2 0 2f
-xdut2    a0_2 a1_2 0 high y2 pwr2 0 pwr2 0 bowl_ptm_1
+xdut2    a0_2 a1_2 0 high y2 pwr2 0 pwr2 0 bowl_ptm_1_base
 
 * copy 3: A1 switching, A0 = 0, S = 1, S_N = 0
 vdd3     pwr3 0 1.8
@@ -68,7 +68,7 @@ vdrv3_a1 drv3_a1 0 1.8
 x3_a1n   a1_3 in3_a1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
 x3_a1p   a1_3 in3_a1 drv3_a1 drv3_a1 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
 c3_a1    a1_3 0 2f
-xdut3    a0_3 a1_3 high 0 y3 pwr3 0 pwr3 0 bowl_ptm_1
+xdut3    a0_3 a1_3 high 0 y3 pwr3 0 pwr3 0 bowl_ptm_1_base
 
 * copy 4: A1 switching, A0 = 1, S = 1, S_N = 0
 vdd4     pwr4 0 1.8
@@ -81,7 +81,7 @@ vdrv4_a1 drv4_a1 0 1.8
 x4_a1n   a1_4 in4_a1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 pd=1.4 as=0.1176 ps=1.4
 x4_a1p   a1_4 in4_a1 drv4_a1 drv4_a1 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1764 pd=1.82 as=0.1764 ps=1.82
 c4_a1    a1_4 0 2f
-xdut4    a0_4 a1_4 high 0 y4 pwr4 0 pwr4 0 bowl_ptm_1
+xdut4    a0_4 a1_4 high 0 y4 pwr4 0 pwr4 0 bowl_ptm_1_base
 
 * copy 5: S switching, A0 = 0, A1 = 1
 vdd5     pwr5 0 1.8
@@ -95,7 +95,7 @@ x5_a1p   a1_5 0 drv5_a1 drv5_a1 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1
 c5_a1    a1_5 0 2f
 vs5      s5 0 pwl(0 0 0.2n 0 0.2885548n 1.8 4.2885548n 1.8 4.3771096n 0)
 vsn5     sn5 0 pwl(0 1.8 0.2n 1.8 0.2885548n 0 4.2885548n 0 4.3771096n 1.8)
-xdut5    a0_5 a1_5 s5 sn5 y5 pwr5 0 pwr5 0 bowl_ptm_1
+xdut5    a0_5 a1_5 s5 sn5 y5 pwr5 0 pwr5 0 bowl_ptm_1_base
 
 * copy 6: S switching, A0 = 1, A1 = 0
 vdd6     pwr6 0 1.8
@@ -109,122 +109,122 @@ x6_a1p   a1_6 high drv6_a1 drv6_a1 sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=
 c6_a1    a1_6 0 2f
 vs6      s6 0 pwl(0 0 0.2n 0 0.2885548n 1.8 4.2885548n 1.8 4.3771096n 0)
 vsn6     sn6 0 pwl(0 1.8 0.2n 1.8 0.2885548n 0 4.2885548n 0 4.3771096n 1.8)
-xdut6    a0_6 a1_6 s6 sn6 y6 pwr6 0 pwr6 0 bowl_ptm_1
+xdut6    a0_6 a1_6 s6 sn6 y6 pwr6 0 pwr6 0 bowl_ptm_1_base
 
 * loads: each Y through a 0 V source into A0 of four bowl_ptm_1 with A1 = 0, S = 0 and S_N = 1,
 * on a supply of their own
 vload1 ld1 0 1.8
 vy1    y1 l1 0
-xl1_1  l1 0 0 ld1 lo1_1 ld1 0 ld1 0 bowl_ptm_1
-xl1_2  l1 0 0 ld1 lo1_2 ld1 0 ld1 0 bowl_ptm_1
-xl1_3  l1 0 0 ld1 lo1_3 ld1 0 ld1 0 bowl_ptm_1
-xl1_4  l1 0 0 ld1 lo1_4 ld1 0 ld1 0 bowl_ptm_1
+xl1_1  l1 0 0 ld1 lo1_1 ld1 0 ld1 0 bowl_ptm_1_base
+xl1_2  l1 0 0 ld1 lo1_2 ld1 0 ld1 0 bowl_ptm_1_base
+xl1_3  l1 0 0 ld1 lo1_3 ld1 0 ld1 0 bowl_ptm_1_base
+xl1_4  l1 0 0 ld1 lo1_4 ld1 0 ld1 0 bowl_ptm_1_base
 
 vload2 ld2 0 1.8
 vy2    y2 l2 0
-xl2_1  l2 0 0 ld2 lo2_1 ld2 0 ld2 0 bowl_ptm_1
-xl2_2  l2 0 0 ld2 lo2_2 ld2 0 ld2 0 bowl_ptm_1
-xl2_3  l2 0 0 ld2 lo2_3 ld2 0 ld2 0 bowl_ptm_1
-xl2_4  l2 0 0 ld2 lo2_4 ld2 0 ld2 0 bowl_ptm_1
+xl2_1  l2 0 0 ld2 lo2_1 ld2 0 ld2 0 bowl_ptm_1_base
+xl2_2  l2 0 0 ld2 lo2_2 ld2 0 ld2 0 bowl_ptm_1_base
+xl2_3  l2 0 0 ld2 lo2_3 ld2 0 ld2 0 bowl_ptm_1_base
+xl2_4  l2 0 0 ld2 lo2_4 ld2 0 ld2 0 bowl_ptm_1_base
 
 vload3 ld3 0 1.8
 vy3    y3 l3 0
-xl3_1  l3 0 0 ld3 lo3_1 ld3 0 ld3 0 bowl_ptm_1
-xl3_2  l3 0 0 ld3 lo3_2 ld3 0 ld3 0 bowl_ptm_1
-xl3_3  l3 0 0 ld3 lo3_3 ld3 0 ld3 0 bowl_ptm_1
-xl3_4  l3 0 0 ld3 lo3_4 ld3 0 ld3 0 bowl_ptm_1
+xl3_1  l3 0 0 ld3 lo3_1 ld3 0 ld3 0 bowl_ptm_1_base
+xl3_2  l3 0 0 ld3 lo3_2 ld3 0 ld3 0 bowl_ptm_1_base
+xl3_3  l3 0 0 ld3 lo3_3 ld3 0 ld3 0 bowl_ptm_1_base
+xl3_4  l3 0 0 ld3 lo3_4 ld3 0 ld3 0 bowl_ptm_1_base
 
 vload4 ld4 0 1.8
 vy4    y4 l4 0
-xl4_1  l4 0 0 ld4 lo4_1 ld4 0 ld4 0 bowl_ptm_1
-xl4_2  l4 0 0 ld4 lo4_2 ld4 0 ld4 0 bowl_ptm_1
-xl4_3  l4 0 0 ld4 lo4_3 ld4 0 ld4 0 bowl_ptm_1
-xl4_4  l4 0 0 ld4 lo4_4 ld4 0 ld4 0 bowl_ptm_1
+xl4_1  l4 0 0 ld4 lo4_1 ld4 0 ld4 0 bowl_ptm_1_base
+xl4_2  l4 0 0 ld4 lo4_2 ld4 0 ld4 0 bowl_ptm_1_base
+xl4_3  l4 0 0 ld4 lo4_3 ld4 0 ld4 0 bowl_ptm_1_base
+xl4_4  l4 0 0 ld4 lo4_4 ld4 0 ld4 0 bowl_ptm_1_base
 
 vload5 ld5 0 1.8
 vy5    y5 l5 0
-xl5_1  l5 0 0 ld5 lo5_1 ld5 0 ld5 0 bowl_ptm_1
-xl5_2  l5 0 0 ld5 lo5_2 ld5 0 ld5 0 bowl_ptm_1
-xl5_3  l5 0 0 ld5 lo5_3 ld5 0 ld5 0 bowl_ptm_1
-xl5_4  l5 0 0 ld5 lo5_4 ld5 0 ld5 0 bowl_ptm_1
+xl5_1  l5 0 0 ld5 lo5_1 ld5 0 ld5 0 bowl_ptm_1_base
+xl5_2  l5 0 0 ld5 lo5_2 ld5 0 ld5 0 bowl_ptm_1_base
+xl5_3  l5 0 0 ld5 lo5_3 ld5 0 ld5 0 bowl_ptm_1_base
+xl5_4  l5 0 0 ld5 lo5_4 ld5 0 ld5 0 bowl_ptm_1_base
 
 vload6 ld6 0 1.8
 vy6    y6 l6 0
-xl6_1  l6 0 0 ld6 lo6_1 ld6 0 ld6 0 bowl_ptm_1
-xl6_2  l6 0 0 ld6 lo6_2 ld6 0 ld6 0 bowl_ptm_1
-xl6_3  l6 0 0 ld6 lo6_3 ld6 0 ld6 0 bowl_ptm_1
-xl6_4  l6 0 0 ld6 lo6_4 ld6 0 ld6 0 bowl_ptm_1
+xl6_1  l6 0 0 ld6 lo6_1 ld6 0 ld6 0 bowl_ptm_1_base
+xl6_2  l6 0 0 ld6 lo6_2 ld6 0 ld6 0 bowl_ptm_1_base
+xl6_3  l6 0 0 ld6 lo6_3 ld6 0 ld6 0 bowl_ptm_1_base
+xl6_4  l6 0 0 ld6 lo6_4 ld6 0 ld6 0 bowl_ptm_1_base
 
 * capacitance of S on the extracted netlist
 * A0 = 0, A1 = 0
 vdd00  pwr00 0 1.8
 vs00   s00 0 pwl(0 0 0.2n 0 0.3n 1.8)
 vsn00  sn00 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
-xdut00 0 0 s00 sn00 y00 pwr00 0 pwr00 0 bowl_ptm_1
+xdut00 0 0 s00 sn00 y00 pwr00 0 pwr00 0 bowl_ptm_1_base
 
 * A0 = 0, A1 = 1
 vdd01  pwr01 0 1.8
 vs01   s01 0 pwl(0 0 0.2n 0 0.3n 1.8)
 vsn01  sn01 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
-xdut01 0 high s01 sn01 y01 pwr01 0 pwr01 0 bowl_ptm_1
+xdut01 0 high s01 sn01 y01 pwr01 0 pwr01 0 bowl_ptm_1_base
 
 * A0 = 1, A1 = 0
 vdd10  pwr10 0 1.8
 vs10   s10 0 pwl(0 0 0.2n 0 0.3n 1.8)
 vsn10  sn10 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
-xdut10 high 0 s10 sn10 y10 pwr10 0 pwr10 0 bowl_ptm_1
+xdut10 high 0 s10 sn10 y10 pwr10 0 pwr10 0 bowl_ptm_1_base
 
 * A0 = 1, A1 = 1
 vdd11  pwr11 0 1.8
 vs11   s11 0 pwl(0 0 0.2n 0 0.3n 1.8)
 vsn11  sn11 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
-xdut11 high high s11 sn11 y11 pwr11 0 pwr11 0 bowl_ptm_1
+xdut11 high high s11 sn11 y11 pwr11 0 pwr11 0 bowl_ptm_1_base
 
 * capacitance of S_N on the extracted netlist, S_N rising and S falling
 * A0 = 0, A1 = 0
 vddn00  pwrn00 0 1.8
 vnsn00  nsn00 0 pwl(0 0 0.2n 0 0.3n 1.8)
 vns00   ns00 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
-xnut00  0 0 ns00 nsn00 yn00 pwrn00 0 pwrn00 0 bowl_ptm_1
+xnut00  0 0 ns00 nsn00 yn00 pwrn00 0 pwrn00 0 bowl_ptm_1_base
 
 * A0 = 0, A1 = 1
 vddn01  pwrn01 0 1.8
 vnsn01  nsn01 0 pwl(0 0 0.2n 0 0.3n 1.8)
 vns01   ns01 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
-xnut01  0 high ns01 nsn01 yn01 pwrn01 0 pwrn01 0 bowl_ptm_1
+xnut01  0 high ns01 nsn01 yn01 pwrn01 0 pwrn01 0 bowl_ptm_1_base
 
 * A0 = 1, A1 = 0
 vddn10  pwrn10 0 1.8
 vnsn10  nsn10 0 pwl(0 0 0.2n 0 0.3n 1.8)
 vns10   ns10 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
-xnut10  high 0 ns10 nsn10 yn10 pwrn10 0 pwrn10 0 bowl_ptm_1
+xnut10  high 0 ns10 nsn10 yn10 pwrn10 0 pwrn10 0 bowl_ptm_1_base
 
 * A0 = 1, A1 = 1
 vddn11  pwrn11 0 1.8
 vnsn11  nsn11 0 pwl(0 0 0.2n 0 0.3n 1.8)
 vns11   ns11 0 pwl(0 1.8 0.2n 1.8 0.3n 0)
-xnut11  high high ns11 nsn11 yn11 pwrn11 0 pwrn11 0 bowl_ptm_1
+xnut11  high high ns11 nsn11 yn11 pwrn11 0 pwrn11 0 bowl_ptm_1_base
 
 * capacitance of A0 on the extracted netlist, A0 rising
 * S = 0, S_N = 1, A1 = 0
 vdda00  pwra00 0 1.8
 va00    aa00 0 pwl(0 0 0.2n 0 0.3n 1.8)
-xaut00  aa00 0 0 high ya00 pwra00 0 pwra00 0 bowl_ptm_1
+xaut00  aa00 0 0 high ya00 pwra00 0 pwra00 0 bowl_ptm_1_base
 
 * S = 0, S_N = 1, A1 = 1
 vdda01  pwra01 0 1.8
 va01    aa01 0 pwl(0 0 0.2n 0 0.3n 1.8)
-xaut01  aa01 high 0 high ya01 pwra01 0 pwra01 0 bowl_ptm_1
+xaut01  aa01 high 0 high ya01 pwra01 0 pwra01 0 bowl_ptm_1_base
 
 * S = 1, S_N = 0, A1 = 0
 vdda10  pwra10 0 1.8
 va10    aa10 0 pwl(0 0 0.2n 0 0.3n 1.8)
-xaut10  aa10 0 high 0 ya10 pwra10 0 pwra10 0 bowl_ptm_1
+xaut10  aa10 0 high 0 ya10 pwra10 0 pwra10 0 bowl_ptm_1_base
 
 * S = 1, S_N = 0, A1 = 1
 vdda11  pwra11 0 1.8
 va11    aa11 0 pwl(0 0 0.2n 0 0.3n 1.8)
-xaut11  aa11 high high 0 ya11 pwra11 0 pwra11 0 bowl_ptm_1
+xaut11  aa11 high high 0 ya11 pwra11 0 pwra11 0 bowl_ptm_1_base
 
 * capacitance of S on the schematic
 * A0 = 0, A1 = 0

@@ -1,6 +1,7 @@
 """The fine-tuning study: bowl_ptm_1 redrawn, extracted and simulated at each size of four sweeps.
 
     python3 -m bowl.study --out doc/study.csv --plots build/doc [--workers N]
+    python3 -m bowl.study --base
 """
 
 import argparse
@@ -185,6 +186,14 @@ def variant(point):
 def draw(point, folder):
     """The variant drawn at the point's own width or a wider one, as bowl.variant draws it."""
     return variants.draw(lambda sites: variant(replace(point, sites=sites)), point.sites, folder)
+
+
+def base_netlist():
+    """The base point drawn and extracted on its own, for the study's plain deck."""
+    folder = WORK / BASE.name
+    draw(BASE, folder)
+    variants.config(BASE.name, folder)
+    return variants.extract(BASE.name, folder)
 
 
 # pin capacitances
@@ -705,10 +714,16 @@ def plot(table, folder):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python3 -m bowl.study")
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--plots", required=True)
+    parser.add_argument("--out")
+    parser.add_argument("--plots")
     parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--base", action="store_true", help="only draw and extract the base point")
     options = parser.parse_args(argv)
+    if options.base:
+        print(f"wrote {base_netlist()}")
+        return 0
+    if not options.out or not options.plots:
+        parser.error("--out and --plots are needed for the whole study")
     command = "python3 -m bowl.study " + shlex.join(argv)
     revision = figures.commit(options.out)
     outcomes, slew = study(options.workers)

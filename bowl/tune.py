@@ -2,6 +2,7 @@
 its FO4 bench.
 
     python3 -m bowl.tune --out doc/tune.csv [--workers N] cells/NAME.py ...
+    python3 -m bowl.tune --beside REVISION --out doc/tune_beside.csv [--workers N] cells/NAME.py ...
 """
 
 import argparse
@@ -12,6 +13,7 @@ import math
 import multiprocessing
 import re
 import shlex
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -60,7 +62,7 @@ class Candidate:
 
     @property
     def name(self):
-        return f"{self.cell}_t{self.index}"
+        return f"{self.cell}_t{self.index}" if self.index else f"{self.cell}_first"
 
     def text(self):
         return sizes_text(dict(self.sizes))
@@ -177,7 +179,7 @@ class Outcome:
 
 
 def named(path, candidate, sites):
-    cell = describe.load(path, dict(candidate.sizes))
+    cell = describe.load(path, dict(candidate.sizes) or None)
     cell.name = candidate.name
     cell.sites = sites
     return cell
@@ -221,8 +223,6 @@ def run_candidate(job):
         outcome.status, outcome.message = miss.status, str(miss)
     except (spice.SpiceError, spice.MeasureError, variant.VariantError, figures.FiguresError) as problem:
         outcome.status, outcome.message = "error", " ".join(str(problem).split())
-    if outcome.status != "ok":
-        outcome.sites, outcome.area = 0, 0.0
     return outcome
 
 
@@ -231,17 +231,19 @@ def row(outcome):
     found = {"cell": candidate.cell, "candidate": str(candidate.index), "variant": candidate.name,
              "sizes": candidate.text(), "load": outcome.load, "stage": outcome.stage, "status": outcome.status,
              "message": outcome.message}
-    if outcome.status == "ok":
-        found |= {"sites": str(outcome.sites), "area_um2": f"{outcome.area:.4f}",
-                  "leakage_pw": f"{outcome.leakage * 1e12:.3f}"}
-        for corner, measured in outcome.corners.items():
-            fastest, slowest, mean = measured["fastest"], measured["slowest"], measured["mean"]
-            found |= {f"{corner}_fastest_ps": f"{fastest.delay * 1e12:.1f}",
-                      f"{corner}_fastest_edge": figures.edge_text(fastest),
-                      f"{corner}_slowest_ps": f"{slowest.delay * 1e12:.1f}",
-                      f"{corner}_slowest_edge": figures.edge_text(slowest),
-                      f"{corner}_mean_ps": f"{mean * 1e12:.1f}",
-                      f"{corner}_spread_over_mean": f"{(slowest.delay - fastest.delay) / mean:.4f}"}
+    # a candidate that fails keeps whatever it measured before it failed, and is never ranked
+    if outcome.sites:
+        found |= {"sites": str(outcome.sites), "area_um2": f"{outcome.area:.4f}"}
+    if math.isfinite(outcome.leakage):
+        found["leakage_pw"] = f"{outcome.leakage * 1e12:.3f}"
+    for corner, measured in outcome.corners.items():
+        fastest, slowest, mean = measured["fastest"], measured["slowest"], measured["mean"]
+        found |= {f"{corner}_fastest_ps": f"{fastest.delay * 1e12:.1f}",
+                  f"{corner}_fastest_edge": figures.edge_text(fastest),
+                  f"{corner}_slowest_ps": f"{slowest.delay * 1e12:.1f}",
+                  f"{corner}_slowest_edge": figures.edge_text(slowest),
+                  f"{corner}_mean_ps": f"{mean * 1e12:.1f}",
+                  f"{corner}_spread_over_mean": f"{(slowest.delay - fastest.delay) / mean:.4f}"}
     return {column: found.get(column, "") for column in COLUMNS}
 
 
@@ -290,8 +292,13 @@ def read_rows(rows, path, first=2):
         if row["status"] != "ok":
             if not row["message"]:
                 raise TuneError(f"{path}: line {line} is a miss ({row['status']}) with no message")
-            if any(row[column] for column in MEASURED + ["sites", "rank"]):
-                raise TuneError(f"{path}: line {line} is a miss ({row['status']}) with figures")
+            if row["rank"] or row["misses"]:
+                raise TuneError(f"{path}: line {line} is a miss ({row['status']}) with a rank")
+            for column in MEASURED:
+                if row[column]:
+                    row[column] = number(path, line, column, row[column])
+            if row["sites"]:
+                row["sites"] = whole(path, line, "sites", row["sites"])
             table.append(row)
             continue
         if row["stage"] != "simulate":
@@ -428,15 +435,120 @@ def report(cell, best, limits):
             f"{' and '.join(misses[name] for name in best.misses) or 'no bound'}")
 
 
+# the chosen cells beside their first sizes and the kit's cells
+BESIDE_COLUMNS = ["tuned", "cell", "what", "netlist", "corner", "fastest_ps", "slowest_ps", "mean_ps", "spread_over_mean",
+                  "leakage_pw", "area_um2", "message"]
+
+
+def first_description(path, revision):
+    """The cell's description as it stood at `revision`, in build/tune/first."""
+    done = subprocess.run(["git", "show", f"{revision}:{Path(path).as_posix()}"], capture_output=True, text=True)
+    if done.returncode:
+        raise TuneError(f"git can't show {path} at {revision}: {done.stderr.strip()}")
+    copy = WORK / "first" / Path(path).name
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(done.stdout)
+    return copy
+
+
+def bench_rows(bench, slew, folder, tuned, what):
+    found = []
+    for corner in CORNERS:
+        leaks = corner == LEAKAGE_CORNER
+        result = figures.run_bench((bench, slew, folder / corner, spice.CORNERS[corner], leaks))
+        measured = figures_at(result.edges)
+        fastest, slowest, mean = measured["fastest"].delay, measured["slowest"].delay, measured["mean"]
+        found.append({"tuned": tuned, "cell": bench.cell.name, "what": what, "netlist": Path(bench.netlist).as_posix(),
+                      "corner": corner, "fastest_ps": f"{fastest * 1e12:.1f}", "slowest_ps": f"{slowest * 1e12:.1f}",
+                      "mean_ps": f"{mean * 1e12:.1f}", "spread_over_mean": f"{(slowest - fastest) / mean:.4f}",
+                      "leakage_pw": f"{sum(result.leakage) / len(result.leakage) * 1e12:.3f}" if leaks else "",
+                      "area_um2": f"{bench.area:.4f}", "message": ""})
+    return found
+
+
+def beside_job(job):
+    kind, *rest = job
+    if kind == "first":
+        path, cell_name, sites, slew, load = rest
+        candidate = Candidate(cell_name, 0, ())
+        outcome = run_candidate((path, candidate, sites, slew, load))
+        if outcome.status != "ok":
+            raise TuneError(f"{candidate.name}: {outcome.stage}: {outcome.status}: {outcome.message}")
+        return [row(outcome)]
+    bench, slew, folder, tuned, what = rest
+    return bench_rows(bench, slew, Path(folder), tuned, what)
+
+
+def beside(paths, revision, requested=None):
+    """Each cell's first sizes (its description at `revision`) and the library's cell and its kit cells, all
+    on the loop's FO4 bench with the library's load."""
+    cells = [describe.load(path) for path in paths]
+    kits = [name for cell in cells for name in cell.kits]
+    netlists = figures.extracted(list(dict.fromkeys([LOAD] + [cell.name for cell in cells] + kits)))
+    slew = figures.input_slew(kits)
+    jobs = []
+    for path, cell in zip(paths, cells):
+        load = None if cell.name == LOAD else LOAD_NETLIST
+        old = first_description(path, revision)
+        jobs.append(("first", old, cell.name, describe.load(old).sites, slew, load))
+        library = figures.Bench(cell, netlists[cell.name], netlists[LOAD], figures.data_pins(cell),
+                                figures.lef_area(figures.LEF / f"{cell.name}.lef"))
+        jobs.append(("bench", library, slew, WORK / "beside" / cell.name, cell.name, "chosen"))
+        for name in cell.kits:
+            kit, area = figures.kit_cell(name)
+            pins = figures.netlist_data_pins(netlists[name], name, kit.inputs)
+            bench = figures.Bench(kit, netlists[name], netlists[LOAD], pins, area)
+            jobs.append(("bench", bench, slew, WORK / "beside" / name, cell.name, "kit"))
+    with multiprocessing.Pool(figures.workers(len(jobs), requested)) as pool:
+        results = pool.map(beside_job, jobs, chunksize=1)
+    found = []
+    for job, result in zip(jobs, results):
+        if job[0] == "bench":
+            found += result
+            continue
+        first = result[0]
+        for corner in CORNERS:
+            found.append({"tuned": first["cell"], "cell": first["variant"], "what": f"first sizes at {revision}",
+                          "netlist": f"build/tune/{first['variant']}/extracted/{first['variant']}.spice", "corner": corner,
+                          **{name: first[f"{corner}_{name}"] for name in ("fastest_ps", "slowest_ps", "mean_ps",
+                                                                           "spread_over_mean")},
+                          "leakage_pw": first["leakage_pw"] if corner == LEAKAGE_CORNER else "",
+                          "area_um2": first["area_um2"], "message": first["sizes"]})
+    return found
+
+
+def write_beside(path, command, rows, made=None, revision=None):
+    made = made or datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    revision = revision or figures.commit(path)
+    header = [f"# generated by bowl.tune: `{command}`, {made}, commit {revision}",
+              f"# each tuned cell (chosen: the library's cell as drawn and extracted), its first sizes redrawn from its "
+              f"description at the named commit, and the kit's cells of the same function, on the loop's FO4 "
+              f"bench with the library's {LOAD} as the load; leakage_pw at {LEAKAGE_CORNER}; mean_ps over every edge",
+              ",".join(BESIDE_COLUMNS)]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        handle.write("\n".join(header) + "\n")
+        writer = csv.DictWriter(handle, BESIDE_COLUMNS, lineterminator="\n")
+        writer.writerows(rows)
+    return path
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python3 -m bowl.tune")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", required=True)
     parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--beside", metavar="REVISION", help="set the library's cells beside their sizes at REVISION "
+                        "and the kit's cells, rather than tune")
     options = parser.parse_args(argv)
     command = "python3 -m bowl.tune " + shlex.join(argv)
     revision = figures.commit(options.out)
+    if options.beside:
+        rows = beside(options.cells, options.beside, options.workers)
+        print(f"wrote {write_beside(options.out, command, rows, revision=revision)}")
+        return 0
     for path in options.cells:
         made = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         cell, rows, best, limits, outcomes = tune(path, options.out, options.workers)

@@ -15,13 +15,13 @@ KIT = "sky130_fd_sc_hd__mux2i_1"
 LEGAL = "S ^ S_N"
 
 SIZES = {
-    "pass_wn": 0.36,
-    "pass_wp": 0.42,
-    "pass_l": 0.15,
+    "pass_wn": 0.48,
+    "pass_wp": 0.48,
+    "pass_l": 0.45,
     "pass_fingers_n": 1,
     "pass_fingers_p": 1,
     "inv_wn": 0.42,
-    "inv_wp": 0.63,
+    "inv_wp": 0.78,
     "inv_l": 0.15,
     "inv_p": "pfet_01v8_hvt",
     "inv_fingers": 1,
@@ -38,7 +38,7 @@ invp    {inv_p}        Y      m     VPWR    {inv_wp}   {inv_l}   {inv_fingers}
 """
 
 # the device order is left to the generator
-SITES = 7
+SITES = 8
 
 # The tuning loop walks this grid in order, the last size fastest, and stops after CANDIDATES points. The pass
 # devices are 0.48 um wide so that every pass L of the grid lies inside the hvt pfet's models at ss.

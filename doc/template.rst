@@ -155,13 +155,13 @@ these landings.
 Pin  x       Track y
 ===  ======  =========
 A0   1.610   0.51
-A1   2.990   0.51
-S    2.530   0.85
-S_N  1.610   1.19
+A1   3.450   0.51
+S    2.530   1.19
+S_N  1.150   1.19
 Y    0.230   0.51
 ===  ======  =========
 
-These are the li1 labels of bowl_ptm_1 as drawn at seven sites, and
+These are the li1 labels of bowl_ptm_1 as drawn at eight sites, and
 tests/test_template.py checks this table against the drawing. Each pin's
 li1.pin shape is one 0.17 square under its label, as in sky130_fd_sc_hd,
 and not the whole wire, since Magic reads li1.pin as li1 and would hide a
@@ -320,15 +320,17 @@ the kit's KLayout colours (sky130A.lyp, every layer shown) into
 build/doc/bowl_ptm_1.png, 1600 px wide. What follows describes the image
 made by ``make picture`` on 2026-12-20.
 
-The cell is seven sites (3.22) wide. The blue met1 rails, labelled VPWR and
-VGND, run along the top and bottom edges with seven mcons each at the site
-centres. The magenta box is the cell outline. The thin green n-well outline
-starts at 1.13 and stands out past both sides and the top, the white hvtp
-dither fills the same upper part inside the cell, and a thin red line at
-0.915 marks the top of nsdm. The green n diffusions lie along the bottom
-(the taller 0.42 inverter strip on the left, the 0.36 pass strip on the
-right) and the p diffusions mirror them along the top. Three red poly
-columns cross the rows: the inverter's on the left, continuous with a single
-gate contact, and the two select columns of the pass strip, each split into
-an n part and a p part with their contacts in the channel. li1 and met1
-(dark blue) carry the signals through the channel.
+The cell is eight sites (3.68) wide, at the sizes that the tuning loop
+chose (doc/tune.rst). The blue met1 rails, labelled VPWR and VGND, run along
+the top and bottom edges with eight mcons each at the site centres. The
+magenta box is the cell outline. The thin green n-well outline starts at
+1.13 and stands out past both sides and the top, the white hvtp dither
+fills the same upper part inside the cell, and a thin red line at 0.915
+marks the top of nsdm. The green n diffusions lie along the bottom (the
+0.42 inverter strip on the left, the 0.48 pass strip on the right) and the
+p diffusions mirror them along the top, where the inverter's pfet is 0.78
+tall. Three red poly columns cross the rows: the inverter's narrow one on
+the left, continuous with a single gate contact, and the two wide select
+columns of the pass strip (L 0.45), each split into an n part and a p part
+with their contacts in the channel. li1 and met1 (dark blue) carry the
+signals through the channel.

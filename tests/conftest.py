@@ -29,9 +29,10 @@ def draw(name, folder):
     return SimpleNamespace(cell=cell, layout=drawing, gds=gds, lef=abstract)
 
 
-# The study's plain deck, run from the repository root once the library's netlists are extracted
+# The study's plain deck, run from the repository root on the study's base point, which is drawn and extracted
+# first, because the library's bowl_ptm_1 no longer has the base's sizes
 STUDY_DECKS = {"base": "benches/study_base.sp"}
-STUDY_NETLIST = "build/extracted/bowl_ptm_1.spice"
+STUDY_NETLIST = "build/study/bowl_ptm_1_base/extracted/bowl_ptm_1_base.spice"
 
 
 # The real cells take up to half a minute each to route and the study's deck a third, so both start
@@ -43,9 +44,10 @@ def started(request, tmp_path_factory):
     pool = ProcessPoolExecutor(len(DRAWN))
     drawings = {name: pool.submit(draw, name, folder) for name in DRAWN} if "library" in wanted else {}
     decks = {}
-    if "logs" in wanted and (ROOT / STUDY_NETLIST).is_file():
-        decks = {name: subprocess.Popen(["ngspice", "-b", deck], cwd=ROOT, stdout=subprocess.PIPE,
-                                        stderr=subprocess.PIPE, text=True)
+    if "logs" in wanted:
+        (ROOT / STUDY_NETLIST).unlink(missing_ok=True)
+        decks = {name: subprocess.Popen(f"{sys.executable} -m bowl.study --base && ngspice -b {deck}", shell=True,
+                                        cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
                  for name, deck in STUDY_DECKS.items()}
     yield SimpleNamespace(drawings=drawings, decks=decks)
     for process in decks.values():

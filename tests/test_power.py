@@ -310,7 +310,7 @@ def test_measurement_names_of_one_copy():
         printed(log.splitlines()[1], "e_rise1")
 
 
-@pytest.mark.parametrize("case, load, slew", [(XOR, 0.01874785, 0.6 * 0.0885548), (AND, 0.00340849, 0.6 * 0.0885548)],
+@pytest.mark.parametrize("case, load, slew", [(XOR, 0.02811992, 0.6 * 0.0885548), (AND, 0.00340849, 0.6 * 0.0885548)],
                          ids=lambda value: getattr(value, "cell", None))
 def test_deck_load_and_slew_are_read(case, load, slew):
     text = (CASES / case.deck).read_text()

@@ -92,8 +92,6 @@ def close(ours, theirs, share):
 # the deck, started by conftest when the tests start
 @pytest.fixture(scope="module")
 def logs(started):
-    if not (ROOT / NETLIST).is_file():
-        pytest.fail(f"no {NETLIST}; `make liberty` builds it")
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set, so the decks can't find the kit's models")
     if not shutil.which("ngspice"):
@@ -104,6 +102,7 @@ def logs(started):
     for name, process in started.decks.items():
         stdout, stderr = process.communicate()
         assert process.returncode == 0, f"{DECKS[name]}:\n{stdout[-2000:]}{stderr[-2000:]}"
+        assert (ROOT / NETLIST).is_file(), f"no {NETLIST}"
         done[name] = stdout + stderr
     return done
 
@@ -218,12 +217,12 @@ def test_failed_measurement_fails():
         printed("s_fall_a0lo = failed\n", "s_fall_a0lo")
 
 
-# the deck's copy of the schematic is the committed one
-def test_deck_schematic_is_the_committed_one():
+# the deck's copy of the schematic is the base point's, as the study writes it
+def test_deck_schematic_is_the_base_point_s(logs):
     deck = (ROOT / DECKS["base"]).read_text()
     body = re.search(r"^\.subckt bowl_ptm_1_schematic (.*?)$(.*?)^\.ends", deck, re.M | re.S)
-    committed = re.search(r"^\.subckt bowl_ptm_1 (.*?)$(.*?)^\.ends", (ROOT / "cells/bowl_ptm_1.spice").read_text(),
-                          re.M | re.S)
+    schematic = ROOT / NETLIST.replace("/extracted/", "/")
+    committed = re.search(r"^\.subckt bowl_ptm_1_base (.*?)$(.*?)^\.ends", schematic.read_text(), re.M | re.S)
     assert body and committed
     assert body[1].split() == committed[1].split()
     assert body[2].split() == committed[2].split()

@@ -27,9 +27,9 @@ module bowl_ptm_1 (
 `endif
     assign Y = ~(S ? A1 : A0);
     specify
-        (A0 => Y) = (0.1616, 0.1376);
-        (A1 => Y) = (0.1619, 0.1387);
-        (S => Y) = (0.1546, 0.1669);
+        (A0 => Y) = (0.1833, 0.2080);
+        (A1 => Y) = (0.1825, 0.2062);
+        (S => Y) = (0.1886, 0.2476);
     endspecify
 endmodule
 `default_nettype wire

@@ -4,13 +4,13 @@
 * tt, 1.80 V, 25 C. A rises in a straight ramp of 88.5548 ps from rail to rail (53.1329 ps from 20 % to
 * 80 %, the kit's third slew index) from 0.2 ns and falls the same way from 4.2 ns, while A_N moves the
 * other way. B and B_N are held, B = 0 in copy 1 and B = 1 in copy 2.
-* Each output drives an ideal 18.74785 fF, four times the capacitance of A0 of bowl_ptm_1 in
-* lib/bowl__tt_025C_1v80.lib (0.0046869624 pF), as Liberty's tables are characterised with ideal loads.
+* Each output drives an ideal 28.11992 fF, four times the capacitance of A0 of bowl_ptm_1 in
+* lib/bowl__tt_025C_1v80.lib (0.0070299811 pF), as Liberty's tables are characterised with ideal loads.
 
 .include models.spice
 .include bowl_xor2dr_1.spice
 .temp 25
-.param load=18.74785f
+.param load=28.11992f
 
 * held levels
 vhigh high 0 1.8

@@ -34,6 +34,14 @@ every size of four sweeps, signs off each variant for drc and lvs, extracts it a
 tt and ss, writing `doc/study.csv` and one plot per option into `build/doc`. It needs `matplotlib`
 from PyPI as well. The runs in `doc/study.rst` took 13 minutes on six cores and 19 minutes on three.
 
+`make tune` runs the tuning loop of `doc/tune.rst` outside CI. Each logic cell's description gives
+a grid of sizes (`GRID`) and the count of its points that the loop tries (`CANDIDATES`). Every
+candidate is redrawn in `build/tune`, signed off for drc and lvs, extracted and simulated at tt and
+ss on the FO4 bench, and the loop ranks them and writes every candidate to `doc/tune.csv`. The chosen
+sizes then go into the description by hand, followed by `make views`. bowl_ptm_1 is the FO4 load of
+every cell, so it is tuned first (`make tune TUNE=bowl_ptm_1`), and the loop refuses to tune the
+others until the library's bowl_ptm_1 has the sizes that it chose.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command. `make check` ends with
@@ -61,11 +69,11 @@ the Liberty views in `doc/characterisation.rst`, and the design review of the pl
 
 | Path | Contents |
 |---|---|
-| bowl/ | the generator: tech, template, devices, placement, router, layout, LEF, schematic, Verilog, characterisation, figures, the fine-tuning study |
+| bowl/ | the generator: tech, template, devices, placement, router, layout, LEF, schematic, Verilog, characterisation, figures, the fine-tuning study and the tuning loop |
 | cells/ | cell descriptions and the schematics generated from them |
 | lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
 | benches/ | ngspice benches |
 | flow/ | the OpenROAD platform of our cells and the routed block |
 | signoff/ | bowl.toml, the locked bowl.limits.toml and the open items |
 | tests/ | unit tests, with tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere and tests/faults/ for planted faults |
-| doc/ | template, characterisation, cell figures, the fine-tuning study and design review |
+| doc/ | template, characterisation, cell figures, the fine-tuning study, the tuning loop and design review |
