@@ -22,7 +22,7 @@ define stage
 	[ "$$verdict" = ok ]
 endef
 
-.PHONY: library drawing liberty views check test signoff figures picture study tune clean
+.PHONY: library drawing liberty views check test signoff figures picture study tune tune-beside clean
 
 library: drawing liberty
 
@@ -81,6 +81,13 @@ TUNE ?= bowl_ptm_1 bowl_xor2dr_1 bowl_and2dr_1
 tune: drawing
 	signoff extract signoff/bowl.toml bowl_ptm_1
 	$(PYTHON) -m bowl.tune --out doc/tune.csv $(TUNE:%=cells/%.py)
+
+# doc/tune_beside.csv: the library's tuned cells beside their first sizes (their descriptions at FIRST) and the
+# kit's cells, on the loop's bench
+FIRST ?= 0e5d1b7
+
+tune-beside: liberty
+	$(PYTHON) -m bowl.tune --beside $(FIRST) --out doc/tune_beside.csv $(TUNE:%=cells/%.py)
 
 # the template drawing for doc/template.rst, rendered by KLayout from bowl_ptm_1's GDS
 picture: build/doc/bowl_ptm_1.png

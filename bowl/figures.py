@@ -4,6 +4,7 @@
 """
 
 import argparse
+import csv
 import datetime
 import multiprocessing
 import re
@@ -473,12 +474,18 @@ def write(path, command, slew, rows, made=None, revision=None):
              "# fo4_spread_ps: the slowest less the fastest delay over every arc, edge and legal side state; "
              "fo4_mean_ps: the mean of those delays, over every edge",
              f"# energy_fj: {ENERGY}",
-             f"# sleep_leakage_pw: {LEAKAGE}",
-             ",".join(COLUMNS)]
-    lines += [",".join(row[column] for column in COLUMNS) for row in rows]
+             f"# sleep_leakage_pw: {LEAKAGE}"]
+    return write_csv(path, lines, COLUMNS, rows)
+
+
+def write_csv(path, header, columns, rows):
+    """A table under its comment lines, each row a dict of texts."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    with path.open("w", newline="") as handle:
+        handle.write("\n".join(header + [",".join(columns)]) + "\n")
+        writer = csv.DictWriter(handle, columns, lineterminator="\n")
+        writer.writerows(rows)
     return path
 
 

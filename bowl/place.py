@@ -252,28 +252,49 @@ def extended(strip, column, turn):
     return grown
 
 
+def shaped(shapes, column):
+    """The (width, kind) of each row of a strip once the column has joined it; None where the column differs
+    from a device already in the row, because one strip row is one diffusion of one width and threshold."""
+    grown = []
+    for shape, device in zip(shapes, column):
+        if device is None:
+            grown.append(shape)
+            continue
+        own = (nm(device.w), device.kind)
+        if shape is not None and shape != own:
+            return None
+        grown.append(own)
+    return grown
+
+
 def chain(cell, columns):
     """Rows for columns in this order. Each column is turned to share diffusion with the strip before where
     it can, and a column that starts a strip or a row is turned so that the next can share with it. A column
-    that starts a strip is otherwise turned so that the nets already standing further left come first."""
+    that starts a strip is otherwise turned so that the nets already standing further left come first. A
+    column whose width or threshold differs from the strip's in a row starts a strip of its own."""
     devices = [tuple(None if name == EMPTY else cell.device(name) for name in column) for column in columns]
     turns = [[(n_flip, p_flip) for n_flip in flips(column[0]) for p_flip in flips(column[1])] for column in devices]
 
-    def leads(after, index):
-        return index < len(devices) and any(joins(after, devices[index], turn) for turn in turns[index])
+    def leads(after, shapes, index):
+        return index < len(devices) and shaped(shapes, devices[index]) is not None and \
+            any(joins(after, devices[index], turn) for turn in turns[index])
 
     def unseen(device, flip):
         return device is not None and ends(device, flip)[0] not in seen
 
-    seen, strips, last = set(), [], None
+    seen, strips, last, shapes = set(), [], None, None
     for index, column in enumerate(devices):
-        joined = [turn for turn in turns[index] if joins(last, column, turn)] if strips else []
+        grown = shaped(shapes, column) if strips else None
+        joined = [turn for turn in turns[index] if joins(last, column, turn)] if grown else []
         if joined:
-            turn = next((turn for turn in joined if leads(tails(last, column, turn), index + 1)), joined[0])
+            shapes = grown
+            turn = next((turn for turn in joined if leads(tails(last, column, turn), shapes, index + 1)), joined[0])
             strips[-1] = extended(strips[-1], column, turn)
         else:
             start = [EMPTY, EMPTY]
-            choices = [turn for turn in turns[index] if leads(tails(start, column, turn), index + 1)] or turns[index]
+            shapes = shaped([None, None], column)
+            choices = [turn for turn in turns[index] if leads(tails(start, column, turn), shapes, index + 1)] \
+                or turns[index]
             turn = min(choices, key=lambda turn: (unseen(column[0], turn[0]), unseen(column[1], turn[1]), turn))
             strips.append(started(column, turn))
             last = start

@@ -581,15 +581,8 @@ def write(path, command, slew, table, made=None, revision=None):
               f"# option d holds s_gate_ff within {CAPACITANCE_SHARE * 100:g} % of its first point's; where equal pass "
               f"widths split into no fingers that the rows and the models allow, the pass nfet is held at {D_HELD_N:g} "
               f"um, one finger as wide as the n row takes, and the pass pfet takes the rest in as few fingers as its "
-              f"row and the models allow",
-              ",".join(COLUMNS)]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        handle.write("\n".join(header) + "\n")
-        writer = csv.DictWriter(handle, COLUMNS, lineterminator="\n")
-        writer.writerows(table)
-    return path
+              f"row and the models allow"]
+    return figures.write_csv(path, header, COLUMNS, table)
 
 
 def read(path):

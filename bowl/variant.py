@@ -49,10 +49,11 @@ def by_width(problems):
                      for first, last, reason in groups)
 
 
-def draw(cell_at, first, folder):
+def draw(cell_at, first, folder, routed_most=ROUTED):
     """The cell that `cell_at(sites)` describes, drawn at `first` sites or a wider width; its GDS, schematic
     and LEF in `folder`, the sites it took and what refused the narrower widths. A miss names what refused
-    each width: the order search, or routing of the orders that it chose."""
+    each width: the order search, or routing of the orders that it chose. Routing stops after `routed_most`
+    widths have failed."""
     folder = Path(folder)
     problems, routed = [], 0
     for sites in range(first, first + WIDEST + 1):
@@ -65,7 +66,7 @@ def draw(cell_at, first, folder):
         except router.RouteError as problem:
             problems.append((sites, f"routing: {one_line(problem)}"))
             routed += 1
-            if routed == ROUTED:
+            if routed == routed_most:
                 break
             continue
         gds = layout.write_gds(drawn, folder / "gds" / f"{cell.name}.gds")

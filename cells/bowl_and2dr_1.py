@@ -48,16 +48,19 @@ yinvp   {inv_p}        X_N    my    VPWR    {inv_wp}   {inv_l}   1
 SITES = 12
 
 # The tuning loop walks this grid in order, the last size fastest, and stops after CANDIDATES points. The pass
-# devices are 0.48 um wide so that every pass L of the grid lies inside the hvt pfet's models at ss.
+# devices are 0.48 um wide so that every pass L of the grid lies inside the hvt pfet's models at ss. The B edges
+# that move the outputs wait for B or B_N to arrive through the constant branch, and are the first sizes'
+# slowest. A constant branch wider than the data branch can't share its diffusion, so it stands in a strip of
+# its own and needs more sites.
 GRID = {
     "inv_p": ["pfet_01v8_hvt", "pfet_01v8"],
-    "pass_l": [0.15, 0.30, 0.45],
-    "const_wn": [0.42, 0.55],
+    "pass_l": [0.30, 0.45],
+    "const_wn": [0.48, 0.55],
     "const_wp": [0.48, 0.78],
-    "inv_wp": [0.55, 0.78],
+    "inv_wp": [0.63],
     "inv_wn": [0.36],
     "pass_wn": [0.48],
     "pass_wp": [0.48],
 }
-CANDIDATES = 48
+CANDIDATES = 16
 BENCH = "fo4_and"

@@ -16,9 +16,9 @@ KIT = "sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__xnor2_1"
 LEGAL = "(A ^ A_N) & (B ^ B_N)"
 
 SIZES = {
-    "pass_wn": 0.36,
-    "pass_wp": 0.42,
-    "pass_l": 0.15,
+    "pass_wn": 0.48,
+    "pass_wp": 0.48,
+    "pass_l": 0.45,
     "inv_wn": 0.42,
     "inv_wp": 0.63,
     "inv_l": 0.15,

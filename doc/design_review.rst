@@ -10,7 +10,9 @@ that were filed later against the plan. Each one is decided by a stage count
 from the plan or by one short ngspice run. The third table holds the findings
 of the first review of what had landed, after the first cells, the Liberty
 views and the routed block, the fourth those of the second, after the
-fine-tuning study, and the fifth those of the third, at commit 8f31b92.
+fine-tuning study, and the fifth those of the third, at commit 8f31b92. The
+sixth holds the findings of the review of the tuning loop, its proof and the
+specification rows (*Design review of the architecture*, findings 9 to 13).
 
 Runs
 ----
@@ -670,3 +672,88 @@ was found during those repairs.
      - The tap's psdm ends at 0.855, nsd.1 below the other cells' psdm,
        which now starts at 1.235.
      - signoff's drc and abutment checks.
+
+The tuning loop, its proof and the specification rows
+-----------------------------------------------------
+
+These findings came from a review of the plan for the tuning loop, before
+it was built. The loop (bowl/tune.py) is built now. Its optimum proof
+(``make check-tune``) and the FO4 benches that signoff runs for the
+specification rows are not built yet, and stand in signoff/pending as
+tune:proof and the spec rows, so the rows below name them as open where
+they cover a finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 31
+
+   * - #
+     - Finding and its failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The loop, the proof and signoff's benches would measure different
+       circuits. The loop resizes bowl_ptm_1, which is also the FO4 load,
+       and the study loaded each variant with the untuned cell. With the
+       base under test and study a2's inverter in the loads, spread over
+       mean at tt rose from 0.47 to 0.58 on a schematic deck. The drivers
+       followed the output inverter's size, the AND's B and B_N reach
+       sources but were to be ramped, and "over their mean" had two
+       readings.
+     - high
+     - Every bowl_ptm_1 candidate is loaded by four copies of itself, and
+       the XOR and the AND are tuned afterwards against the library's
+       bowl_ptm_1, which the loop refuses unless its description holds the
+       sizes that doc/tune.csv chose. Each row of doc/tune.csv names its
+       load netlist. Every data pin, any input on a source or drain, is
+       driven by a fixed 0.42/0.63 um inverter (nfet_01v8,
+       pfet_01v8_hvt) with 2 fF on its net. The mean is over every edge.
+     - tests/test_tune.py: three edges of 100, 200 and 600 ps give a mean
+       of 300 ps (the midpoint would be 350), a later cell with no tuned
+       load or with a description that differs from the chosen load is
+       refused. The bench's second simulation against doc/tune.csv and
+       ``make check-tune`` are not built yet (tune:proof).
+   * - 10
+     - With every candidate out of bounds, leakage would stop counting.
+       The AND's smallest routed size is 12 sites (13.14 um2) against its
+       10.01 um2 goal, and a rank on spread alone would take an svt
+       pull-up that leaks about thirty times the row.
+     - high
+     - The rank counts the bounds missed first, then whether the leakage
+       row is missed, then the spread.
+     - tests/cases/tune_all_over_area.csv in tests/test_tune.py, where the
+       faster svt candidate loses to the hvt one. Every AND candidate of
+       doc/tune.csv misses the area goal, and the svt candidates rank
+       below every hvt one.
+   * - 11
+     - The proof's ranking test could either not fail or fail on noise,
+       because neighbours 0.98 % apart may swap within the proof's 2 %
+       agreement, and exact ties never occur.
+     - high
+     - Candidates within 2 % of the best greatest spread over mean in
+       their tier are tied, and the tie goes to the lower leakage, then
+       the smaller area, then grid order.
+     - tests/test_tune.py on tests/cases/tune_tie_1_9.csv and
+       tune_tie_2_1.csv, each in both row orders. The proof's side (a
+       re-simulated candidate ahead by 1.9 % and by 2.1 %) is not built
+       yet (tune:proof).
+   * - 12
+     - A neighbour that cannot be drawn would fail the proof on every
+       landing. Inverter nfets from 0.56 to 0.71 um fit neither one finger
+       nor two, and a pass L over 0.18 um is refused at W 0.36 um.
+     - medium
+     - The loop keeps every candidate that fails in doc/tune.csv with its
+       stage, status and message, and never ranks it. The proof is to
+       compare such a neighbour with its row.
+     - tests/cases/tune_failed_better.csv in tests/test_tune.py: a
+       failed candidate with better figures is never ranked. The proof's
+       test is not built yet (tune:proof).
+   * - 13
+     - The optimum proof could not fit its 5-minute bound.
+     - high
+     - The proof's bound is 15 minutes and signoff's comes down from 30
+       to 15.
+     - Not built yet (tune:proof). ``make tune`` runs outside CI, and
+       doc/tune.rst gives its measured time.
+

@@ -256,3 +256,25 @@ def test_of_a_tied_mirror_the_first_permutation_leads():
     chosen = place.orders(cell)
     assert chosen[0] == PTM_LEFT
     assert PTM_RIGHT in chosen
+
+
+# a device of another width or threshold than the strip's own starts a strip of its own
+@pytest.mark.parametrize("name, width, kind", [("pass1n", 0.48, "nfet_01v8"), ("pass1p", 0.48, "pfet_01v8_hvt"),
+                                               ("pass1p", 0.42, "pfet_01v8")])
+def test_unequal_device_starts_a_strip(cases, name, width, kind):
+    cell = describe.load(cases / "open_mux.py")
+    cell.devices = [replace(device, w=width, kind=kind) if device.name == name else device for device in cell.devices]
+    columns = [("invn", "invp"), ("pass0n", "pass0p"), ("pass1n", "pass1p")]
+    assert place.chain(cell, columns) == rows("""
+n: Y invn VGND | m pass0n A0 | m pass1n A1
+p: Y invp VPWR | m pass0p A0 | m pass1p A1
+""")
+
+
+def test_equal_devices_share_their_strip(cases):
+    cell = describe.load(cases / "open_mux.py")
+    columns = [("invn", "invp"), ("pass0n", "pass0p"), ("pass1n", "pass1p")]
+    assert place.chain(cell, columns) == rows("""
+n: Y invn VGND | A0 pass0n m pass1n A1
+p: Y invp VPWR | A0 pass0p m pass1p A1
+""")
