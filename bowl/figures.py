@@ -478,6 +478,27 @@ def write(path, command, slew, rows, made=None, revision=None):
     return write_csv(path, lines, COLUMNS, rows)
 
 
+def read_csv(path, columns, what, make, error):
+    """The rows of a table that write_csv wrote, as dicts of texts, and its comment lines. `what` names the
+    table, `make` the target that writes it, and `error` is the exception that a missing or garbled table
+    raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no {what} at {path}; `make {make}` writes it")
+    text = path.read_text().splitlines()
+    lines = [line for line in text if line and not line.startswith("#")]
+    if not lines:
+        raise error(f"{path} holds no header")
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != columns:
+        missing = [column for column in columns if column not in reader.fieldnames]
+        unknown = [column for column in reader.fieldnames if column not in columns]
+        raise error(f"{path}: the columns are not the {what}'s; missing {', '.join(missing) or 'none'}, unknown "
+                    f"{', '.join(unknown) or 'none'}{'' if missing or unknown else ', out of order'}; "
+                    f"`make {make}` writes the table anew")
+    return list(reader), [line for line in text if line.startswith("#")]
+
+
 def write_csv(path, header, columns, rows):
     """A table under its comment lines, each row a dict of texts."""
     path = Path(path)

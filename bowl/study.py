@@ -5,7 +5,6 @@
 """
 
 import argparse
-import csv
 import datetime
 import itertools
 import math
@@ -587,21 +586,9 @@ def write(path, command, slew, table, made=None, revision=None):
 
 def read(path):
     """doc/study.csv's rows, each checked for its columns, status, numbers and counts."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"no study table at {path}; `make study` writes it")
-    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    if not lines:
-        raise StudyError(f"{path} holds no header")
-    reader = csv.DictReader(lines)
-    if reader.fieldnames != COLUMNS:
-        missing = [column for column in COLUMNS if column not in reader.fieldnames]
-        unknown = [column for column in reader.fieldnames if column not in COLUMNS]
-        raise StudyError(f"{path}: the columns are not the study's; missing {', '.join(missing) or 'none'}, unknown "
-                         f"{', '.join(unknown) or 'none'}{'' if missing or unknown else ', out of order'}; "
-                         "`make study` writes the table anew")
+    rows, _ = figures.read_csv(path, COLUMNS, "study table", "study", StudyError)
     table = []
-    for number, row in enumerate(reader, 2):
+    for number, row in enumerate(rows, 2):
         if None in row or any(value is None for value in row.values()):
             raise StudyError(f"{path}: row {number} does not have {len(COLUMNS)} fields")
         if row["corner"] not in CORNERS:

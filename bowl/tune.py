@@ -6,7 +6,6 @@ its FO4 bench.
 """
 
 import argparse
-import csv
 import datetime
 import itertools
 import math
@@ -42,11 +41,12 @@ STAGES = ("draw", "signoff", "extract", "simulate")
 STATUSES = ("ok", "size", "no order", "no route", "drc", "lvs", "error")
 COLUMNS = ["cell", "candidate", "variant", "sizes", "load", "stage", "status", "sites", "area_um2"]
 for _corner in CORNERS:
-    COLUMNS += [f"{_corner}_{name}" for name in ("fastest_ps", "fastest_edge", "slowest_ps", "slowest_edge", "mean_ps",
-                                                 "spread_over_mean")]
+    COLUMNS += [f"{_corner}_{name}" for name in ("fastest_ps", "fastest_edge", "slowest_ps", "slowest_edge", "spread_ps",
+                                                 "mean_ps", "spread_over_mean")]
 COLUMNS += ["leakage_pw", "misses", "rank", "message"]
 MEASURED = ["area_um2", "leakage_pw"] + [f"{corner}_{name}" for corner in CORNERS
-                                         for name in ("fastest_ps", "slowest_ps", "mean_ps", "spread_over_mean")]
+                                         for name in ("fastest_ps", "slowest_ps", "spread_ps", "mean_ps",
+                                                      "spread_over_mean")]
 
 # the written figures are rounded, ps to 0.1 and the ratio to 1e-4, so a ratio is checked against its delays
 # to within the rounding of both
@@ -183,9 +183,12 @@ class Outcome:
 
 
 def named(path, candidate, sites):
+    """The candidate as a cell. Its order is always searched, as in the runs of doc/tune.csv, even where the
+    description now gives the order that the search chose for the committed sizes."""
     cell = describe.load(path, dict(candidate.sizes) or None)
     cell.name = candidate.name
     cell.sites = sites
+    cell.rows, cell.pitch = {}, {}
     return cell
 
 
@@ -231,6 +234,11 @@ def run_candidate(job):
     return outcome
 
 
+def spread_text(fastest_ps, slowest_ps):
+    """The FO4 spread as the table gives it: the written slowest delay less the written fastest."""
+    return f"{float(slowest_ps) - float(fastest_ps):.1f}"
+
+
 def row(outcome):
     candidate = outcome.candidate
     found = {"cell": candidate.cell, "candidate": str(candidate.index), "variant": candidate.name,
@@ -243,10 +251,10 @@ def row(outcome):
         found["leakage_pw"] = f"{outcome.leakage * 1e12:.3f}"
     for corner, measured in outcome.corners.items():
         fastest, slowest, mean = measured["fastest"], measured["slowest"], measured["mean"]
-        found |= {f"{corner}_fastest_ps": f"{fastest.delay * 1e12:.1f}",
-                  f"{corner}_fastest_edge": figures.edge_text(fastest),
-                  f"{corner}_slowest_ps": f"{slowest.delay * 1e12:.1f}",
-                  f"{corner}_slowest_edge": figures.edge_text(slowest),
+        fastest_ps, slowest_ps = f"{fastest.delay * 1e12:.1f}", f"{slowest.delay * 1e12:.1f}"
+        found |= {f"{corner}_fastest_ps": fastest_ps, f"{corner}_fastest_edge": figures.edge_text(fastest),
+                  f"{corner}_slowest_ps": slowest_ps, f"{corner}_slowest_edge": figures.edge_text(slowest),
+                  f"{corner}_spread_ps": spread_text(fastest_ps, slowest_ps),
                   f"{corner}_mean_ps": f"{mean * 1e12:.1f}",
                   f"{corner}_spread_over_mean": f"{(slowest.delay - fastest.delay) / mean:.4f}"}
     return {column: found.get(column, "") for column in COLUMNS}
@@ -318,6 +326,9 @@ def read_rows(rows, path, first=2):
             if not 0 < fastest <= mean <= slowest:
                 raise TuneError(f"{path}: line {line}: at {corner} the delays are not fastest <= mean <= slowest "
                                 f"({fastest:g}, {mean:g}, {slowest:g} ps)")
+            if abs(row[f"{corner}_spread_ps"] - (slowest - fastest)) > 0.05 + 1e-9:
+                raise TuneError(f"{path}: line {line}: {corner}_spread_ps {row[f'{corner}_spread_ps']:g} is not "
+                                f"slowest_ps less fastest_ps ({slowest - fastest:.1f})")
             ratio = (slowest - fastest) / mean
             if abs(ratio - row[f"{corner}_spread_over_mean"]) > RATIO_ROUNDING:
                 raise TuneError(f"{path}: line {line}: {corner}_spread_over_mean {row[f'{corner}_spread_over_mean']:g} "
@@ -331,21 +342,9 @@ RUN = re.compile(r"# run of (\S+): (.*)$")
 
 def read(path):
     """doc/tune.csv's rows, typed and checked, and each cell's run line."""
-    path = Path(path)
-    if not path.is_file():
-        raise TuneError(f"no tuning table at {path}; `make tune` writes it")
-    text = path.read_text().splitlines()
-    runs = {match[1]: match[2] for match in (RUN.match(line) for line in text) if match}
-    lines = [line for line in text if line and not line.startswith("#")]
-    if not lines:
-        raise TuneError(f"{path} holds no header")
-    reader = csv.DictReader(lines)
-    if reader.fieldnames != COLUMNS:
-        missing = [column for column in COLUMNS if column not in reader.fieldnames]
-        unknown = [column for column in reader.fieldnames if column not in COLUMNS]
-        raise TuneError(f"{path}: the columns are not the loop's; missing {', '.join(missing) or 'none'}, unknown "
-                        f"{', '.join(unknown) or 'none'}{'' if missing or unknown else ', out of order'}")
-    rows = read_rows(list(reader), path)
+    texts, comments = figures.read_csv(path, COLUMNS, "tuning table", "tune", TuneError)
+    runs = {match[1]: match[2] for match in (RUN.match(line) for line in comments) if match}
+    rows = read_rows(texts, path)
     if not rows:
         raise TuneError(f"{path} holds no candidate")
     return rows, runs
@@ -364,7 +363,8 @@ def write(path, cells, made=None):
     kept, runs = ([], {})
     if path.is_file():
         _, runs = read(path)
-        kept = [row for row in read_text_rows(path) if row["cell"] not in cells]
+        texts, _ = figures.read_csv(path, COLUMNS, "tuning table", "tune", TuneError)
+        kept = [row for row in texts if row["cell"] not in cells]
     for cell, (run, _) in cells.items():
         runs[cell] = run
     rows = kept + [row for _, new in cells.values() for row in new]
@@ -375,17 +375,12 @@ def write(path, cells, made=None):
               f"signoff, on the FO4 bench of doc/cells.csv at tt ({spice.CORNERS['tt'].vdd:.2f} V, "
               f"{spice.CORNERS['tt'].temp} C) and ss ({spice.CORNERS['ss'].vdd:.2f} V, {spice.CORNERS['ss'].temp} C); "
               f"load: the netlist whose {LOAD} is the FO4 load; leakage_pw at {LEAKAGE_CORNER}",
-              "# mean_ps: the mean delay over every edge; spread_over_mean: slowest less fastest over that mean; "
-              "area_um2: sites times the site",
+              "# spread_ps: slowest_ps less fastest_ps; mean_ps: the mean delay over every edge; spread_over_mean: "
+              "slowest less fastest over that mean, from the delays before rounding; area_um2: sites times the site",
               f"# misses: the bounds that a candidate misses (the leakage row, the area goal); rank: the loop's order, "
               f"1 chosen, candidates within {TIE * 100:g} % of the best greatest spread over mean in their tier tied"]
     header += [f"# run of {cell}: {runs[cell]}" for cell in order if cell in runs]
     return figures.write_csv(path, header, COLUMNS, rows)
-
-
-def read_text_rows(path):
-    lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
-    return list(csv.DictReader(lines))
 
 
 # the run
@@ -436,7 +431,8 @@ def report(cell, best, limits):
 
 
 # the chosen cells beside their first sizes and the kit's cells
-BESIDE_COLUMNS = ["tuned", "cell", "what", "netlist", "corner", "fastest_ps", "slowest_ps", "mean_ps", "spread_over_mean",
+BESIDE_COLUMNS = ["tuned", "cell", "what", "netlist", "corner", "fastest_ps", "slowest_ps", "spread_ps", "mean_ps",
+                  "spread_over_mean",
                   "leakage_pw", "area_um2", "message"]
 
 
@@ -458,8 +454,10 @@ def bench_rows(bench, slew, folder, tuned, what):
         result = figures.run_bench((bench, slew, folder / corner, spice.CORNERS[corner], leaks))
         measured = figures_at(result.edges)
         fastest, slowest, mean = measured["fastest"].delay, measured["slowest"].delay, measured["mean"]
+        fastest_ps, slowest_ps = f"{fastest * 1e12:.1f}", f"{slowest * 1e12:.1f}"
         found.append({"tuned": tuned, "cell": bench.cell.name, "what": what, "netlist": Path(bench.netlist).as_posix(),
-                      "corner": corner, "fastest_ps": f"{fastest * 1e12:.1f}", "slowest_ps": f"{slowest * 1e12:.1f}",
+                      "corner": corner, "fastest_ps": fastest_ps, "slowest_ps": slowest_ps,
+                      "spread_ps": spread_text(fastest_ps, slowest_ps),
                       "mean_ps": f"{mean * 1e12:.1f}", "spread_over_mean": f"{(slowest - fastest) / mean:.4f}",
                       "leakage_pw": f"{sum(result.leakage) / len(result.leakage) * 1e12:.3f}" if leaks else "",
                       "area_um2": f"{bench.area:.4f}", "message": ""})
@@ -510,8 +508,8 @@ def beside(paths, revision, requested=None):
         for corner in CORNERS:
             found.append({"tuned": first["cell"], "cell": first["variant"], "what": f"first sizes at {revision}",
                           "netlist": f"build/tune/{first['variant']}/extracted/{first['variant']}.spice", "corner": corner,
-                          **{name: first[f"{corner}_{name}"] for name in ("fastest_ps", "slowest_ps", "mean_ps",
-                                                                           "spread_over_mean")},
+                          **{name: first[f"{corner}_{name}"] for name in ("fastest_ps", "slowest_ps", "spread_ps",
+                                                                           "mean_ps", "spread_over_mean")},
                           "leakage_pw": first["leakage_pw"] if corner == LEAKAGE_CORNER else "",
                           "area_um2": first["area_um2"], "message": first["sizes"]})
     return found

@@ -16,12 +16,12 @@ KIT = "sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__nand2_1"
 LEGAL = "(A ^ A_N) & (B ^ B_N)"
 
 SIZES = {
-    "pass_wn": 0.36,
-    "pass_wp": 0.42,
-    "pass_l": 0.15,
-    "const_wn": 0.36,
-    "const_wp": 0.42,
-    "inv_wn": 0.42,
+    "pass_wn": 0.48,
+    "pass_wp": 0.48,
+    "pass_l": 0.45,
+    "const_wn": 0.55,
+    "const_wp": 0.78,
+    "inv_wn": 0.36,
     "inv_wp": 0.63,
     "inv_l": 0.15,
     "inv_p": "pfet_01v8_hvt",
@@ -44,8 +44,14 @@ yinvn   nfet_01v8      X_N    my    VGND    {inv_wn}   {inv_l}   1
 yinvp   {inv_p}        X_N    my    VPWR    {inv_wp}   {inv_l}   1
 """
 
-# the device order is left to the generator
-SITES = 12
+# The order that bowl.place chose at these sizes. It is given here because the search tries several orders
+# that fail to route before this one, 88 s on one core against the drawing stage's 60 s on two.
+ROWS = """
+n: X_N yinvn VGND xinvn X | mx x0n B_N | mx x1n A_N | my y0n B | my y1n A
+p: X_N yinvp VPWR xinvp X | mx x1p A_N | mx x0p B_N | my y1p A | my y0p B
+"""
+
+SITES = 15
 
 # The tuning loop walks this grid in order, the last size fastest, and stops after CANDIDATES points. The pass
 # devices are 0.48 um wide so that every pass L of the grid lies inside the hvt pfet's models at ss. The B edges

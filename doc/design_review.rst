@@ -724,8 +724,9 @@ they cover a finding.
        row is missed, then the spread.
      - tests/cases/tune_all_over_area.csv in tests/test_tune.py, where the
        faster svt candidate loses to the hvt one. Every AND candidate of
-       doc/tune.csv misses the area goal, and the svt candidates rank
-       below every hvt one.
+       doc/tune.csv misses the area goal, and the loop chose an hvt one
+       that meets the leakage row (5.03 pW) over svt candidates that leak
+       187 to 190 pW.
    * - 11
      - The proof's ranking test could either not fail or fail on noise,
        because neighbours 0.98 % apart may swap within the proof's 2 %

@@ -198,8 +198,8 @@ widen a strip's contact-to-gate distance with PITCH.
 nfets go down to W = 0.36. Inside areaid.standardc, Magic extracts an nfet
 narrower than 0.42 as sky130_fd_pr__special_nfet_01v8 (and a narrow
 pfet_01v8_hvt as sky130_fd_pr__special_pfet_01v8_hvt), so the schematic
-generator writes those names, as for the 0.36 pass nfets in
-cells/bowl_ptm_1.spice. The kit models these devices only for L from 0.15
+generator writes those names, as for the 0.36 pass nfet in
+cells/bowl_dly_1.spice. The kit models these devices only for L from 0.15
 to 0.18, and check_size in bowl/tech.py refuses a narrow device outside
 that range.
 
@@ -208,7 +208,10 @@ Device order and width
 
 A description either gives the order of its devices in ROWS, as
 bowl_dly_1 does, or leaves it to bowl/place.py and gives only its width in
-SITES. Each finger of the row with fewer fingers is stood over a finger of
+SITES. bowl_and2dr_1 gives the order that the search chose for its tuned
+sizes, because the search routes several orders that fail before it
+(88 s on one core at commit 0b606e7), and the tuning loop still searches
+afresh for each candidate. Each finger of the row with fewer fingers is stood over a finger of
 the other row that shares its gate, which makes one continuous poly column
 with a single contact in the channel, or that shares both its diffusion
 nets, which makes a transmission gate whose column is split into two gate
@@ -288,7 +291,9 @@ bowl_and2dr_1  12      the first order routes in round 78                       
 bowl_and2dr_1  13      an order routes
 =============  ======  ===========================================================  =====
 
-The XOR at 14 sites (15.33 um2) is smaller than sky130_fd_sc_hd__xor2_1
+The tuning loop has since redrawn the three logic cells at the sizes that
+it chose, and doc/tune.rst gives their widths. At their first sizes, the
+XOR at 14 sites (15.33 um2) is smaller than sky130_fd_sc_hd__xor2_1
 with xnor2_1 (17.52 um2, 16 of our sites), and the AND at 12 sites (13.14
 um2) is larger than and2_1 with nand2_1 (10.01 um2, 9.1 sites). bowl_ptm_1
 was drawn at eight sites, with its order given and 0.46 steps in the pass

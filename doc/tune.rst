@@ -7,8 +7,8 @@ delays over their mean at tt and ss, its sleep leakage and its area. A cell
 description declares the sizes that the loop may move and a fixed grid of
 values for each. The loop redraws the cell at every point of the grid,
 signs each one off, extracts it, simulates it, and ranks the points. The
-chosen sizes are then written into the description by hand and the views
-rebuilt, so the library holds exactly the cell that the loop measured.
+chosen sizes are then committed in the description and the views rebuilt,
+so the library holds exactly the cell that the loop measured.
 
 How a candidate is made
 -----------------------
@@ -102,4 +102,134 @@ must catch.
 Results
 -------
 
-RESULTS
+bowl_ptm_1 was tuned first, by ``make tune TUNE=bowl_ptm_1`` at commit
+0e5d1b7, and bowl_xor2dr_1 by ``make tune TUNE="bowl_xor2dr_1
+bowl_and2dr_1"`` at commit ea10a1e once the chosen bowl_ptm_1 was in the
+library. That run tuned the XOR and then stopped on the AND, whose every
+candidate had failed in the order search (see below). The AND was tuned
+by ``make tune TUNE=bowl_and2dr_1`` at commit 0b606e7, whose work tree
+differed only in this page. Each run's line in doc/tune.csv names it. On eight cores the 48 candidates of bowl_ptm_1
+took 10.5 minutes and the 48 of bowl_xor2dr_1 34 minutes, most of it in
+routing the widths that failed. The 16 candidates of bowl_and2dr_1 took 18 minutes.
+
+Every figure in the tables below comes from ``make tune-beside`` at commit
+BESIDECOMMIT, which measured each library cell as drawn, its first sizes
+(its description at commit 0e5d1b7, redrawn) and the kit's cells of the
+same function on the loop's bench, with the library's tuned bowl_ptm_1 as
+the load, into doc/tune_beside.csv. The library cells give the figures of
+their chosen rows in doc/tune.csv.
+
+In each table the spread and the mean delay are in ps, the ratio is the
+spread over the mean, the leakage is in pW at tt and the area in um2. The
+first sizes of the XOR and the AND are loaded here by the tuned
+bowl_ptm_1, so their figures differ from those of doc/cells.csv at commit
+a30f61d, which loaded them with the first bowl_ptm_1.
+
+Against the kit, the Bowl cells trade mean delay for spread. The kit's
+static CMOS cells have a spread over mean of 0.33 to 1.43, and bowl_ptm_1
+and bowl_xor2dr_1 0.28 or less at both corners, while their mean delays
+at tt are 14 % longer than mux2i_1's and 16 to 44 % longer than xor2_1's
+and xnor2_1's. All three Bowl cells
+meet their leakage rows, and bowl_ptm_1 and bowl_xor2dr_1 their area goals.
+
+bowl_ptm_1
+~~~~~~~~~~
+
+=============  =========  =======  ========  =========  =======  ========  =======  ======
+Cell           Spread tt  Mean tt  Ratio tt  Spread ss  Mean ss  Ratio ss  Leakage    Area
+=============  =========  =======  ========  =========  =======  ========  =======  ======
+first sizes         91.2    230.1     0.397       59.5    372.8     0.160     5.41    7.66
+chosen              45.9    336.9     0.136       62.4    551.2     0.113     2.83    8.76
+mux2i_1            399.7    295.8     1.351      563.0    433.8     1.298     3.66   10.01
+=============  =========  =======  ========  =========  =======  ========  =======  ======
+
+The loop chose bowl_ptm_1_t24: an hvt pull-up, pass L 0.45 um and an
+inverter of 0.42/0.78 um, at eight sites. It meets both bounds, and its
+spread over mean of 0.136 at tt and 0.113 at ss is well inside the
+specification's 0.25.
+
+The pull-up's threshold decided the leakage. Every candidate with a
+pfet_01v8 pull-up leaks 55 to 167 pW, fifteen to forty-six times the
+leakage row, so none can win however fast. Among the hvt candidates the
+pass L set the leakage: 4.7 pW at L 0.15 um, 4.4 at 0.25, 3.4 at 0.35 and
+2.8 at 0.45, with the inverter's sizes moving it by less than 0.05 pW.
+Only L 0.35 and 0.45 meet the row's 3.66 pW. The inverter's pfet moved the
+spread the most: at L 0.45 and an nfet of 0.42 um the spread over mean at
+tt fell from 0.41 with a 0.55 um pfet to 0.30 with 0.63 and 0.14 with
+0.78. The long pass gates cost speed, and the mean delay at tt rose from
+230 to 337 ps. The cell grew from seven to eight sites, still under the
+mux2i_1's area.
+
+bowl_xor2dr_1
+~~~~~~~~~~~~~
+
+=============  =========  =======  ========  =========  =======  ========  =======  ======
+Cell           Spread tt  Mean tt  Ratio tt  Spread ss  Mean ss  Ratio ss  Leakage    Area
+=============  =========  =======  ========  =========  =======  ========  =======  ======
+first sizes        160.1    299.5     0.535      189.3    497.5     0.380    10.89   15.33
+chosen             103.3    369.7     0.280      168.6    601.5     0.280     5.76   15.33
+xor2_1             364.7    318.7     1.144      501.6    467.7     1.072     2.41    8.76
+xnor2_1            367.4    257.4     1.428      505.2    377.7     1.337     3.64    8.76
+=============  =========  =======  ========  =========  =======  ========  =======  ======
+
+The loop chose bowl_xor2dr_1_t23: an hvt pull-up, pass L 0.45 um and an
+inverter of 0.42/0.63 um, at 14 sites. It meets the leakage row (5.76 pW
+against 6.05) and the area goal, but its spread over mean, 0.280 at tt
+and 0.280 at ss, misses the specification's 0.25, and no candidate of the
+grid meets it: the least greatest spread over the 48 is that of t23.
+
+As for bowl_ptm_1, only the hvt candidates at the longest pass L meet the
+leakage row (5.7 to 5.8 pW at L 0.45 um, 7.0 to 7.1 at 0.35, 9.3 and more
+below), and the pfet_01v8 pull-up leaks 110 to 335 pW. Unlike bowl_ptm_1,
+the spread does not fall steadily with the inverter's pfet. The candidates
+routed at 14, 15 or 16 sites, and their wiring moved the spread as much as
+the sizes did: at L 0.45 um the greatest spread over mean ran from 0.28
+to 0.61 over the six inverters, and the widest pfet gave the worst.
+
+bowl_and2dr_1
+~~~~~~~~~~~~~
+
+=============  =========  =======  ========  =========  =======  ========  =======  ======
+Cell           Spread tt  Mean tt  Ratio tt  Spread ss  Mean ss  Ratio ss  Leakage    Area
+=============  =========  =======  ========  =========  =======  ========  =======  ======
+first sizes        269.7    306.5     0.880      356.6    504.9     0.706    10.81   13.14
+chosen             241.9    442.2     0.547      388.7    761.1     0.511     5.03   16.42
+and2_1              88.5    230.8     0.384      114.5    348.9     0.328     4.13    6.26
+nand2_1            120.2    162.4     0.740      132.5    230.9     0.573     1.45    3.75
+=============  =========  =======  ========  =========  =======  ========  =======  ======
+
+The loop chose bowl_and2dr_1_t8: an hvt pull-up, pass L 0.45 um, a
+constant branch of 0.55/0.78 um beside the data branch's 0.48/0.48, and an
+inverter of 0.36/0.63 um, at 15 sites (16.42 um2). It meets the leakage row
+(5.03 pW against 5.58) and, like every AND candidate, misses the area goal.
+Its spread over mean, 0.547 at tt and 0.511 at ss, is the least of the grid
+and still twice the specification's 0.25.
+
+In every hvt candidate the slowest edge at tt is B falling with A = 1,
+which raises X_N once my has followed B down through the constant branch.
+Widening that branch took the greatest spread over mean at L 0.45 um from
+0.63 (t5, both branches 0.48/0.48) to 0.55 (t8), and the leakage from 5.62
+to 5.03 pW, which moved t5 over the leakage row and t8 under it. The wider
+branch costs sites: with equal branches the cell routed at 12 and 13
+sites, and with a wider constant branch at 14 to 17.
+
+The first run of the AND, at commit ea10a1e, drew nothing. Its grid gave
+the constant branch other widths than the data branch, and the order
+search then asked one strip row to hold two widths. A column whose width
+or threshold differs from its strip's now starts a strip of its own
+(``shaped`` in bowl/place.py), which leaves every equal-width drawing as it
+was (tests/test_place.py). One such candidate, with a constant pfet of
+0.78 um, failed to route at 12 to 15 sites in about 13 minutes and routed
+at 16, so the loop now tries
+every width up to six sites past the description's rather than stopping
+after four that fail to route, and the AND's grid was cut to the 16
+points above.
+
+The delay cell
+~~~~~~~~~~~~~~
+
+bowl_dly_1 was drawn to match one mux stage of the first sizes, and it was
+not tuned. With the tuned bowl_ptm_1 at a mean FO4 delay of 337 ps against
+230 ps before, it no longer matches one stage. The counter's balance
+(counter:balance in signoff/pending) is still to be measured and will
+decide its new size.

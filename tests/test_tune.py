@@ -74,7 +74,8 @@ def test_rows_of_two_cells_fail(cases):
     ("tune_empty.csv", "holds no candidate"),
     ("tune_status_unknown.csv", "status 'fine'"),
     ("tune_ratio_off.csv", "tt_spread_over_mean 0.1 is not"),
-    ("tune_short_row.csv", "does not have 25 fields"),
+    ("tune_spread_off.csv", "tt_spread_ps 40 is not"),
+    ("tune_short_row.csv", "does not have 27 fields"),
     ("tune_absent.csv", "no tuning table"),
 ])
 def test_unusable_table_fails(cases, name, message):
@@ -112,6 +113,7 @@ def test_row_by_hand():
     # 190, 230 and 250 ps: (250 - 190) / 223.33
     assert (row["tt_fastest_ps"], row["tt_slowest_ps"], row["tt_mean_ps"]) == ("190.0", "250.0", "223.3")
     assert row["tt_spread_over_mean"] == "0.2687"
+    assert (row["tt_spread_ps"], row["ss_spread_ps"]) == ("60.0", "60.0")
     assert row["tt_fastest_edge"] == "A0 rise to Y fall (S=0)"
     assert row["sizes"] == "pass_l=0.16 inv_p=pfet_01v8_hvt"
     assert row["leakage_pw"] == "3.100"
@@ -231,3 +233,12 @@ def test_a_later_cell_needs_the_chosen_load_in_its_description(tmp_path):
     path = tune.write(tmp_path / "tune.csv", {"bowl_ptm_1": ("run", rows)})
     with pytest.raises(tune.TuneError, match="differs from its chosen bowl_ptm_1_t1 in pass_l"):
         tune.load_for(describe.load(ROOT / "cells" / "bowl_xor2dr_1.py"), path)
+
+
+# the AND gives the order that the search chose at its committed sizes; a candidate is searched afresh
+def test_a_candidate_order_is_searched_even_where_the_description_gives_one():
+    path = ROOT / "cells" / "bowl_and2dr_1.py"
+    assert describe.load(path).rows
+    candidate = tune.candidates(describe.load(path))[0]
+    cell = tune.named(path, candidate, 12)
+    assert (cell.name, cell.sites, cell.rows) == ("bowl_and2dr_1_t1", 12, {})

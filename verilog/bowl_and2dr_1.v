@@ -30,10 +30,10 @@ module bowl_and2dr_1 (
     assign X = A & B;
     assign X_N = ~(A & B);
     specify
-        (A => X) = (0.1985, 0.1575);
-        (B => X) = (0.1824, 0.1937);
-        (A => X_N) = (0.1985, 0.1561);
-        (B => X_N) = (0.2251, 0.1799);
+        (A => X) = (0.2448, 0.2405);
+        (B => X) = (0.2455, 0.2530);
+        (A => X_N) = (0.2545, 0.2584);
+        (B => X_N) = (0.2757, 0.2948);
     endspecify
 endmodule
 `default_nettype wire

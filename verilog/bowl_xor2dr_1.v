@@ -30,10 +30,10 @@ module bowl_xor2dr_1 (
     assign X = A ^ B;
     assign X_N = ~(A ^ B);
     specify
-        (A => X) = (0.1703, 0.1493);
-        (B => X) = (0.1676, 0.1794);
-        (A => X_N) = (0.1691, 0.1466);
-        (B => X_N) = (0.1636, 0.1749);
+        (A => X) = (0.2031, 0.2103);
+        (B => X) = (0.2060, 0.2449);
+        (A => X_N) = (0.2003, 0.2059);
+        (B => X_N) = (0.2046, 0.2409);
     endspecify
 endmodule
 `default_nettype wire

@@ -38,9 +38,12 @@ from PyPI as well. The runs in `doc/study.rst` took 13 minutes on six cores and 
 a grid of sizes (`GRID`) and the count of its points that the loop tries (`CANDIDATES`). Every
 candidate is redrawn in `build/tune`, signed off for drc and lvs, extracted and simulated at tt and
 ss on the FO4 bench, and the loop ranks them and writes every candidate to `doc/tune.csv`. The chosen
-sizes then go into the description by hand, followed by `make views`. bowl_ptm_1 is the FO4 load of
+sizes are then committed in the description and `make views` rebuilds the views. bowl_ptm_1 is the FO4 load of
 every cell, so it is tuned first (`make tune TUNE=bowl_ptm_1`), and the loop refuses to tune the
-others until the library's bowl_ptm_1 has the sizes that it chose.
+others until the library's bowl_ptm_1 has the sizes that it chose. On eight cores the runs in
+`doc/tune.rst` took 10.5 minutes for bowl_ptm_1's 48 candidates, 34 for bowl_xor2dr_1's 48 and 18
+for bowl_and2dr_1's 16. `make tune-beside` sets the tuned cells beside their first sizes and the
+kit's cells in `doc/tune_beside.csv`.
 
 ## Sign-off
 
@@ -54,9 +57,9 @@ which CI prints after every run. The specification's part of the configuration,
 
 | Cell | Function | Sites |
 |---|---|---|
-| bowl_ptm_1 | Y = !(S ? A1 : A0), with S and S_N a complementary pair | 7 |
+| bowl_ptm_1 | Y = !(S ? A1 : A0), with S and S_N a complementary pair | 8 |
 | bowl_xor2dr_1 | X = A ^ B, X_N = !(A ^ B), with A, A_N and B, B_N complementary pairs | 14 |
-| bowl_and2dr_1 | X = A & B, X_N = !(A & B), with A, A_N and B, B_N complementary pairs | 12 |
+| bowl_and2dr_1 | X = A & B, X_N = !(A & B), with A, A_N and B, B_N complementary pairs | 15 |
 | bowl_dly_1 | Y = !A through a transmission gate held on | 6 |
 | bowl_tap_1 | ties the n-well to VPWR and the substrate to VGND | 1 |
 | bowl_fill_1, _2, _4 | wells, implants and rails | 1, 2, 4 |
