@@ -210,7 +210,7 @@ A description either gives the order of its devices in ROWS, as
 bowl_dly_1 does, or leaves it to bowl/place.py and gives only its width in
 SITES. bowl_and2dr_1 gives the order that the search chose for its tuned
 sizes, because the search routes several orders that fail before it
-(88 s on one core at commit 0b606e7), and the tuning loop still searches
+(88 s on one core with these sizes), and the tuning loop still searches
 afresh for each candidate. Each finger of the row with fewer fingers is stood over a finger of
 the other row that shares its gate, which makes one continuous poly column
 with a single contact in the channel, or that shares both its diffusion
