@@ -113,7 +113,7 @@ took 10.5 minutes and the 48 of bowl_xor2dr_1 34 minutes, most of it in
 routing the widths that failed. The 16 candidates of bowl_and2dr_1 took 18 minutes.
 
 Every figure in the tables below comes from ``make tune-beside`` at commit
-BESIDECOMMIT, which measured each library cell as drawn, its first sizes
+0f14434, which measured each library cell as drawn, its first sizes
 (its description at commit 0e5d1b7, redrawn) and the kit's cells of the
 same function on the loop's bench, with the library's tuned bowl_ptm_1 as
 the load, into doc/tune_beside.csv. The library cells give the figures of
