@@ -416,7 +416,10 @@ def tune(path, table_path, requested=None):
     jobs = [(path, candidate, cell.sites, slew, load) for candidate in grid]
     with multiprocessing.Pool(figures.workers(len(jobs), requested)) as pool:
         outcomes = pool.map(run_candidate, jobs, chunksize=1)
-    rows, best = ranked_rows([row(outcome) for outcome in outcomes], limits)
+    rows = [row(outcome) for outcome in outcomes]
+    if not any(outcome.status == "ok" for outcome in outcomes):
+        return cell, rows, None, limits, outcomes
+    rows, best = ranked_rows(rows, limits)
     return cell, rows, best, limits, outcomes
 
 
@@ -548,6 +551,10 @@ def main(argv=None):
         for outcome in outcomes:
             if outcome.status != "ok":
                 print(f"miss: {outcome.candidate.name}: {outcome.stage}: {outcome.status}: {outcome.message}")
+        if best is None:
+            # the misses are written for the record, but the later cells can't be tuned against nothing
+            print(f"failed: no candidate of {cell.name} was measured, so none can be chosen", file=sys.stderr)
+            return 1
         print(report(cell, best, limits))
     return 0
 

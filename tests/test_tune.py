@@ -242,3 +242,19 @@ def test_a_candidate_order_is_searched_even_where_the_description_gives_one():
     candidate = tune.candidates(describe.load(path))[0]
     cell = tune.named(path, candidate, 12)
     assert (cell.name, cell.sites, cell.rows) == ("bowl_and2dr_1_t1", 12, {})
+
+
+def refused(job):
+    path, candidate, first, slew, load = job
+    return tune.Outcome(candidate, load="", stage="draw", status="no route", message="7 to 13 sites: routing: clashes")
+
+
+# a cell whose every candidate fails is written down, with nothing chosen
+def test_every_candidate_failing_is_written_and_nothing_chosen(monkeypatch, tmp_path):
+    monkeypatch.setattr(tune, "run_candidate", refused)
+    monkeypatch.chdir(ROOT)
+    cell, rows, best, _, _ = tune.tune("cells/bowl_ptm_1.py", tmp_path / "tune.csv", requested=2)
+    assert best is None
+    assert len(rows) == cell.candidates and {row["status"] for row in rows} == {"no route"}
+    read, _ = tune.read(tune.write(tmp_path / "tune.csv", {cell.name: ("run", rows)}))
+    assert not any(row["rank"] for row in read)
