@@ -61,16 +61,17 @@ beside the data branch, and its grid sizes the constant branch apart. The
 loop walks the grid with the last size fastest and stops after the count
 that the description states (CANDIDATES), which is the whole grid here.
 
-=============  =============================================================  =====
-Cell           Grid                                                           Count
-=============  =============================================================  =====
-bowl_ptm_1     pull-up pfet_01v8_hvt or pfet_01v8; pass L 0.15, 0.25, 0.35,   48
-               0.45; inverter nfet 0.36, 0.42; inverter pfet 0.55, 0.63, 0.78
-bowl_xor2dr_1  as bowl_ptm_1                                                  48
-bowl_and2dr_1  pull-up pfet_01v8_hvt or pfet_01v8; pass L 0.15, 0.30, 0.45;   48
-               constant branch nfet 0.48, 0.55 and pfet 0.48, 0.78;
-               inverter pfet 0.55, 0.78; inverter nfet 0.36
-=============  =============================================================  =====
+=============  ================================================================  =====
+Cell           Grid                                                              Count
+=============  ================================================================  =====
+bowl_ptm_1     pull-up pfet_01v8_hvt or pfet_01v8; pass L 0.15, 0.25, 0.35 and   48
+               0.45; inverter nfet 0.36 and 0.42; inverter pfet 0.55, 0.63 and
+               0.78
+bowl_xor2dr_1  as bowl_ptm_1                                                     48
+bowl_and2dr_1  pull-up pfet_01v8_hvt or pfet_01v8; pass L 0.30 and 0.45;         16
+               constant branch nfet 0.48 and 0.55, pfet 0.48 and 0.78;
+               inverter 0.36/0.63
+=============  ================================================================  =====
 
 Ranking
 -------
@@ -79,13 +80,13 @@ The ranking is a pure function of the table (``rank`` in bowl/tune.py).
 Its bounds are the specification's leakage row for the cell's bench and
 the locked area goal for the cell, the kit's area for the same function.
 
-=============  ===================  ==============
-Cell           Leakage row (pW)     Area goal (um2)
-=============  ===================  ==============
-bowl_ptm_1     3.66 (mux2i_1)       10.01
-bowl_xor2dr_1  6.05 (xor2_1, xnor2_1)  17.52
-bowl_and2dr_1  5.58 (and2_1, nand2_1)  10.01
-=============  ===================  ==============
+=============  ========================  ===============
+Cell           Leakage row (pW)          Area goal (um2)
+=============  ========================  ===============
+bowl_ptm_1     3.66 (mux2i_1)            10.01
+bowl_xor2dr_1  6.05 (xor2_1, xnor2_1)    17.52
+bowl_and2dr_1  5.58 (and2_1, nand2_1)    10.01
+=============  ========================  ===============
 
 The key, best first, is the number of bounds missed, then whether the
 leakage row is missed, then the greatest spread over mean across the two
@@ -93,8 +94,8 @@ corners. Every candidate within 2 % of the best such figure in its tier is
 tied with it, and a tie goes to the lower leakage, then the smaller area,
 then grid order. A value exactly at a bound meets it. The leakage row
 comes second so that a leaky candidate never wins on speed, which matters
-for the AND: at 12 sites (13.14 um2) it can't meet its area goal, so every
-AND candidate misses that bound. tests/test_tune.py checks the ranking on
+for the AND: even at its smallest routed width, 12 sites (13.14 um2), it
+can't meet its area goal, so every AND candidate misses that bound. tests/test_tune.py checks the ranking on
 the small tables of tests/cases, and the fault rank_least_spread in
 signoff/bowl.toml plants a ranking by the least spread, which those tests
 must catch.
@@ -106,11 +107,12 @@ bowl_ptm_1 was tuned first, by ``make tune TUNE=bowl_ptm_1`` at commit
 0e5d1b7, and bowl_xor2dr_1 by ``make tune TUNE="bowl_xor2dr_1
 bowl_and2dr_1"`` at commit ea10a1e once the chosen bowl_ptm_1 was in the
 library. That run tuned the XOR and then stopped on the AND, whose every
-candidate had failed in the order search (see below). The AND was tuned
-by ``make tune TUNE=bowl_and2dr_1`` at commit 0b606e7, whose work tree
-differed only in this page. Each run's line in doc/tune.csv names it. On eight cores the 48 candidates of bowl_ptm_1
-took 10.5 minutes and the 48 of bowl_xor2dr_1 34 minutes, most of it in
-routing the widths that failed. The 16 candidates of bowl_and2dr_1 took 18 minutes.
+candidate had failed in the order search (see below). The AND was tuned by
+``make tune TUNE=bowl_and2dr_1`` at commit 0b606e7, whose work tree
+differed only in this page. Each run's line in doc/tune.csv names it. On
+eight cores the 48 candidates of bowl_ptm_1 took 10.5 minutes and the 48 of
+bowl_xor2dr_1 34 minutes, most of it in routing the widths that failed. The
+16 candidates of bowl_and2dr_1 took 18 minutes.
 
 Every figure in the tables below comes from ``make tune-beside`` at commit
 0f14434, which measured each library cell as drawn, its first sizes
@@ -127,10 +129,10 @@ a30f61d, which loaded them with the first bowl_ptm_1.
 
 Against the kit, the Bowl cells trade mean delay for spread. The kit's
 static CMOS cells have a spread over mean of 0.33 to 1.43, and bowl_ptm_1
-and bowl_xor2dr_1 0.28 or less at both corners, while their mean delays
-at tt are 14 % longer than mux2i_1's and 16 to 44 % longer than xor2_1's
-and xnor2_1's. All three Bowl cells
-meet their leakage rows, and bowl_ptm_1 and bowl_xor2dr_1 their area goals.
+and bowl_xor2dr_1 0.28 or less at both corners, while their mean delays at
+tt are 14 % longer than mux2i_1's and 16 to 44 % longer than xor2_1's and
+xnor2_1's. All three Bowl cells meet their leakage rows, and bowl_ptm_1 and
+bowl_xor2dr_1 their area goals.
 
 bowl_ptm_1
 ~~~~~~~~~~
@@ -209,21 +211,20 @@ In every hvt candidate the slowest edge at tt is B falling with A = 1,
 which raises X_N once my has followed B down through the constant branch.
 Widening that branch took the greatest spread over mean at L 0.45 um from
 0.63 (t5, both branches 0.48/0.48) to 0.55 (t8), and the leakage from 5.62
-to 5.03 pW, which moved t5 over the leakage row and t8 under it. The wider
+to 5.03 pW, so that t5 misses the leakage row and t8 meets it. The wider
 branch costs sites: with equal branches the cell routed at 12 and 13
 sites, and with a wider constant branch at 14 to 17.
 
 The first run of the AND, at commit ea10a1e, drew nothing. Its grid gave
-the constant branch other widths than the data branch, and the order
-search then asked one strip row to hold two widths. A column whose width
-or threshold differs from its strip's now starts a strip of its own
+the constant branch other widths than the data branch, and the order search
+then asked one strip row to hold two widths. A column whose width or
+threshold differs from its strip's now starts a strip of its own
 (``shaped`` in bowl/place.py), which leaves every equal-width drawing as it
-was (tests/test_place.py). One such candidate, with a constant pfet of
-0.78 um, failed to route at 12 to 15 sites in about 13 minutes and routed
-at 16, so the loop now tries
-every width up to six sites past the description's rather than stopping
-after four that fail to route, and the AND's grid was cut to the 16
-points above.
+was (tests/test_place.py). One such candidate, with a constant pfet of 0.78
+um, failed to route at 12 to 15 sites in about 13 minutes and routed at 16,
+so the loop now tries every width up to six sites past the description's
+rather than stopping after four that fail to route, and the AND's grid was
+cut to the 16 points above.
 
 The delay cell
 ~~~~~~~~~~~~~~
