@@ -31,9 +31,9 @@ module bowl_and2dr_1 (
     assign X_N = ~(A & B);
     specify
         (A => X) = (0.2448, 0.2405);
-        (B => X) = (0.2455, 0.2530);
-        (A => X_N) = (0.2545, 0.2584);
-        (B => X_N) = (0.2757, 0.2948);
+        (B => X) = (0.2455, 0.2529);
+        (A => X_N) = (0.2545, 0.2583);
+        (B => X_N) = (0.2756, 0.2948);
     endspecify
 endmodule
 `default_nettype wire
