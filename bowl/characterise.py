@@ -5,6 +5,7 @@ import itertools
 import multiprocessing
 import os
 import re
+import shutil
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -226,12 +227,13 @@ def instance(cell, ports, copy, nets):
     return f"x{copy} " + " ".join(wired[port] for port in ports) + f" {cell.name}"
 
 
-def timing_deck(cell, corner, netlist, pin, moved, sides, slews, loads, step, settling):
+def timing_deck(cell, corner, netlist, pin, moved, sides, slews, loads, step, settling, include=None):
     ports = subckt_ports(netlist, cell.name)
     vdd = corner.vdd
     back = START + max(slews) / RAMP_SHARE + settling
     stop = back + max(slews) / RAMP_SHARE + settling
-    lines = [f"* {cell.name} {corner.name}: {pin} switching", spice.models(corner), f".include {netlist.resolve()}",
+    lines = [f"* {cell.name} {corner.name}: {pin} switching", spice.models(corner),
+             f".include {include or Path(netlist).resolve()}",
              SOLVER, f"vhigh high 0 {vdd}"]
     vectors, copies = [], []
     for side_index, side in enumerate(sides):
@@ -256,14 +258,15 @@ def timing_deck(cell, corner, netlist, pin, moved, sides, slews, loads, step, se
     return "\n".join(lines) + "\n", vectors, copies, back, stop
 
 
-def capacitance_deck(cell, corner, netlist, groups, slew, load, step, settling):
+def capacitance_deck(cell, corner, netlist, groups, slew, load, step, settling, include=None):
     """One copy for each pin group and legal state it can leave; the moved pins' sources give the charge."""
     ports = subckt_ports(netlist, cell.name)
     vdd = corner.vdd
     whole = slew / RAMP_SHARE
     back = START + whole + settling
     stop = back + whole + settling
-    lines = [f"* {cell.name} {corner.name}: pin charge", spice.models(corner), f".include {netlist.resolve()}",
+    lines = [f"* {cell.name} {corner.name}: pin charge", spice.models(corner),
+             f".include {include or Path(netlist).resolve()}",
              SOLVER, f"vhigh high 0 {vdd}"]
     vectors, copies = [], []
     for moved, state in groups:
@@ -285,14 +288,15 @@ def capacitance_deck(cell, corner, netlist, groups, slew, load, step, settling):
     return "\n".join(lines) + "\n", vectors, copies, back, stop
 
 
-def leakage_deck(cell, corner, netlist, states):
+def leakage_deck(cell, corner, netlist, states, include=None):
     """The power of every source, the supply and each held input, in the operating point of each legal state.
     A data pin of a pass-transistor cell feeds diffusion, so part of the leakage comes in through the inputs,
     and a power tool sees it only in the cell's own figure. gmin is lowered from ngspice's 1e-12 S, which alone
     would put about 2 pA across every reversed junction at 1.8 V and swamp the leakage."""
     ports = subckt_ports(netlist, cell.name)
     vdd = corner.vdd
-    lines = [f"* {cell.name} {corner.name}: leakage", spice.models(corner), f".include {netlist.resolve()}",
+    lines = [f"* {cell.name} {corner.name}: leakage", spice.models(corner),
+             f".include {include or Path(netlist).resolve()}",
              f".option gmin={LEAKAGE_GMIN}"]
     prints = []
     for copy, state in enumerate(states):
@@ -381,15 +385,21 @@ def run_job(job):
     kind, cell_path, corner_name, folder, extra = job
     cell = describe.load(cell_path)
     corner = spice.CORNERS[corner_name]
-    netlist = EXTRACTED / f"{cell.name}.spice"
-    if not netlist.is_file():
-        raise spice.SpiceError(f"no extracted netlist {netlist}; run signoff extract first")
+    extracted = EXTRACTED / f"{cell.name}.spice"
+    if not extracted.is_file():
+        raise spice.SpiceError(f"no extracted netlist {extracted}; run signoff extract first")
+
+    # ngspice's last digits move with the text of an include's path, so each deck takes a copy of the netlist
+    # by its bare name, and the views come out the same wherever the project is checked out
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    netlist, include = Path(folder) / extracted.name, extracted.name
+    shutil.copyfile(extracted, netlist)
     if kind == "timing":
         pin, moved, sides, slews, loads, first_load, step, settling, expected = extra
 
         def simulate(step):
             deck, vectors, copies, back, stop = timing_deck(cell, corner, netlist, pin, moved, sides, slews, loads,
-                                                            step, settling)
+                                                            step, settling, include)
             spice.run(deck, folder, "timing")
             time, waves = spice.read_columns(Path(folder) / "waves.txt", vectors)
             return measure_timing(time, waves, vectors, copies, cell, pin, moved, sides, corner.vdd, loads, back, stop)
@@ -399,12 +409,13 @@ def run_job(job):
         return {(side, slew, first_load + load): result for (side, slew, load), result in found.items()}
     if kind == "charge":
         groups, slew, load, step, settling = extra
-        deck, vectors, copies, back, stop = capacitance_deck(cell, corner, netlist, groups, slew, load, step, settling)
+        deck, vectors, copies, back, stop = capacitance_deck(cell, corner, netlist, groups, slew, load, step, settling,
+                                                             include)
         spice.run(deck, folder, "charge")
         time, waves = spice.read_columns(Path(folder) / "charge.txt", vectors)
         return measure_charge(time, waves, copies, corner.vdd, back, stop)
     states = extra
-    log = spice.run(leakage_deck(cell, corner, netlist, states), folder, "leakage")
+    log = spice.run(leakage_deck(cell, corner, netlist, states, include), folder, "leakage")
     values = spice.read_values(log, [f"sources{copy}" for copy in range(len(states))])
     return [values[f"sources{copy}"] for copy in range(len(states))]
 

@@ -654,3 +654,16 @@ def test_assemble_edge_that_moves_one_of_two_outputs():
     assert ("B", "X_N") not in result.energy
     assert energy_at(result, "B", "X", "rise_power") == pytest.approx(5, rel=1e-9)
     assert energy_at(result, "B", "X", "fall_power") == pytest.approx(3, rel=1e-9)
+
+
+# a job's decks include a copy of the netlist by its bare name, so that their text, and ngspice's last digits,
+# are the same wherever the project lies
+def test_job_includes_its_own_copy_of_the_netlist(tmp_path):
+    if not (ROOT / "build/extracted/bowl_dly_1.spice").is_file():
+        pytest.fail("no build/extracted/bowl_dly_1.spice; run `make library` first")
+    with contextlib.chdir(ROOT):
+        found = characterise.run_job(("leakage", "cells/bowl_dly_1.py", "tt", tmp_path, [{"A": 0}, {"A": 1}]))
+    assert len(found) == 2
+    assert (tmp_path / "bowl_dly_1.spice").read_text() == (ROOT / "build/extracted/bowl_dly_1.spice").read_text()
+    includes = [line for line in (tmp_path / "leakage.sp").read_text().splitlines() if line.startswith(".include")]
+    assert ".include bowl_dly_1.spice" in includes and not any("build/extracted" in line for line in includes)
