@@ -20,7 +20,10 @@ make check        # the library, the routed block, unit tests and sign-off
 `.ci/run` installs before it calls `make check`. After a change to a cell or to the generator,
 `make views` copies the views just built over the committed ones in `lef/`, `cells/`, `lib/` and
 `verilog/`, among them `cells/NAME.rows`, the device order that the generator chose for a cell that
-leaves it open; sign-off's `rebuilt` check fails until they agree. `make picture` renders
+leaves it open; sign-off's `rebuilt` check fails until they agree. The characteriser sets each deck's time step
+from the output transitions of the committed Liberty, so after a change that moves them,
+`rm build/stamp/liberty && make views` is run once more, and the views that CI rebuilds then agree
+with the committed ones to the last printed digit of the Verilog delays. `make picture` renders
 bowl_ptm_1 from its GDS for `doc/template.rst`, and `make figures` writes `doc/cells.csv`, each
 cell's figures beside its sky130_fd_sc_hd equivalent. `make block` places and routes the block in
 `flow/block` with OpenROAD-flow-scripts on our own platform (`flow/platform`, assembled into
