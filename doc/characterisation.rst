@@ -92,6 +92,20 @@ the view yet. A run whose fastest measured transition comes out more than
 measured transition. The pin charge runs use the same rule at their single
 slew and load.
 
+Because the ceilings follow the committed view, a rebuilt view depends a
+little on the one before it. After the tuned sizes went in at commit
+e255d98, two clean clones at different paths, with the same sources and
+the same committed view, gave one Verilog delay of bowl_and2dr_1 as 0.2545
+and 0.2546 ns. The
+cause was the include line: the decks named the extracted netlist by its
+absolute path, and ngspice's last digits moved with the text of that path.
+Each deck now includes a copy of the netlist in its own folder by its bare
+name, and two clones at different paths rebuild the same views to the last
+digit (commit eeaeae9). The views were then rebuilt once more from
+themselves, and a further rebuild moved the Liberty by about one part in
+1e8 and no Verilog delay (commit 04b6f77's views against a rebuild of
+them).
+
 As an example, take bowl_ptm_1 at tt in the plan that commit e1020af makes.
 The view expects 23.2 ps at its lightest load, so its light-load runs step
 at 4.6 ps at most. Its heavy-load runs step at 8.3 ps, half of the 16.7 ps
