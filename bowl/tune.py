@@ -340,30 +340,28 @@ def read_rows(rows, path, first=2):
 RUN = re.compile(r"# run of (\S+): (.*)$")
 
 
-def read(path):
-    """doc/tune.csv's rows, typed and checked, and each cell's run line."""
+def read_texts(path):
+    """doc/tune.csv's rows as texts, once each is checked, its typed rows and each cell's run line."""
     texts, comments = figures.read_csv(path, COLUMNS, "tuning table", "tune", TuneError)
     runs = {match[1]: match[2] for match in (RUN.match(line) for line in comments) if match}
     rows = read_rows(texts, path)
     if not rows:
         raise TuneError(f"{path} holds no candidate")
+    return texts, rows, runs
+
+
+def read(path):
+    """doc/tune.csv's rows, typed and checked, and each cell's run line."""
+    _, rows, runs = read_texts(path)
     return rows, runs
 
 
-def rows_of(rows, cell):
-    found = [row for row in rows if row["cell"] == cell]
-    if not found:
-        raise TuneError(f"the table holds no candidate of {cell}")
-    return found
-
-
-def write(path, cells, made=None):
+def write(path, cells):
     """The table with the rows of `cells` ({cell: (run line, text rows)}) replacing any that it held."""
     path = Path(path)
     kept, runs = ([], {})
     if path.is_file():
-        _, runs = read(path)
-        texts, _ = figures.read_csv(path, COLUMNS, "tuning table", "tune", TuneError)
+        texts, _, runs = read_texts(path)
         kept = [row for row in texts if row["cell"] not in cells]
     for cell, (run, _) in cells.items():
         runs[cell] = run
