@@ -22,7 +22,7 @@ define stage
 	[ "$$verdict" = ok ]
 endef
 
-.PHONY: library drawing liberty views check test signoff figures picture study tune tune-beside clean
+.PHONY: library drawing liberty views check test signoff figures picture study tune tune-beside check-tune clean
 
 library: drawing liberty
 
@@ -55,7 +55,8 @@ check:
 	$(call stage,routed block Verilog to GDS,300,$(MAKE) --no-print-directory block)
 	$(call stage,implant check of cell pairs and the block,60,$(MAKE) --no-print-directory implants)
 	$(call stage,unit tests,120,$(PYTHON) -m pytest -q tests)
-	$(call stage,signoff run with its faults,1800,signoff run signoff/bowl.toml)
+	$(call stage,the optimum proof (make check-tune),900,$(MAKE) --no-print-directory check-tune)
+	$(call stage,signoff run with its faults,900,signoff run signoff/bowl.toml)
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -81,6 +82,12 @@ TUNE ?= bowl_ptm_1 bowl_xor2dr_1 bowl_and2dr_1
 tune: drawing
 	signoff extract signoff/bowl.toml bowl_ptm_1
 	$(PYTHON) -m bowl.tune --out doc/tune.csv $(TUNE:%=cells/%.py)
+
+# the tuning loop's choice proven by re-simulation: each tuned cell's chosen point, its grid neighbours and the
+# candidates tied with it, redrawn and extracted in build/check_tune and run at tt and ss on the plain FO4 decks
+# of benches/, then set against doc/tune.csv
+check-tune: liberty
+	$(PYTHON) -m bowl.proof $(TUNE:%=cells/%.py)
 
 # doc/tune_beside.csv: the library's tuned cells beside their first sizes (their descriptions at FIRST) and the
 # kit's cells, on the loop's bench

@@ -382,6 +382,13 @@ def write(path, cells):
 
 
 # the run
+def differs(description, row):
+    """The sizes in which a cell's description differs from a row of the table."""
+    sizes = dict(pair.split("=", 1) for pair in row["sizes"].split())
+    return [key for key, value in sizes.items() if str(description.sizes.get(key)) != value
+            and not (isinstance(description.sizes.get(key), float) and float(value) == description.sizes[key])]
+
+
 def load_for(cell, table_path):
     """The FO4 load: None, for the load cell itself, or the library's extracted load, whose sizes must be the
     ones that the table chose for it."""
@@ -394,9 +401,7 @@ def load_for(cell, table_path):
                         f"tune {LOAD} first")
     description = describe.load(Path(cell.source).parent / f"{LOAD}.py")
     best = chosen(loads, bounds(description)).row
-    sizes = dict(pair.split("=", 1) for pair in best["sizes"].split())
-    differing = [key for key, value in sizes.items() if str(description.sizes.get(key)) != value
-                 and not (isinstance(description.sizes.get(key), float) and float(value) == description.sizes[key])]
+    differing = differs(description, best)
     if differing:
         raise TuneError(f"{LOAD}'s description differs from its chosen {best['variant']} in {', '.join(differing)}; "
                         "write those SIZES into it and run make views first")

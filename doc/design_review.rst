@@ -82,10 +82,10 @@ Findings of the design review
        has a row for every CI stage.
      - .ci/run prints the time of each stage that ``make check`` runs
        (drawing every cell, extraction and characterisation at tt and ss,
-       the routed block, unit tests, and the whole signoff run with its
-       fault copies) against its bound, and lists ``make check-tune`` as
-       not built. A stage over its bound, or a total over 58 minutes, fails
-       CI. The loop's own stages come with the tuning loop.
+       the routed block, the implant check, unit tests, ``make
+       check-tune`` and the whole signoff run with its fault copies)
+       against its bound. A stage over its bound, or a total over 58
+       minutes, fails CI. ``make tune`` itself runs outside CI.
    * - 2
      - Ranking fault can go uncaught. At tt and ss, ss gave the larger spread
        for every candidate, so ranking on the least or the greatest spread
@@ -94,9 +94,11 @@ Findings of the design review
      - A committed table in tests/cases whose corners order the candidates
        differently. Candidate P has 10 ps at tt and 30 ps at ss, Q has 20 ps
        and 25 ps. The right ranking picks Q and the planted one picks P.
-     - ``make check-tune`` on that table, clean and planted, in the tuning
-       loop part. Neither the loop nor the table exists yet, and
-       fault:rank_least_spread stands in signoff/pending.
+     - tests/cases/tune_corners_pq.csv and tune_corners_qp.csv in
+       tests/test_tune.py, and the fault rank_least_spread in
+       signoff/bowl.toml, which plants a ranking by the least spread and
+       must make those tests fail. The proof's tables hold a neighbour
+       ahead at one corner only, each way round (tests/test_proof.py).
    * - 3
      - Mux pin swap cannot fail LVS. The schematic and the layout are both
        drawn from the cell description, so swapping S and A0 there moves both
@@ -677,11 +679,10 @@ The tuning loop, its proof and the specification rows
 -----------------------------------------------------
 
 These findings came from a review of the plan for the tuning loop, before
-it was built. The loop (bowl/tune.py) is built now. Its optimum proof
-(``make check-tune``) and the FO4 benches that signoff runs for the
-specification rows are not built yet, and stand in signoff/pending as
-tune:proof and the spec rows, so the rows below name them as open where
-they cover a finding.
+it was built. The loop (bowl/tune.py), its optimum proof (``make
+check-tune``, bowl/proof.py) and the FO4 benches that signoff runs for the
+specification rows (benches/fo4_ptm.sp, fo4_xor.sp and fo4_and.sp) are
+built now, and doc/tune.rst describes them.
 
 .. list-table::
    :header-rows: 1
@@ -712,8 +713,10 @@ they cover a finding.
      - tests/test_tune.py: three edges of 100, 200 and 600 ps give a mean
        of 300 ps (the midpoint would be 350), a later cell with no tuned
        load or with a description that differs from the chosen load is
-       refused. The bench's second simulation against doc/tune.csv and
-       ``make check-tune`` are not built yet (tune:proof).
+       refused. tests/test_proof.py runs benches/fo4_ptm.sp, written apart
+       from the loop, on the library's bowl_ptm_1 at tt and finds the
+       fastest and slowest edges of doc/tune.csv by name within 2 ps, and
+       ``make check-tune`` runs the three decks on 16 points at tt and ss.
    * - 10
      - With every candidate out of bounds, leakage would stop counting.
        The AND's smallest routed size is 12 sites (13.14 um2) against its
@@ -736,9 +739,9 @@ they cover a finding.
        their tier are tied, and the tie goes to the lower leakage, then
        the smaller area, then grid order.
      - tests/test_tune.py on tests/cases/tune_tie_1_9.csv and
-       tune_tie_2_1.csv, each in both row orders. The proof's side (a
-       re-simulated candidate ahead by 1.9 % and by 2.1 %) is not built
-       yet (tune:proof).
+       tune_tie_2_1.csv, each in both row orders, and tests/test_proof.py
+       on proof_decks_ahead_1_9.csv (passes) and proof_decks_ahead_2_1.csv
+       (fails).
    * - 12
      - A neighbour that cannot be drawn would fail the proof on every
        landing. Inverter nfets from 0.56 to 0.71 um fit neither one finger
@@ -748,13 +751,20 @@ they cover a finding.
        stage, status and message, and never ranks it. The proof is to
        compare such a neighbour with its row.
      - tests/cases/tune_failed_better.csv in tests/test_tune.py: a
-       failed candidate with better figures is never ranked. The proof's
-       test is not built yet (tune:proof).
+       failed candidate with better figures is never ranked. The proof
+       lists a neighbour that fails as its row records and simulates the
+       next point along that size, and fails on any other outcome
+       (proof_table_unbuilt.csv and the proof_decks_unbuilt_*.csv cases in
+       tests/test_proof.py).
    * - 13
      - The optimum proof could not fit its 5-minute bound.
      - high
      - The proof's bound is 15 minutes and signoff's comes down from 30
        to 15.
-     - Not built yet (tune:proof). ``make tune`` runs outside CI, and
-       doc/tune.rst gives its measured time.
+     - The Makefile's ``check`` target bounds the proof's stage and
+       signoff's at 900 s each. The proof draws each point at the width
+       that doc/tune.csv records, and runs each deck with one copy for the
+       leakage; on two cores it took 8 minutes 49 seconds (doc/tune.rst).
+       ``make tune`` runs outside CI, and doc/tune.rst gives its measured
+       time.
 

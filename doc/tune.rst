@@ -234,3 +234,131 @@ not tuned. With the tuned bowl_ptm_1 at a mean FO4 delay of 337 ps against
 230 ps before, it no longer matches one stage. The counter's balance
 (counter:balance in signoff/pending) is still to be measured and will
 decide its new size.
+
+The proof
+---------
+
+``make check-tune`` (bowl/proof.py) proves the choice by re-simulation on
+every landing, as a stage of ``make check`` with a bound of 15 minutes on
+two cores. Its decks, benches/fo4_ptm.sp, fo4_xor.sp and fo4_and.sp, are
+plain ngspice decks written from the definitions above and the header of
+doc/cells.csv, and share no code with bowl/figures.py or bowl/tune.py. They
+are also signoff's benches for the specification's spread and leakage rows
+(see below), so signoff measures the library's cells on the same circuit.
+
+Each deck holds one copy of the cell under its library name, its drivers
+and its FO4 loads, and steps the inputs through every arc, both edges and
+every side state in which the output follows the pin, one event every
+6 ns. It measures each edge from 50 % of the pin to 50 % of the output,
+prints it with the name that doc/tune.csv uses ("A1 rise to Y fall (A0=0
+S=1 S_N=0)"), and prints ``fastest_ps``, ``slowest_ps``, ``mean_ps``,
+``spread_over_mean`` and ``sleep_leakage_pw``. The leakage comes from one
+more copy, set to each legal state in turn by ``alter`` and solved in an
+operating point each, before the transient. The decks hold no models, no
+corner and no cells: signoff, or the proof, supplies them.
+
+For each tuned cell the proof reads doc/tune.csv and ranks the cell's rows
+by the loop's own rule. The chosen point must be the description's. The
+points it simulates are that point, each grid neighbour (one step in one
+size, both ways where the grid has them) and every candidate that the
+ranking tied with it; today's table ties none. Each is drawn by the
+generator as the loop drew it, with its order searched, at the width that
+doc/tune.csv records, so the loop's refusals of the narrower widths, which
+cost most of its time, are not repeated and the width drawn is checked
+instead. The drc and lvs sign-off is repeated only for a point whose row
+stopped there. The point is extracted with ``signoff extract`` and run on
+the deck at tt and ss, under the library cell's name through a subcircuit
+that holds it alone. A bowl_ptm_1 point loads itself, as in the loop, and
+the XOR and the AND are loaded by the library's bowl_ptm_1, whose sizes the
+proof checks against its chosen row.
+
+The proof fails where:
+
+- a point's width differs from the table's, its spread over mean at either
+  corner differs by more than 2 % or by more than 2 ps over the table's
+  mean delay, whichever is larger, or its leakage differs by more than 2 %;
+- a re-simulated candidate ranks ahead of the chosen point on the decks'
+  figures by more than 2 %: by a better tier (fewer bounds missed, or not
+  the leakage row), by a greatest spread over mean that leaves the chosen
+  point outside the 2 % tie, or, inside the tie, by a leakage lower by more
+  than 2 % (or an equal leakage and a smaller area). Grid order never
+  counts;
+- a point that the table records as drawn fails now, or one that it
+  records as not drawn is drawn now or fails in another way. A neighbour
+  that fails at the same stage with the same status as its row is listed,
+  and the next point along that size is simulated instead;
+- a deck's log lacks a figure, holds a garbled edge line, or prints a
+  fastest, slowest or mean delay or a ratio that its edges don't give.
+
+tests/test_proof.py checks these rules on the tables of tests/cases
+(proof_*.csv, written by tests/cases/proof_cases.py): a neighbour ahead at
+one corner only, each way round, passes; a spread 1.9 % off the table
+agrees and 2.1 % off fails, as does a leakage 2.1 % off; a candidate ahead
+by 1.9 % passes and by 2.1 % fails; an unroutable neighbour as recorded is
+listed and the next point wanted, and one that fails otherwise, or draws,
+fails. It also reads the logs of tests/cases/proof_deck_*.log, a whole
+one and four that must fail, and runs benches/fo4_ptm.sp on the library's
+bowl_ptm_1 at tt against its chosen row of doc/tune.csv, edge by edge.
+
+A run of ``python3 -m bowl.proof`` on the three cells, on two cores
+(``taskset -c 0,1``) with the tree of the commit that added it, took
+8 minutes 49 seconds and passed. Each figure is the deck's, with the
+table's in brackets; the leakage is in pW at tt.
+
+==================  ===================  =====  ===============  ===============  ===================
+Point               Role                 Sites  Ratio tt         Ratio ss         Leakage
+==================  ===================  =====  ===============  ===============  ===================
+bowl_ptm_1_t24      chosen               8      0.1363 (0.1362)  0.1130 (0.1132)  2.827 (2.827)
+bowl_ptm_1_t48      pfet_01v8            8      0.2491 (0.2491)  0.4052 (0.4052)  165.531 (165.531)
+bowl_ptm_1_t18      pass L 0.35          7      0.1762 (0.1762)  0.0589 (0.0589)  3.431 (3.431)
+bowl_ptm_1_t21      inverter nfet 0.36   8      0.1589 (0.1588)  0.2107 (0.2108)  2.836 (2.836)
+bowl_ptm_1_t23      inverter pfet 0.63   8      0.2953 (0.2953)  0.1386 (0.1384)  2.802 (2.802)
+bowl_xor2dr_1_t23   chosen               14     0.2795 (0.2795)  0.2803 (0.2804)  5.760 (5.760)
+bowl_xor2dr_1_t47   pfet_01v8            14     0.5725 (0.5725)  0.6512 (0.6512)  187.799 (187.799)
+bowl_xor2dr_1_t17   pass L 0.35          15     0.3330 (0.3330)  0.3189 (0.3190)  7.071 (7.071)
+bowl_xor2dr_1_t20   inverter nfet 0.36   15     0.3354 (0.3354)  0.4568 (0.4568)  5.779 (5.779)
+bowl_xor2dr_1_t22   inverter pfet 0.55   15     0.4138 (0.4138)  0.3153 (0.3152)  5.736 (5.736)
+bowl_xor2dr_1_t24   inverter pfet 0.78   16     0.4983 (0.4983)  0.5316 (0.5317)  5.812 (5.811)
+bowl_and2dr_1_t8    chosen               15     0.5472 (0.5472)  0.5106 (0.5108)  5.029 (5.029)
+bowl_and2dr_1_t16   pfet_01v8            15     0.7574 (0.7574)  0.8307 (0.8307)  187.067 (187.068)
+bowl_and2dr_1_t4    pass L 0.30          15     0.6823 (0.6823)  0.4337 (0.4338)  5.872 (5.872)
+bowl_and2dr_1_t6    constant nfet 0.48   16     0.5754 (0.5754)  0.4825 (0.4826)  5.044 (5.044)
+bowl_and2dr_1_t7    constant pfet 0.48   14     0.5435 (0.5435)  0.6093 (0.6095)  5.608 (5.608)
+==================  ===================  =====  ===============  ===============  ===================
+
+The decks' spreads over mean agree with the loop's to within 0.08 % at tt
+and 0.2 % at ss, and their leakages to within 0.02 %. Every neighbour ranks
+behind its chosen point. Drawing took most of the time: a few seconds for a
+bowl_ptm_1 point and up to three minutes for an XOR point at 15 sites, in
+the order search and its routing, against about 9 s for each deck's run
+(the files' times in build/check_tune).
+
+Two drafts of the decks taught something. The first stepped the inputs
+every 3 ns, and at ss the pass devices' internal node had not settled by
+the next event: bowl_xor2dr_1_t22 gave 0.3226 at ss against the table's
+0.3152, 2.3 % off, and the proof failed on it. With 5 ns or more the deck
+gives 0.3153; the decks use 6 ns, so that every edge starts from the steady
+state of its side state, as each copy of the loop's bench does. The first
+draft also held one leakage copy for each legal state, which stayed in the
+transient and made each run about four times slower.
+
+The specification rows
+~~~~~~~~~~~~~~~~~~~~~~
+
+signoff runs the same decks at tt and ss on the library's extracted cells.
+``signoff sim signoff/bowl.toml fo4_ptm`` (and fo4_xor, fo4_and) on the
+tree of the commit that added the decks gave:
+
+=============  ================  ================  ==============  ===================
+Cell           Spread/mean tt    Spread/mean ss    Leakage (pW)    Rows
+=============  ================  ================  ==============  ===================
+bowl_ptm_1     0.1363            0.1131            2.827           both met
+bowl_xor2dr_1  0.2795            0.2803            5.760           leakage met, spread
+                                                                   not (0.25)
+bowl_and2dr_1  0.5472            0.5106            5.029           leakage met, spread
+                                                                   not (0.25)
+=============  ================  ================  ==============  ===================
+
+The two unmet spread rows stay in signoff/pending with these figures:
+their chosen points have the least greatest spread over mean of all their
+candidates in doc/tune.csv.

@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, two commands do everything:
 
 ```
 make library      # draw and characterise every cell, and write its views into build/
-make check        # the library, the routed block, unit tests and sign-off
+make check        # the library, the routed block, unit tests, the tuning proof and sign-off
 ```
 
 `make check` needs `gdstk` and `pytest` from PyPI (`python3 -m pip install gdstk pytest`), which
@@ -48,6 +48,15 @@ others until the library's bowl_ptm_1 has the sizes that it chose. On eight core
 for bowl_and2dr_1's 16. `make tune-beside` sets the tuned cells beside their first sizes and the
 kit's cells in `doc/tune_beside.csv`.
 
+`make check-tune`, a stage of `make check`, proves the loop's choice by re-simulation. For each tuned
+cell it redraws the chosen point, its grid neighbours (one step in one size, both ways) and any
+candidate that the ranking tied with it in `build/check_tune`, extracts each with `signoff extract`,
+runs it at tt and ss on the cell's plain FO4 deck (`benches/fo4_ptm.sp`, `fo4_xor.sp`, `fo4_and.sp`,
+which share no code with the loop), and sets the figures against `doc/tune.csv`. It fails when they
+differ by more than 2 % or 2 ps, or when a re-simulated candidate ranks ahead of the chosen point by
+more than 2 %. The same decks are sign-off's benches for the specification's spread and leakage
+rows.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command. `make check` ends with
@@ -75,10 +84,10 @@ the Liberty views in `doc/characterisation.rst`, and the design review of the pl
 
 | Path | Contents |
 |---|---|
-| bowl/ | the generator: tech, template, devices, placement, router, layout, LEF, schematic, Verilog, characterisation, figures, the fine-tuning study and the tuning loop |
+| bowl/ | the generator: tech, template, devices, placement, router, layout, LEF, schematic, Verilog, characterisation, figures, the fine-tuning study, the tuning loop and its proof |
 | cells/ | cell descriptions and the schematics generated from them |
 | lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
-| benches/ | ngspice benches |
+| benches/ | ngspice benches, among them the FO4 decks that sign-off runs for the specification's rows |
 | flow/ | the OpenROAD platform of our cells and the routed block |
 | signoff/ | bowl.toml, the locked bowl.limits.toml and the open items |
 | tests/ | unit tests, with tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere and tests/faults/ for planted faults |
