@@ -296,7 +296,7 @@ one corner only, each way round, passes; a spread 1.9 % off the table
 agrees and 2.1 % off fails, as does a leakage 2.1 % off; a candidate ahead
 by 1.9 % passes and by 2.1 % fails; an unroutable neighbour as recorded is
 listed and the next point wanted, and one that fails otherwise, or draws,
-fails. It also reads the logs of tests/cases/proof_deck_*.log, a whole
+fails. It also reads the logs of tests/cases/proof_deck_*.txt, a whole
 one and four that must fail, and runs benches/fo4_ptm.sp on the library's
 bowl_ptm_1 at tt against its chosen row of doc/tune.csv, edge by edge.
 

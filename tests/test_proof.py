@@ -185,7 +185,7 @@ def test_the_chosen_sizes_against_the_description(cases):
 
 # the decks' logs
 def test_a_deck_log_is_read(cases):
-    deck = proof.read_deck((cases / "proof_deck_good.log").read_text(), "good")
+    deck = proof.read_deck((cases / "proof_deck_good.txt").read_text(), "good")
     assert len(deck.edges) == 12
     assert deck.fastest() == "A1 rise to Y fall (A0=0 S=1 S_N=0)"
     assert deck.slowest() == "S fall to Y rise (A0=0 A1=1)"
@@ -193,10 +193,10 @@ def test_a_deck_log_is_read(cases):
 
 
 @pytest.mark.parametrize("name, problem", [
-    ("proof_deck_missing.log", "printed spread_over_mean 0 times"),
-    ("proof_deck_garbled.log", "is not an edge and its delay"),
-    ("proof_deck_nan.log", "mean_ps is nan"),
-    ("proof_deck_fastest_off.log", "fastest_ps is 314.078, but its 12 edges give 313.078"),
+    ("proof_deck_missing.txt", "printed spread_over_mean 0 times"),
+    ("proof_deck_garbled.txt", "is not an edge and its delay"),
+    ("proof_deck_nan.txt", "mean_ps is nan"),
+    ("proof_deck_fastest_off.txt", "fastest_ps is 314.078, but its 12 edges give 313.078"),
 ])
 def test_a_deck_log_that_is_not_whole_fails(cases, name, problem):
     with pytest.raises(proof.ProofError, match=problem.replace("(", r"\(").replace(")", r"\)")):
