@@ -4,7 +4,7 @@ import itertools
 from dataclasses import dataclass, field, replace
 
 from . import describe, devices, router, template
-from .geometry import Shape
+from .geometry import Rect, Shape
 from .tech import RULES, nm
 
 
@@ -53,7 +53,8 @@ def row_width(cell, tokens):
 
 def place(cell, rows=None):
     """Strips at their least pitch. Where the cell gives its sites, the room to spare widens every
-    contact-to-gate step of the strips with more than one gate, by whole steps of the router's grid."""
+    contact-to-gate step of the strips with more than one gate, by whole steps of the router's grid. The
+    strips are centred in the cell unless that leaves a pin no landing."""
     if cell.kind != "logic":
         return Placement(cell, cell.sites * template.SITE)
     rows = rows or cell.rows
@@ -67,11 +68,42 @@ def place(cell, rows=None):
         steps = sum(len(rows["n"][index]) - 1 for index in wide)
         room = (width - right_end - template.EDGE_MARGIN["diff"]) // steps
         placement, right_end = lay(cell, rows, room - room % SPREAD_STEP, wide)
-    shift = (width - right_end - template.EDGE_MARGIN["diff"]) // 2
-    shift -= shift % 5
+    slack = width - right_end - template.EDGE_MARGIN["diff"]
+    centre = slack // 2
+    centre -= centre % 5
     placement.width = width
-    move(placement, shift)
+    move(placement, centre)
+
+    # Centred strips can leave every site centre next to another net's contact, as two fingers on 230 nm
+    # steps do at 4 to 6 sites, and then a pin has nowhere to land. Such strips are moved by router steps,
+    # the smallest move first and rightward before leftward, until every pin has a landing.
+    if stranded(placement):
+        shifts = [shift for shift in range(centre % SPREAD_STEP, slack + 1, SPREAD_STEP) if shift != centre]
+        for shift in sorted(shifts, key=lambda shift: (abs(shift - centre), -shift)):
+            move(placement, shift - centre)
+            if not stranded(placement):
+                return placement
+            move(placement, centre - shift)
     return placement
+
+
+def landings(placement):
+    """For each site centre on a met1 track, the nets whose contact stripes come within li.3 of a li1 landing
+    there."""
+    found = {}
+    for x in range(template.SITE // 2, placement.width, template.SITE):
+        for y in template.TRACKS:
+            square = Rect.centred(x, y, RULES["li.1"], RULES["li.1"])
+            found[x, y] = {contact.net for contact in placement.contacts
+                           if square.distance(contact.stripe) < RULES["li.3"]}
+    return found
+
+
+def stranded(placement):
+    """Pins with no landing clear of the other nets' contacts. Gate contacts are left out, because the router
+    places them later."""
+    spots = landings(placement).values()
+    return [pin for pin in placement.cell.ports if not any(nets <= {pin} for nets in spots)]
 
 
 def lay(cell, rows, extra=0, wide=()):

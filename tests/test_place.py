@@ -278,3 +278,57 @@ def test_equal_devices_share_their_strip(cases):
 n: Y invn VGND | A0 pass0n m pass1n A1
 p: Y invp VPWR | A0 pass0p m pass1p A1
 """)
+
+
+# fingers of one device
+RAILS_OUTSIDE = rows("n: VGND invn Y invn VGND\np: VPWR invp Y invp VPWR")
+OUTPUT_OUTSIDE = rows("n: Y invn VGND invn Y\np: Y invp VPWR invp Y")
+
+
+@pytest.mark.parametrize("order, stranded", [(RAILS_OUTSIDE, ["A", "Y"]), (OUTPUT_OUTSIDE, ["A"])])
+def test_strips_move_off_centre_to_give_a_pin_its_landing(cases, order, stranded):
+    # Centred, the contacts stand on the site edges, 230 nm from every site centre. A landing there comes
+    # within 60 nm of a stripe, and the channel between the rows has no room for it at either track.
+    cell = describe.load(cases / "open_inverter_fingers.py")
+    placement = place.place(cell, order)
+    assert min(contact.x for contact in placement.contacts) == 460 + place.SPREAD_STEP
+    assert place.stranded(placement) == []
+    free = [spot for spot, nets in place.landings(placement).items() if not nets]
+    assert (template.SITE // 2, 850) in free
+    place.move(placement, -place.SPREAD_STEP)
+    assert place.stranded(placement) == stranded
+
+
+def test_strips_that_leave_a_landing_stay_centred(cases):
+    # one finger on 3 sites: its steps widen to 345 nm, and centred it leaves A the site over its gate
+    cell = describe.load(cases / "open_inverter.py")
+    placement = place.place(cell, rows("n: Y invn VGND\np: Y invp VPWR"))
+    assert [contact.x for contact in placement.contacts] == [345, 1035, 345, 1035]
+    assert place.stranded(placement) == []
+
+
+FOUR_RAILS_OUTSIDE = rows("n: VGND invn Y invn VGND invn Y invn VGND\np: VPWR invp Y invp VPWR invp Y invp VPWR")
+
+
+@pytest.mark.parametrize("fingers, sites, given", [(2, 4, RAILS_OUTSIDE), (4, 6, FOUR_RAILS_OUTSIDE)])
+def test_fingers_draw_in_few_sites(cases, fingers, sites, given):
+    cell = describe.load(cases / "open_inverter_fingers.py")
+    cell.devices = [replace(device, nf=fingers) for device in cell.devices]
+    cell.sites = sites
+    searched = layout.draw(cell)
+    assert searched.searched
+    assert searched.width == sites * template.SITE
+    assert set(searched.pins) == {"A", "Y"}
+    cell.rows = given
+    assert layout.draw(cell).width == sites * template.SITE
+
+
+@pytest.mark.parametrize("name", ["bowl_ptm_1", "bowl_xor2dr_1", "bowl_and2dr_1", "bowl_dly_1"])
+def test_library_cells_stay_centred(name):
+    cell = describe.load(ROOT / "cells" / f"{name}.py")
+    order = cell.rows or rows((ROOT / "cells" / f"{name}.rows").read_text().split("\n", 1)[1])
+    placement = place.place(cell, order)
+    left = min(diff.rect.x0 for diff in placement.diffusions)
+    right = placement.width - max(diff.rect.x1 for diff in placement.diffusions)
+    assert 0 <= right - left < 10
+    assert place.stranded(placement) == []
