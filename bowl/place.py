@@ -243,6 +243,15 @@ def flips(device):
     return (False, True) if device else (False,)
 
 
+def turnings(column):
+    """Every way to turn a column of devices, as (n flipped, p flipped)."""
+    return [(n_flip, p_flip) for n_flip in flips(column[0]) for p_flip in flips(column[1])]
+
+
+def column_devices(cell, column):
+    return tuple(None if name == EMPTY else cell.device(name) for name in column)
+
+
 def started(column, turn):
     """A strip of this column alone."""
     return [[ends(device, flip)[0], device.name, ends(device, flip)[1]] if device else [EMPTY] * 3
@@ -299,13 +308,14 @@ def shaped(shapes, column):
     return grown
 
 
-def chain(cell, columns):
+def chain(cell, columns, first=None):
     """Rows for columns in this order. Each column is turned to share diffusion with the strip before where
     it can, and a column that starts a strip or a row is turned so that the next can share with it. A column
-    that starts a strip is otherwise turned so that the nets already standing further left come first. A
-    column whose width or threshold differs from the strip's in a row starts a strip of its own."""
-    devices = [tuple(None if name == EMPTY else cell.device(name) for name in column) for column in columns]
-    turns = [[(n_flip, p_flip) for n_flip in flips(column[0]) for p_flip in flips(column[1])] for column in devices]
+    that starts a strip is otherwise turned so that the nets already standing further left come first, but
+    the first column takes the turn `first` where one is given. A column whose width or threshold differs
+    from the strip's in a row starts a strip of its own."""
+    devices = [column_devices(cell, column) for column in columns]
+    turns = [turnings(column) for column in devices]
 
     def leads(after, shapes, index):
         return index < len(devices) and shaped(shapes, devices[index]) is not None and \
@@ -328,6 +338,8 @@ def chain(cell, columns):
             choices = [turn for turn in turns[index] if leads(tails(start, column, turn), shapes, index + 1)] \
                 or turns[index]
             turn = min(choices, key=lambda turn: (unseen(column[0], turn[0]), unseen(column[1], turn[1]), turn))
+            if index == 0 and first is not None:
+                turn = first
             strips.append(started(column, turn))
             last = start
         last = tails(last, column, turn)
@@ -406,9 +418,17 @@ def candidates(cell):
     found = {}
     for pairing in pairings(cell):
         # fingers of one device make equal columns, so many orders repeat
+        repeated = len(set(pairing)) < len(pairing)
         for columns in dict.fromkeys(itertools.permutations(pairing)):
             rows = chain(cell, columns)
             found.setdefault(rows_text(rows), rows)
+            # Equal columns leave few orders, and where its turns tie chain() puts the first drain at the left
+            # end, so the first column is chained every way round too. A pair of fingers can then share its
+            # drain in the middle.
+            if repeated:
+                for turn in turnings(column_devices(cell, columns[0])):
+                    rows = chain(cell, columns, turn)
+                    found.setdefault(rows_text(rows), rows)
     return found
 
 

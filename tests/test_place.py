@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import replace
 
 import pytest
@@ -283,6 +284,26 @@ p: Y invp VPWR | A0 pass0p m pass1p A1
 # fingers of one device
 RAILS_OUTSIDE = rows("n: VGND invn Y invn VGND\np: VPWR invp Y invp VPWR")
 OUTPUT_OUTSIDE = rows("n: Y invn VGND invn Y\np: Y invp VPWR invp Y")
+
+
+def test_first_finger_is_chained_both_ways(cases):
+    cell = describe.load(cases / "open_inverter_fingers.py")
+    columns = (("invn", "invp"), ("invn", "invp"))
+    assert place.chain(cell, columns) == OUTPUT_OUTSIDE
+    assert place.chain(cell, columns, (True, True)) == RAILS_OUTSIDE
+    found = place.candidates(cell)
+    assert len(found) == 4
+    assert place.rows_text(RAILS_OUTSIDE) in found
+    assert place.rows_text(OUTPUT_OUTSIDE) in found
+
+
+def test_unlike_columns_keep_one_chain_each(xor):
+    # every device has one finger, so no column repeats and each order is chained once
+    pairings = place.pairings(xor)
+    assert all(len(set(pairing)) == len(pairing) for pairing in pairings)
+    found = place.candidates(xor)
+    assert len(found) == len({place.rows_text(place.chain(xor, columns)) for pairing in pairings
+                              for columns in itertools.permutations(pairing)})
 
 
 @pytest.mark.parametrize("order, stranded", [(RAILS_OUTSIDE, ["A", "Y"]), (OUTPUT_OUTSIDE, ["A"])])
