@@ -405,7 +405,10 @@ def run_job(job):
             return measure_timing(time, waves, vectors, copies, cell, pin, moved, sides, corner.vdd, loads, back, stop)
 
         # an output much sharper than expected was sampled too coarsely, so the deck runs again
-        found = refined(simulate, slews, expected, step)
+        try:
+            found = refined(simulate, slews, expected, step)
+        except spice.MeasureError as problem:
+            raise spice.MeasureError(f"{cell.name}, {pin} at {corner_name} (loads from {first_load}): {problem}") from None
         return {(side, slew, first_load + load): result for (side, slew, load), result in found.items()}
     if kind == "charge":
         groups, slew, load, step, settling = extra
@@ -423,11 +426,14 @@ def run_job(job):
 def plan(cell, corner_name, grid, expected=None):
     """The jobs of one cell at one corner. Each pin's timing is split by load, so that the light loads, whose
     outputs are fast, settle in a short deck at a fine step."""
+    folder = WORK / corner_name / cell.name
+    if not cell.inputs:
+        # a tie cell: its outputs never move, so only its leakage is measured
+        return [("leakage", cell.source, corner_name, str(folder / "leakage"), expression.states([]))]
     slews, loads = grid
     expected = expected_transitions(cell, corner_name, grid) if expected is None else np.asarray(expected)
     seconds = [slew * 1e-9 for slew in slews]
     found = []
-    folder = WORK / corner_name / cell.name
     pins = {}
     for arc in arcs(cell):
         entry = pins.setdefault(arc.pin, (arc.moved, []))
@@ -523,7 +529,7 @@ def assemble(cell, grid, outcomes):
             result.energy[pin, output] = {
                 kind: [[float(np.mean(energies[pin, output, kind, i, j])) * 1e12 for j in range(len(loads))]
                        for i in range(len(slews))] for kind in ("rise_power", "fall_power")}
-    charges = outcomes["charge", None]
+    charges = outcomes.get(("charge", None), [])
     for pin in cell.inputs:
         rises = [entry[pin][0] for entry in charges if pin in entry]
         falls = [entry[pin][1] for entry in charges if pin in entry]
@@ -542,7 +548,7 @@ def assemble(cell, grid, outcomes):
 def characterise(paths, corners, out, verilog_folder=None, workers=None):
     cells = sorted((describe.load(path) for path in paths), key=lambda cell: cell.name)
     cells = [cell for cell in cells if cell.kind == "logic"]
-    grids = {cell.name: kit_grid(kit(cell)) for cell in cells}
+    grids = {cell.name: kit_grid(kit(cell)) if cell.inputs else ([], []) for cell in cells}
     jobs = []
     for corner in corners:
         for cell in cells:

@@ -157,8 +157,8 @@ def kit_cell(name, block=None):
                 raise FiguresError(f"{name}: output {pin} has no function in the kit's Liberty")
             functions[pin] = function[0]
     cell = describe.Cell(name=name, kind="logic", ports=ports, power=list(describe.POWER), function=functions)
-    if not cell.inputs or not cell.outputs:
-        raise FiguresError(f"{name}: the kit's Liberty gives no inputs or no outputs")
+    if not cell.outputs:
+        raise FiguresError(f"{name}: the kit's Liberty gives no outputs")
     for text in functions.values():
         for word in expression.names(expression.parse(text)):
             if word not in cell.inputs:
@@ -201,7 +201,7 @@ def copies(cell):
         for side in arc.sides:
             if not any(copy.pin == arc.pin and copy.side == side for copy in found):
                 found.append(Copy(arc.pin, arc.moved, dict(side)))
-    if not found:
+    if not found and cell.inputs:
         raise FiguresError(f"{cell.name}: no input edge moves an output")
     return found
 
@@ -316,7 +316,8 @@ def deck(bench, slew, corner=CORNER, leaks=True, extra=None):
     lines += list(more)
     prints = [f"print i({name})" for sources in currents for name in sources]
     lines += [".control"] + (["op"] + prints if leaks else [])
-    lines += [f"tran 1p {stop:.9g} 0 {MAX_STEP:.6g}", "wrdata waves.txt " + " ".join(written)]
+    if planned:
+        lines += [f"tran 1p {stop:.9g} 0 {MAX_STEP:.6g}", "wrdata waves.txt " + " ".join(written)]
     if file:
         lines.append(f"wrdata {file} " + " ".join(names))
     lines += ["quit", ".endc", ".end"]
@@ -399,8 +400,10 @@ def run_bench(job):
     text, planned, written, currents, back, stop = deck(bench, slew, corner, leaks)
     (Path(folder) / "waves.txt").unlink(missing_ok=True)
     log = spice.run(text, folder, "figures")
-    time, waves = read_waves(Path(folder) / "waves.txt", written)
-    edges = measure(time, waves, bench.cell, planned, corner.vdd, back, stop)
+    edges = []
+    if planned:
+        time, waves = read_waves(Path(folder) / "waves.txt", written)
+        edges = measure(time, waves, bench.cell, planned, corner.vdd, back, stop)
     powers = leakage(log, currents) if leaks else []
     return Result(bench.cell.name, edges, [sum(state.values()) for state in powers], powers)
 
@@ -429,7 +432,7 @@ def benches(paths):
             kit, area = kit_cell(name)
             pins = netlist_data_pins(netlists[name], name, kit.inputs)
             found.append(Bench(kit, netlists[name], netlists[LOAD], pins, area, beside=cell.name))
-    return found, input_slew([name for cell in cells for name in cell.kits])
+    return found, input_slew([name for cell in cells if cell.inputs for name in cell.kits])
 
 
 def figures(paths, requested=None):
@@ -439,12 +442,22 @@ def figures(paths, requested=None):
         results = pool.map(run_bench, jobs, chunksize=1)
     rows = []
     for bench, result in zip(found, results):
-        width, mean = spread([edge.delay for edge in result.edges])
-        rows.append({"cell": bench.cell.name, "beside": bench.beside, "area_um2": f"{bench.area:.4f}",
-                     "fo4_spread_ps": f"{width * 1e12:.1f}", "fo4_mean_ps": f"{mean * 1e12:.1f}",
-                     "energy_fj": f"{np.mean([edge.energy for edge in result.edges]) * 1e15:.2f}",
-                     "sleep_leakage_pw": f"{np.mean(result.leakage) * 1e12:.3f}"})
+        row = {"cell": bench.cell.name, "beside": bench.beside, "area_um2": f"{bench.area:.4f}",
+               "fo4_spread_ps": "", "fo4_mean_ps": "", "energy_fj": "",
+               "sleep_leakage_pw": picowatts(np.mean(result.leakage))}
+        # a tie cell has no edges, so only its area and leakage are given
+        if bench.cell.inputs:
+            width, mean = spread([edge.delay for edge in result.edges])
+            row |= {"fo4_spread_ps": f"{width * 1e12:.1f}", "fo4_mean_ps": f"{mean * 1e12:.1f}",
+                    "energy_fj": f"{np.mean([edge.energy for edge in result.edges]) * 1e15:.2f}"}
+        rows.append(row)
     return rows, slew
+
+
+def picowatts(watts):
+    """A leakage in pW to three places; a tie cell's leaks nothing, and a sliver below zero reads as 0.000."""
+    text = f"{watts * 1e12:.3f}"
+    return "0.000" if text == "-0.000" else text
 
 
 def commit(report=None):
@@ -474,7 +487,8 @@ def write(path, command, slew, rows, made=None, revision=None):
              "# fo4_spread_ps: the slowest less the fastest delay over every arc, edge and legal side state; "
              "fo4_mean_ps: the mean of those delays, over every edge",
              f"# energy_fj: {ENERGY}",
-             f"# sleep_leakage_pw: {LEAKAGE}"]
+             f"# sleep_leakage_pw: {LEAKAGE}",
+             "# a tie cell has no input, so no edge: its FO4 and energy columns are empty"]
     return write_csv(path, lines, COLUMNS, rows)
 
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 
 def expression(text):
-    """The description's function as a Verilog expression."""
-    return re.sub(r"!", "~", text)
+    """The description's function as a Verilog expression, its constants one bit wide."""
+    return re.sub(r"\b([01])\b", r"1'b\1", re.sub(r"!", "~", text))
 
 
 def model(cell, delays=None):

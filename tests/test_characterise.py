@@ -667,3 +667,20 @@ def test_job_includes_its_own_copy_of_the_netlist(tmp_path):
     assert (tmp_path / "bowl_dly_1.spice").read_text() == (ROOT / "build/extracted/bowl_dly_1.spice").read_text()
     includes = [line for line in (tmp_path / "leakage.sp").read_text().splitlines() if line.startswith(".include")]
     assert ".include bowl_dly_1.spice" in includes and not any("build/extracted" in line for line in includes)
+
+
+# a tie cell: no inputs, so no arcs and no charge, only its leakage
+def test_tie_plan_is_its_leakage_alone():
+    tie = describe.load(CELLS / "bowl_tie_1.py")
+    assert characterise.arcs(tie) == []
+    jobs = characterise.plan(tie, "tt", ([], []))
+    assert [job[0] for job in jobs] == ["leakage"]
+    assert jobs[0][4] == [{}]
+
+
+def test_tie_assembles_with_constant_outputs():
+    tie = describe.load(CELLS / "bowl_tie_1.py")
+    result = characterise.assemble(tie, ([], []), {("leakage", None): [2e-15]})
+    assert result.functions == {"HI": "1", "LO": "0"}
+    assert result.arcs == [] and result.capacitance == {} and result.energy == {}
+    assert result.leakage == {"": 2e-15}

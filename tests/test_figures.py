@@ -452,3 +452,32 @@ def test_file_names_its_run(tmp_path):
 
 def test_commit_is_named():
     assert re.fullmatch(r"[0-9a-f]{4,40}(\+changes)?", figures.commit())
+
+
+TIE_BLOCK = """
+        area : 3.7536000000;
+        pin ("HI") {
+            direction : "output";
+            function : "1";
+        }
+        pin ("LO") {
+            direction : "output";
+            function : "0";
+        }"""
+
+
+def test_kit_tie_cell_has_no_copies():
+    cell, area = figures.kit_cell("nokit_conb", TIE_BLOCK)
+    assert (cell.inputs, cell.outputs, area) == ([], ["HI", "LO"], 3.7536)
+    assert figures.copies(cell) == []
+
+
+def test_kit_cell_without_outputs_fails():
+    with pytest.raises(figures.FiguresError, match="gives no outputs"):
+        figures.kit_cell("nokit_conb", TIE_BLOCK.replace('"output"', '"input"').replace('            function : "1";\n', "")
+                         .replace('            function : "0";\n', ""))
+
+
+@pytest.mark.parametrize("watts, text", [(-4e-16, "0.000"), (-6e-16, "-0.001"), (2.8276e-12, "2.828"), (0.0, "0.000")])
+def test_picowatts(watts, text):
+    assert figures.picowatts(watts) == text

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from bowl import liberty, spice
+from bowl import characterise, liberty, spice
 from bowl.characterise import Arc, CellResult
 
 SLEWS = [0.01, 0.1, 1.0]
@@ -81,3 +81,14 @@ def test_written_header_and_pins(tmp_path):
     assert 'function : "!A";' in text
     assert 'timing_sense : "negative_unate";' in text
     assert "max_capacitance : 0.05;" in text
+
+
+def test_tie_cell_has_constant_pins_and_no_tables(tmp_path):
+    tie = characterise.CellResult("bowl_tie_1", 4.3792, [], {"HI": "1", "LO": "0"}, [], [], [], leakage={"": 2e-15})
+    text = written(tmp_path, [result("bowl_dly_1", ["A"], [arc("A", "negative_unate", 0.12, 0.15)]), tie]).read_text()
+    cell = re.search(r'cell \("bowl_tie_1"\) \{(.*?)\n    \}', text, re.S)[1]
+    assert 'function : "1";' in cell and 'function : "0";' in cell
+    assert "cell_leakage_power : 0.000002;" in cell
+    assert "when" not in cell and "timing" not in cell and "max_capacitance" not in cell
+    # the library's longest slew still comes from the cell with tables
+    assert "default_max_transition : 1;" in text
