@@ -6,6 +6,8 @@
 
 import argparse
 import itertools
+import multiprocessing
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,6 +24,7 @@ IMPLANTS = ("nsdm", "psdm", "diff", "tap")
 PITCH = 40000
 MARGIN = 1000
 SHOWN = 20
+PARTS = 16
 
 
 class ImplantError(RuntimeError):
@@ -122,8 +125,9 @@ def placements(names, widths):
     return found
 
 
-def pair_layout(paths):
-    """Every drawn cell of `paths` placed against every other, in one layout; and each placement's label and box."""
+def pair_layout(paths, part=0, parts=1):
+    """Every drawn cell of `paths` placed against every other, in one layout; and each placement's label and box.
+    With `parts`, only every parts-th placement from `part` on is laid out, so that parts can run side by side."""
     layout = db.Layout()
     layout.dbu = 0.001
     cells = {}
@@ -144,7 +148,7 @@ def pair_layout(paths):
             raise ImplantError(f"{name} has no outline on the row template")
         widths[name] = box.width()
     top = layout.create_cell("implant_pairs")
-    arrangements = placements(sorted(cells), widths)
+    arrangements = placements(sorted(cells), widths)[part::parts]
     columns = max(1, int(len(arrangements) ** 0.5))
     boxes = []
     for number, (label, parts) in enumerate(arrangements):
@@ -157,8 +161,9 @@ def pair_layout(paths):
     return layout, top, boxes
 
 
-def pair_findings(paths):
-    layout, top, boxes = pair_layout(paths)
+def part_findings(job):
+    paths, part, parts = job
+    layout, top, boxes = pair_layout(paths, part, parts)
     found = []
     for finding in findings(layout, top):
         point = db.Point(round(finding.x / layout.dbu), round(finding.y / layout.dbu))
@@ -166,6 +171,18 @@ def pair_findings(paths):
         local = origin.inverted() * point
         found.append(Finding(finding.rule, local.x * layout.dbu, local.y * layout.dbu, finding.text, label))
     return found, len(boxes)
+
+
+def pair_findings(paths, workers=1, parts=PARTS):
+    """The findings of every placement, and their count. The placements are split into parts, each judged in a
+    layout of its own, because KLayout's flat checks slow down more than in proportion to the shapes they hold."""
+    jobs = [(paths, part, parts) for part in range(parts)]
+    if workers <= 1:
+        results = [part_findings(job) for job in jobs]
+    else:
+        with multiprocessing.Pool(workers) as pool:
+            results = pool.map(part_findings, jobs, chunksize=1)
+    return [finding for found, _ in results for finding in found], sum(count for _, count in results)
 
 
 def block_findings(path):
@@ -189,7 +206,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         if options.pairs:
-            found, count = pair_findings(options.pairs)
+            found, count = pair_findings(options.pairs, len(os.sched_getaffinity(0)))
             what = f"{count} placements of {len(options.pairs)} cells"
         else:
             found, what = block_findings(options.block), options.block

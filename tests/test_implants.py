@@ -155,6 +155,19 @@ def test_a_fill_whose_nsdm_reaches_over_a_mirrored_tap_is_found(tmp_path):
     assert {finding.rule for finding in across} == {"nsd.7", "nsdm over psdm"}
 
 
+def test_split_placements_find_the_same(tmp_path):
+    def lowered(shape):
+        if shape.layer == "nsdm" and shape.rect.y0 == -template.RAIL_BAND:
+            return Shape("nsdm", Rect(shape.rect.x0, -320, shape.rect.x1, shape.rect.y1), shape.net)
+        return shape
+
+    paths = [drawn("bowl_tap_1", tmp_path), drawn("bowl_fill_1", tmp_path, lowered), drawn("bowl_fill_2", tmp_path)]
+    whole, count = implants.pair_findings(paths, parts=1)
+    split, split_count = implants.pair_findings(paths, workers=2, parts=5)
+    assert whole and split_count == count
+    assert sorted(whole, key=repr) == sorted(split, key=repr)
+
+
 # bowl_tap_1 as drawn at 8f31b92: psdm over its VGND band and nsdm over its VPWR band
 def test_the_earlier_tap_is_found(library, tmp_path):
     earlier = {"tap": [(0.135, 0.27, 0.325, 0.68), (0.135, 1.42, 0.325, 2.17)], "psdm": [(0, -0.19, 0.46, 0.805)],
