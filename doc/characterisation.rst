@@ -52,6 +52,14 @@ slowest side state at each grid point, with that state's transition. A pin
 that moves the output both ways, such as S of bowl_ptm_1, gets a positive
 and a negative timing group, as in the kit's mux2i.
 
+bowl_tie_1 has no input, so it has no arc, no table and no internal power.
+Its Liberty gives the area, the leakage of its one state and the constant
+functions of HI ("1") and LO ("0"), and its Verilog model assigns 1'b1 and
+1'b0. The leakage is a few 1e-17 W either side of zero, because each output
+sits at the rail of its own device's source and no junction of the cell is
+biased, so the view may print a value a sliver below zero (the op's noise,
+not a source of power).
+
 The timing of one input pin of one cell at one corner takes two ngspice
 runs. The first holds the five lighter loads of the grid and the second
 the two heaviest. Each run holds a copy of the cell for every side state,

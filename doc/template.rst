@@ -68,6 +68,16 @@ pfet_01v8 devices is cut out of hvtp with hvtp.4 (0.36) to spare, and a gap
 that would end within hvtp.1 (0.38) of a cell side is widened to 0.38, so
 that a neighbour's hvtp keeps its spacing.
 
+Every cell of the library uses pfet_01v8_hvt pull-ups, the inverters,
+buffers and tie cell included, and none uses pfet_01v8 today. The
+standard-threshold pfet buys speed at a leakage that the specification's
+rows don't allow: in the tuning loop every pfet_01v8 candidate of the
+logic cells leaked 55 to 335 pW (doc/tune.rst), and bowl_inv_1 with a
+0.78 um pfet_01v8 rises in 190 ps on the FO4 bench against 262 ps with
+pfet_01v8_hvt, but leaks 164 pW against 1.34 pW, about a hundred times
+sky130_fd_sc_hd__inv_1's 1.46 pW (each drawn, extracted and run on the FO4
+bench of doc/cells.csv at tt).
+
 Because of the overhang, a gap of up to three sites (1.38) between two
 cells leaves their wells only 1.00 apart, under nwell.2a (1.27). Fill cells
 close every gap in a row for this reason.

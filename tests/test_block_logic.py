@@ -8,39 +8,40 @@ import pytest
 from test_block import FINAL, PHYSICAL, SOURCE, compare, routed_block, written_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = [ROOT / f"verilog/{name}.v" for name in ("bowl_and2dr_1", "bowl_xor2dr_1", "bowl_ptm_1", "bowl_dly_1")]
-VECTORS = 512
+MODELS = [ROOT / f"verilog/{name}.v" for name in ("bowl_and2dr_1", "bowl_xor2dr_1", "bowl_ptm_1", "bowl_dly_1",
+                                                  "bowl_inv_1", "bowl_inv_2", "bowl_inv_4", "bowl_buf_1",
+                                                  "bowl_buf_2", "bowl_tie_1")]
+VECTORS = 256
 
 BENCH = """
 `timescale 1ns / 1ps
 module bench;
     reg [3:0] a, b;
-    reg cin;
-    wire s, s_n, co, co_n, cout, cout_n;
+    wire s, s_n, co, co_n, cout, cout_n, spare;
     integer count;
 
-    bowl_column dut (.A(a), .A_N(~a), .B(b), .B_N(~b), .CIN(cin), .CIN_N(~cin),
-                     .S(s), .S_N(s_n), .CO(co), .CO_N(co_n), .COUT(cout), .COUT_N(cout_n));
+    bowl_column dut (.A(a), .A_N(~a), .B(b), .B_N(~b), .S(s), .S_N(s_n), .CO(co), .CO_N(co_n), .COUT(cout),
+                     .COUT_N(cout_n), .SPARE(spare));
 
     initial begin
         for (count = 0; count < {vectors}; count = count + 1) begin
-            {{cin, b, a}} = count;
+            {{b, a}} = count;
             #5;
-            $display("%0d %0d %0d %0d %b %b %b %b %b %b", a, b, cin, {expected}, s, co, cout, s_n, co_n, cout_n);
+            $display("%0d %0d %0d %b %b %b %b %b %b %b", a, b, {expected}, s, co, cout, s_n, co_n, cout_n, spare);
         end
         $finish;
     end
 endmodule
 """
 
-# the five inputs of the counter: four partial products and the carry in, summed as integers (a sum of
+# the four partial products that the counter sums with its carry in held low, summed as integers (a sum of
 # one-bit terms alone would be one bit wide)
-RIGHT = "0 + (a[0] & b[0]) + (a[1] & b[1]) + (a[2] & b[2]) + (a[3] & b[3]) + cin"
-WRONG = "0 + (a[0] & b[0]) + (a[1] & b[1]) + (a[2] & b[2]) + (a[3] & b[3])"
+RIGHT = "0 + (a[0] & b[0]) + (a[1] & b[1]) + (a[2] & b[2]) + (a[3] & b[3])"
+WRONG = "0 + (a[0] & b[0]) + (a[1] & b[1]) + (a[2] & b[2]) + (a[3] & b[3]) + 1"
 
 
 def simulate(tmp_path, reference, design=(SOURCE,)):
-    """Rows of (a, b, cin, expected sum, S, CO, COUT, S_N, CO_N, COUT_N) from Icarus over every input."""
+    """Rows of (a, b, expected sum, S, CO, COUT, S_N, CO_N, COUT_N, SPARE) from Icarus over every input."""
     if shutil.which("iverilog") is None:
         raise RuntimeError("iverilog is not on PATH")
     bench = tmp_path / "bench.v"
@@ -56,15 +57,16 @@ def simulate(tmp_path, reference, design=(SOURCE,)):
 
 
 def mismatches(rows):
-    """Rows where S + 2 (CO + COUT) is not the expected sum, or a complement rail is not the complement."""
+    """Rows where S + 2 (CO + COUT) is not the expected sum, a complement rail is not the complement, or the
+    chain of spare cells on the tie cell's high output does not give 1."""
     found = []
     for row in rows:
-        outputs = row[4:]
+        outputs = row[3:]
         if any(bit not in ("0", "1") for bit in outputs):
             found.append(row)
             continue
-        s, co, cout, s_n, co_n, cout_n = map(int, outputs)
-        if s + 2 * (co + cout) != int(row[3]) or (s_n, co_n, cout_n) != (1 - s, 1 - co, 1 - cout):
+        s, co, cout, s_n, co_n, cout_n, spare = map(int, outputs)
+        if s + 2 * (co + cout) != int(row[2]) or (s_n, co_n, cout_n) != (1 - s, 1 - co, 1 - cout) or spare != 1:
             found.append(row)
     return found
 
@@ -123,12 +125,13 @@ def test_final_netlist_without_a_port_fails(tmp_path):
 
 
 @pytest.mark.parametrize("row, bad", [
-    (["0", "0", "0", "3", "1", "1", "0", "0", "0", "1"], False),
-    (["0", "0", "0", "3", "1", "0", "1", "0", "1", "0"], False),
-    (["0", "0", "0", "3", "1", "0", "0", "0", "1", "1"], True),
-    (["0", "0", "0", "4", "0", "1", "1", "1", "0", "0"], False),
-    (["0", "0", "0", "4", "0", "1", "1", "1", "0", "1"], True),
-    (["0", "0", "0", "0", "0", "0", "x", "1", "1", "1"], True),
+    (["0", "0", "3", "1", "1", "0", "0", "0", "1", "1"], False),
+    (["0", "0", "3", "1", "0", "1", "0", "1", "0", "1"], False),
+    (["0", "0", "3", "1", "0", "0", "0", "1", "1", "1"], True),
+    (["0", "0", "4", "0", "1", "1", "1", "0", "0", "1"], False),
+    (["0", "0", "4", "0", "1", "1", "1", "0", "1", "1"], True),
+    (["0", "0", "0", "0", "0", "x", "1", "1", "1", "1"], True),
+    (["0", "0", "0", "0", "0", "0", "1", "1", "1", "0"], True),
 ])
 def test_mismatch_rule(row, bad):
     assert bool(mismatches([row])) == bad

@@ -9,10 +9,10 @@ export SDC_FILE = $(BLOCK_DIR)constraint.sdc
 export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
 export POST_SYNTH_TCL = $(BLOCK_DIR)dont_touch.tcl
 
-# Die and core on the met1 and li1 track grids: x on 0.46 um sites, y on 0.34 um tracks, 60 sites
-# by 8 rows of core
-export DIE_AREA = 0 0 36.80 28.56
-export CORE_AREA = 4.60 4.76 32.20 23.80
+# Die and core on the met1 and li1 track grids: x on 0.46 um sites, y on 0.34 um tracks, 72 sites
+# by 10 rows of core
+export DIE_AREA = 0 0 42.32 33.32
+export CORE_AREA = 4.60 4.76 37.72 28.56
 
 # A site of room on either side of every cell, so that the block's router reaches pins at a cell's
 # side without meeting the neighbour's in-cell met1

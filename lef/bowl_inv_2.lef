@@ -1,0 +1,88 @@
+# bowl_inv_2: generated from its GDS by bowl.lef; do not edit
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO bowl_inv_2
+  CLASS CORE ;
+  FOREIGN bowl_inv_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE bowl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.765 0.315 0.850 ;
+        RECT 0.950 0.795 1.120 0.850 ;
+        RECT 0.145 0.850 1.120 1.020 ;
+        RECT 0.950 1.020 1.120 1.125 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.950 0.280 1.120 0.425 ;
+        RECT 0.950 0.425 1.235 0.595 ;
+        RECT 0.950 0.595 1.120 0.610 ;
+      LAYER met1 ;
+        RECT 1.005 0.395 1.295 0.625 ;
+        RECT 1.065 0.625 1.235 1.330 ;
+        RECT 1.005 1.330 1.295 1.560 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.840 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 2.030 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 1.130 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+        RECT 0.490 0.085 0.660 0.610 ;
+        RECT 1.410 0.085 1.580 0.610 ;
+        RECT 1.065 1.360 1.235 1.365 ;
+        RECT 1.005 1.365 1.235 1.420 ;
+        RECT 0.950 1.420 1.235 1.530 ;
+        RECT 0.950 1.530 1.180 1.585 ;
+        RECT 0.950 1.585 1.120 2.090 ;
+        RECT 0.490 1.420 0.660 2.295 ;
+        RECT 1.410 1.420 1.580 2.295 ;
+        RECT 0.000 2.295 1.840 2.465 ;
+  END
+END bowl_inv_2
+
+END LIBRARY

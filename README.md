@@ -73,6 +73,12 @@ which CI prints after every run. The specification's part of the configuration,
 | bowl_xor2dr_1 | X = A ^ B, X_N = !(A ^ B), with A, A_N and B, B_N complementary pairs | 14 |
 | bowl_and2dr_1 | X = A & B, X_N = !(A & B), with A, A_N and B, B_N complementary pairs | 15 |
 | bowl_dly_1 | Y = !A through a transmission gate held on | 6 |
+| bowl_inv_1 | Y = !A | 3 |
+| bowl_inv_2 | Y = !A, in two fingers that share diffusion | 4 |
+| bowl_inv_4 | Y = !A, in four fingers that share diffusion | 6 |
+| bowl_buf_1 | X = A, two inverters | 5 |
+| bowl_buf_2 | X = A, its output inverter in two fingers | 6 |
+| bowl_tie_1 | HI = 1 and LO = 0, each through a device's channel | 4 |
 | bowl_tap_1 | ties the n-well to VPWR and the substrate to VGND | 1 |
 | bowl_fill_1, _2, _4 | wells, implants and rails | 1, 2, 4 |
 
