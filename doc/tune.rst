@@ -302,8 +302,9 @@ bowl_ptm_1 at tt against its chosen row of doc/tune.csv, edge by edge.
 
 A run of ``python3 -m bowl.proof`` on the three cells, on two cores
 (``taskset -c 0,1``) with the tree of the commit that added it, took
-8 minutes 49 seconds and passed. Each figure is the deck's, with the
-table's in brackets; the leakage is in pW at tt.
+8 minutes 49 seconds and passed; as a stage of the clean-clone CI at
+commit 909f0dd, also on two cores, it took 609 s. Each figure is the
+deck's, with the table's in brackets; the leakage is in pW at tt.
 
 ==================  ===================  =====  ===============  ===============  ===================
 Point               Role                 Sites  Ratio tt         Ratio ss         Leakage
