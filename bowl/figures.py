@@ -455,7 +455,7 @@ def figures(paths, requested=None):
 
 
 def picowatts(watts):
-    """A leakage in pW to three places; a tie cell's leaks nothing, and a sliver below zero reads as 0.000."""
+    """A leakage in pW to three places. A tie cell leaks nothing, and a sliver below zero reads as 0.000."""
     text = f"{watts * 1e12:.3f}"
     return "0.000" if text == "-0.000" else text
 

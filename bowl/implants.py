@@ -126,8 +126,8 @@ def placements(names, widths):
 
 
 def pair_layout(paths, part=0, parts=1):
-    """Every drawn cell of `paths` placed against every other, in one layout; and each placement's label and box.
-    With `parts`, only every parts-th placement from `part` on is laid out, so that parts can run side by side."""
+    """Every drawn cell of `paths` placed against every other, in one layout, and each placement's label and box;
+    or, with `parts`, every parts-th placement from `part` on, so that the parts can run side by side."""
     layout = db.Layout()
     layout.dbu = 0.001
     cells = {}
@@ -164,6 +164,8 @@ def pair_layout(paths, part=0, parts=1):
 def part_findings(job):
     paths, part, parts = job
     layout, top, boxes = pair_layout(paths, part, parts)
+    if not boxes:
+        return [], 0
     found = []
     for finding in findings(layout, top):
         point = db.Point(round(finding.x / layout.dbu), round(finding.y / layout.dbu))

@@ -167,6 +167,10 @@ def test_split_placements_find_the_same(tmp_path):
     assert whole and split_count == count
     assert sorted(whole, key=repr) == sorted(split, key=repr)
 
+    # more parts than placements leaves some parts empty
+    few = [drawn("bowl_tap_1", tmp_path / "alone")]
+    assert implants.pair_findings(few, parts=1)[1] == implants.pair_findings(few, parts=40)[1] == 16
+
 
 # bowl_tap_1 as drawn at 8f31b92: psdm over its VGND band and nsdm over its VPWR band
 def test_the_earlier_tap_is_found(library, tmp_path):
