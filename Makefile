@@ -122,7 +122,7 @@ block: platform
 
 # our own deck for n/psd.7 and nsdm over psdm, which the kit's decks leave out: every cell against every other
 # across both rails, and the routed block
-BLOCK_GDS := build/block/results/bowl/bowl_column/base/6_final.gds
+BLOCK_GDS := build/block/results/bowl/bowl_counter/base/6_final.gds
 
 implants:
 	$(PYTHON) -m bowl.implants --pairs $(CELLS:%=build/gds/%.gds)

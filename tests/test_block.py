@@ -8,9 +8,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "build" / "block"
-RESULTS = BLOCK / "results" / "bowl" / "bowl_column" / "base"
+RESULTS = BLOCK / "results" / "bowl" / "bowl_counter" / "base"
 FINAL = RESULTS / "6_final.odb"
-SOURCE = ROOT / "flow" / "block" / "bowl_column.v"
+SOURCE = ROOT / "flow" / "block" / "bowl_counter.v"
 
 # cells that the flow places on its own
 PHYSICAL = ("bowl_tap_1", "bowl_fill_1", "bowl_fill_2", "bowl_fill_4")
@@ -166,6 +166,30 @@ def test_synthesised_netlist_without_instances():
     empty = "module pair (A);\n input A;\nendmodule\n"
     with pytest.raises(ValueError, match="no instance"):
         compare(empty, placed(empty))
+
+
+# LVS reads net names without case, so an inner net `a` beside the port `A` fails it
+def case_clashes(text):
+    """Inner nets of a structural Verilog text whose names differ from a port's in case alone."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    ports = set(re.findall(r"\b(?:input|output|inout)\s+(?:wire\s+)?(?:\[[^]]*\]\s*)?([A-Za-z_]\w*)", text))
+    nets = set(re.findall(r"\.\w+\(\s*([A-Za-z_]\w*)", text))
+    for declaration in re.findall(r"\bwire\s+(?:\[[^]]*\]\s*)?([^;()]*);", text):
+        nets |= {name.strip() for name in declaration.split(",")}
+    folded = {port.lower() for port in ports}
+    return sorted(net for net in nets - ports if net.lower() in folded)
+
+
+def test_case_clash_is_found():
+    text = "module pair (input wire A, output wire Y);\n wire a;\n bowl_inv_1 one (.A(A), .Y(a));\n" \
+           " bowl_inv_1 two (.A(a), .Y(Y));\nendmodule\n"
+    assert case_clashes(text) == ["a"]
+    assert case_clashes(text.replace("(a)", "(a_n)").replace("wire a;", "wire a_n;")) == []
+
+
+def test_no_inner_net_shares_a_port_name_in_another_case():
+    assert case_clashes(SOURCE.read_text()) == []
 
 
 # the routed block

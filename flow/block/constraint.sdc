@@ -1,4 +1,4 @@
-current_design bowl_column
+current_design bowl_counter
 
 # The block is combinational, so its ports are timed against a virtual clock
 create_clock -name wave -period 5.0
