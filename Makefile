@@ -52,7 +52,7 @@ check:
 	@mkdir -p build && rm -f build/stages.txt
 	$(call stage,drawing every cell and its views,60,$(MAKE) --no-print-directory -j$(JOBS) drawing)
 	$(call stage,signoff extract and characterisation at tt and ss,900,$(MAKE) --no-print-directory liberty)
-	$(call stage,routed block Verilog to GDS,300,$(MAKE) --no-print-directory block)
+	$(call stage,routed block Verilog to GDS and extraction,300,$(MAKE) --no-print-directory block)
 	$(call stage,implant check of cell pairs and the block,60,$(MAKE) --no-print-directory implants)
 	$(call stage,unit tests,120,$(PYTHON) -m pytest -q tests)
 	$(call stage,the optimum proof (make check-tune),900,$(MAKE) --no-print-directory check-tune)
@@ -113,12 +113,28 @@ clean:
 platform: drawing
 	flow/platform/assemble.sh build/platform/bowl
 
-# the block of flow/block, placed and routed by OpenROAD-flow-scripts from Verilog to GDS, afresh
-# into build/block
+# route NAME: the design of flow/NAME, placed and routed by OpenROAD-flow-scripts from Verilog to GDS, afresh
+# into build/NAME
+define route
+	rm -rf build/$(1)
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/$(1)/config.mk \
+	    WORK_HOME=$(CURDIR)/build/$(1) PLATFORM_DIR=$(CURDIR)/build/platform/bowl NUM_CORES=$(shell nproc)
+endef
+
+# extract NAME: the routed bowl_counter of build/NAME extracted by Magic with its wiring's capacitance into
+# build/NAME/extracted/bowl_counter.spice, for the counter deck
+define extract
+	mkdir -p build/$(1)/extracted
+	cd build/$(1)/extracted && EXTRACT_GDS=$(CURDIR)/build/$(1)/results/bowl/bowl_counter/base/6_final.gds \
+	    EXTRACT_TOP=bowl_counter EXTRACT_VERILOG=$(CURDIR)/flow/$(1)/bowl_counter.v \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    $(CURDIR)/flow/extract.tcl < /dev/null > extract.log
+endef
+
+# the counter bench of flow/block, which sign-off's routed check judges
 block: platform
-	rm -rf build/block
-	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
-	    WORK_HOME=$(CURDIR)/build/block PLATFORM_DIR=$(CURDIR)/build/platform/bowl NUM_CORES=$(shell nproc)
+	$(call route,block)
+	$(call extract,block)
 
 # our own deck for n/psd.7 and nsdm over psdm, which the kit's decks leave out: every cell against every other
 # across both rails, and the routed block
