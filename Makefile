@@ -106,7 +106,7 @@ build/doc/%.png: build/stamp/% doc/render.py
 clean:
 	rm -rf build
 
-.PHONY: platform block implants
+.PHONY: platform block counter counter_a counter_b implants
 
 # the OpenROAD platform of our cells in build/platform/bowl, with the kit's technology LEF and the
 # flow's KLayout layer files copied in
@@ -135,6 +135,13 @@ endef
 block: platform
 	$(call route,block)
 	$(call extract,block)
+
+# circuits A (no delay cells) and B (the block's counter) of the counter deck, each on the same bench; outside CI
+counter: counter_a counter_b
+
+counter_a counter_b: platform
+	$(call route,$@)
+	$(call extract,$@)
 
 # our own deck for n/psd.7 and nsdm over psdm, which the kit's decks leave out: every cell against every other
 # across both rails, and the routed block

@@ -188,8 +188,9 @@ def test_case_clash_is_found():
     assert case_clashes(text.replace("(a)", "(a_n)").replace("wire a;", "wire a_n;")) == []
 
 
-def test_no_inner_net_shares_a_port_name_in_another_case():
-    assert case_clashes(SOURCE.read_text()) == []
+@pytest.mark.parametrize("source", [SOURCE, ROOT / "flow" / "counter_a" / "bowl_counter.v"], ids=["block", "circuit A"])
+def test_no_inner_net_shares_a_port_name_in_another_case(source):
+    assert case_clashes(source.read_text()) == []
 
 
 # the routed block

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = [ROOT / f"verilog/{name}.v" for name in ("bowl_and2dr_1", "bowl_xor2dr_1", "bowl_ptm_1", "bowl_dly_1",
                                                   "bowl_inv_1", "bowl_inv_2", "bowl_inv_4", "bowl_buf_1",
                                                   "bowl_buf_2", "bowl_tie_1")]
+CIRCUIT_A = ROOT / "flow" / "counter_a" / "bowl_counter.v"
 VECTORS = 16
 
 BENCH = """
@@ -100,11 +101,13 @@ def final_netlist(folder):
 def design(name, folder):
     if name == "source":
         return [SOURCE]
+    if name == "circuit A":
+        return [CIRCUIT_A]
     return final_design(folder, final_netlist(folder))
 
 
 @pytest.mark.parametrize("cin", [0, 1])
-@pytest.mark.parametrize("name", ["source", "final"])
+@pytest.mark.parametrize("name", ["source", "final", "circuit A"])
 def test_block_keeps_the_counter_identity_over_every_input(tmp_path, name, cin):
     assert mismatches(simulate(tmp_path, RIGHT, design(name, tmp_path), cin)) == []
 

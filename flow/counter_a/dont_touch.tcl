@@ -1,0 +1,1 @@
+../block/dont_touch.tcl

@@ -1,0 +1,1 @@
+../block/bowl_counter.v

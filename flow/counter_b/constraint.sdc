@@ -1,0 +1,1 @@
+../block/constraint.sdc
