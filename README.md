@@ -25,9 +25,9 @@ from the output transitions of the committed Liberty, so after a change that mov
 `rm build/stamp/liberty && make views` is run once more, and the views that CI rebuilds then agree
 with the committed ones to the last printed digit of the Verilog delays. `make picture` renders
 bowl_ptm_1 from its GDS for `doc/template.rst`, and `make figures` writes `doc/cells.csv`, each
-cell's figures beside its sky130_fd_sc_hd equivalent. `make block` places and routes the block in
-`flow/block` with OpenROAD-flow-scripts on our own platform (`flow/platform`, assembled into
-`build/platform/bowl` by `make platform`), and sign-off's `routed` check judges its GDS.
+cell's figures beside its sky130_fd_sc_hd equivalent. `make block` places and routes the counter bench
+in `flow/block` with OpenROAD-flow-scripts on our own platform (`flow/platform`, assembled into
+`build/platform/bowl` by `make platform`) and extracts it. Sign-off's `routed` check judges its GDS.
 `make implants` runs our own implant deck (`bowl/implants.py`, n/psd.7 and nsdm over psdm, which
 the kit's decks miss beside a tap) on every cell placed against every other and on the routed
 block; `make check` runs it after the block.
@@ -86,6 +86,44 @@ The row template (2.38 um rows on the 0.46 um `bowl_site`) is described in `doc/
 the Liberty views in `doc/characterisation.rst`, and the design review of the plan in
 `doc/design_review.rst`.
 
+## Counter bench
+
+The routed block, `bowl_counter` in `flow/block`, is both the bench for the (4,2) counter and the block
+that sign-off's `routed` check judges. The counter under test (circuit B) is the balanced one, with
+t1 = A ^ B, t2 = C ^ D and t = t1 ^ t2 in bowl_xor2dr_1 and the two muxes in bowl_ptm_1 pairs:
+
+| Output | Function | Stages from A B C D |
+|---|---|---|
+| COUT | t1 ? C : A | 2 |
+| S | t ^ CIN | 3 |
+| CO | t ? CIN : D | 3 |
+
+bowl_dly_1 pairs hold the muxes' data rails back, so every path from A, B, C and D is as long as the
+table says, and CIN enters the third stage undelayed. Each input rail comes from a bowl_inv_1 on the
+port of the complement rail, as the deck drives the pairs. A second copy of circuit B loads the
+first, taking A = S, B = CO and CIN = COUT, with its C and D held low by a bowl_tie_1. One of every
+other row cell sits in a chain on the tie's high output, so that the block uses every row cell.
+The chain ends at SPARE, which is 0.
+
+| Port | Direction | Use |
+|---|---|---|
+| A, A_N, B, B_N, C, C_N, D, D_N | input | the counter's input pairs |
+| CIN, CIN_N | input | the first copy's carry in |
+| S, S_N, CO, CO_N, COUT, COUT_N | output | the first copy, which also drives the second |
+| S2, S2_N, CO2, CO2_N, COUT2, COUT2_N | output | the second copy, which the deck loads with 4 fF a rail |
+| SPARE | output | the end of the spare chain |
+
+The core is 84 sites by 12 rows in a 47.84 um by 38.08 um die. `flow/extract.tcl` reads the routed
+GDS into Magic, flattens it with the block's own labels alone, because Magic would join the cells'
+like-named pin labels into one net, and extracts it with the wiring's capacitance and no resistance. The result,
+`build/block/extracted/bowl_counter.spice`, is one subcircuit with the ports above and then VPWR and
+VGND, which also carry the wells and the substrate through the taps.
+
+`make counter` routes and extracts two benches for the deck outside CI, into `build/counter_a` and
+`build/counter_b`. Circuit A (`flow/counter_a`) is the same counter with no bowl_dly_1 in the copy
+under test, so COUT and CO take their data straight from the input inverters. Circuit B
+(`flow/counter_b`) is the block's own netlist. Both keep the block's die, load and spare cells.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -94,7 +132,7 @@ the Liberty views in `doc/characterisation.rst`, and the design review of the pl
 | cells/ | cell descriptions and the schematics generated from them |
 | lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
 | benches/ | ngspice benches, among them the FO4 decks that sign-off runs for the specification's rows |
-| flow/ | the OpenROAD platform of our cells and the routed block |
+| flow/ | the OpenROAD platform of our cells, the counter bench, circuits A and B, and the extraction script |
 | signoff/ | bowl.toml, the locked bowl.limits.toml and the open items |
 | tests/ | unit tests, with tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere and tests/faults/ for planted faults |
 | doc/ | template, characterisation, cell figures, the fine-tuning study, the tuning loop and design review |
