@@ -54,6 +54,7 @@ check:
 	$(call stage,signoff extract and characterisation at tt and ss,900,$(MAKE) --no-print-directory liberty)
 	$(call stage,routed block Verilog to GDS and extraction,300,$(MAKE) --no-print-directory block)
 	$(call stage,implant check of cell pairs and the block,60,$(MAKE) --no-print-directory implants)
+	$(call stage,counter bench on the extracted block at tt and ss,900,$(MAKE) --no-print-directory counter-bench)
 	$(call stage,unit tests,120,$(PYTHON) -m pytest -q tests)
 	$(call stage,the optimum proof (make check-tune),900,$(MAKE) --no-print-directory check-tune)
 	$(call stage,signoff run with its faults,900,signoff run signoff/bowl.toml)
@@ -106,7 +107,7 @@ build/doc/%.png: build/stamp/% doc/render.py
 clean:
 	rm -rf build
 
-.PHONY: platform block counter counter_a counter_b implants
+.PHONY: platform block counter counter_a counter_b counter-bench implants
 
 # the OpenROAD platform of our cells in build/platform/bowl, with the kit's technology LEF and the
 # flow's KLayout layer files copied in
@@ -136,8 +137,17 @@ block: platform
 	$(call route,block)
 	$(call extract,block)
 
-# circuits A (no delay cells) and B (the block's counter) of the counter deck, each on the same bench; outside CI
+# circuits A (no delay cells) and B (the block's counter) of the counter deck, each on the same bench, routed,
+# extracted and simulated at tt and ss into doc/counter.csv, with their superimposed waveforms in build/doc;
+# outside CI
 counter: counter_a counter_b
+	$(PYTHON) -m bowl.counter --circuits A=build/counter_a/extracted/bowl_counter.spice \
+	    B=build/counter_b/extracted/bowl_counter.spice --table doc/counter.csv --plots build/doc --out build/counter
+
+# the counter deck on the routed block at tt and ss; sign-off can't run a bench on a block, so this run stands
+# in for its counter rows
+counter-bench:
+	$(PYTHON) -m bowl.counter build/block/extracted/bowl_counter.spice --out build/counter/block
 
 counter_a counter_b: platform
 	$(call route,$@)

@@ -12,7 +12,8 @@ of the first review of what had landed, after the first cells, the Liberty
 views and the routed block, the fourth those of the second, after the
 fine-tuning study, and the fifth those of the third, at commit 8f31b92. The
 sixth holds the findings of the review of the tuning loop, its proof and the
-specification rows (*Design review of the architecture*, findings 9 to 13).
+specification rows (*Design review of the architecture*, findings 9 to 13), and
+the seventh those of the review of the counter bench (findings 14 to 18).
 
 Runs
 ----
@@ -768,3 +769,63 @@ built now, and doc/tune.rst describes them.
        ``make tune`` runs outside CI, and doc/tune.rst gives its measured
        time.
 
+
+The counter bench
+-----------------
+
+These findings came from the review of the plan for the counter (*Design review of the architecture*,
+findings 14 to 18). The counter bench, its deck and circuits A and B are built now, and doc/counter.rst
+describes them. Circuit C and the kit's counter are not built (counter:balance and counter:kit in
+signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 31
+
+   * - #
+     - Finding and its failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The counter's spread rows could not be met while COUT shared them.
+       COUT has two stages by design and S and CO three, so one spread over
+       all six rails holds the gap between the groups.
+     - high
+     - S and CO form one group and COUT another, each with its own figures
+       and row.
+     - bowl/counter.py's groups, and tests/test_counter.py on crossings of
+       the two groups a stage apart. On circuit B at tt the S and CO group
+       spans 570 to 1246 ps and COUT 531 to 945 ps (doc/counter.rst).
+   * - 15
+     - A flattened synthesis would merge the kit's two counters.
+     - high
+     - The kit's counter is to be synthesised on its own and instantiated
+       twice, kept as a module.
+     - Not built yet (counter:kit).
+   * - 16
+     - The counter bench would overrun signoff's budget at a 1 ps step.
+     - medium
+     - The deck steps at most 10 ps, checked once against a 1 ps run, and
+       runs as a CI stage of its own with a bound.
+     - The stage ``make counter-bench`` (bound 900 s), whose time .ci/run
+       prints, and the 1 ps run recorded in doc/counter.rst.
+   * - 17
+     - The counter rows would judge a block that no signoff check covers,
+       and a CIN_N tied to VPWR would pass with CIN held low.
+     - medium
+     - The counter bench is the routed block, flow/block, which signoff's
+       routed check judges, and a second pass with CIN high checks the
+       function.
+     - signoff's routed check on bowl_counter; tests/test_counter.py, where
+       a bench whose CO mux has CIN_N tied to VPWR fails the CIN-high pass,
+       and tests/test_block_logic.py, where the same fault fails the
+       Icarus CIN-high pass.
+   * - 18
+     - Glitches on outputs that keep their value were ignored.
+     - medium
+     - The fastest time is the earliest 50 % crossing of any rail of the
+       group and the slowest the latest, glitches included, and the mean is
+       their midpoint.
+     - tests/test_counter.py on a rail that glitches late and one that
+       glitches early, and on a measured wave with a glitch.

@@ -62,8 +62,10 @@ def started(request, tmp_path_factory):
         decks = {name: subprocess.Popen(f"{sys.executable} -m bowl.study --base && ngspice -b {deck}", shell=True,
                                         cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
                  for name, deck in STUDY_DECKS.items()}
-    yield SimpleNamespace(drawings=drawings, decks=decks, fo4=fo4)
-    for process in decks.values():
+    vector = subprocess.Popen(["ngspice", "-b", "benches/counter_vector.sp"], cwd=ROOT, stdout=subprocess.PIPE,
+                              stderr=subprocess.PIPE, text=True) if "counter_vector" in wanted else None
+    yield SimpleNamespace(drawings=drawings, decks=decks, fo4=fo4, vector=vector)
+    for process in list(decks.values()) + ([vector] if vector else []):
         if process.poll() is None:
             process.kill()
         process.communicate()
@@ -78,3 +80,9 @@ def library(started):
 @pytest.fixture(scope="session")
 def fo4_ptm(started):
     return started.fo4.result()
+
+
+@pytest.fixture(scope="session")
+def counter_vector(started):
+    out, err = started.vector.communicate()
+    return started.vector.returncode, out + err

@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -6,11 +5,11 @@ from pathlib import Path
 
 import pytest
 
+from bowl import spice
 from test_block import SOURCE, instances
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "block" / "extracted" / "bowl_counter.spice"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 VDD = 1.8
 # Magic gives an nfet narrower than 0.42 um as the special model, as in the cells' own extracted netlists
 KIT_DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
@@ -89,7 +88,7 @@ def operating_points():
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
     nodes = {port: port.lower() for port in PORTS} | {"VGND": "0"}
-    lines = ["* bowl_counter extracted, at its DC operating points with CIN low", f".lib {MODELS} tt",
+    lines = ["* bowl_counter extracted, at its DC operating points with CIN low", spice.models(spice.CORNERS["tt"]),
              f".include {NETLIST}", f"vpwr {nodes['VPWR']} 0 {VDD}", f"vcin {nodes['CIN']} 0 0",
              f"vcin_n {nodes['CIN_N']} 0 {VDD}"]
     lines += [f"v{name.lower()}{rail} {name.lower()}{rail} 0 0" for name in INPUTS for rail in ("", "_n")]

@@ -1,7 +1,7 @@
 // Circuit A of the counter deck: the block's (4,2) counter with no delay cells, so COUT and CO take their
-// data rails straight from the input inverters. It sits on the block's bench, with the same input
-// inverters, the same load (a second copy of the block's balanced counter, with A = S, B = CO, CIN = COUT
-// and C and D held low) and the same spare cells.
+// data rails straight from their inputs. It sits on the block's bench, with the same input inverters, the
+// same spare cells and a second copy of itself as the load, with A = S, B = CO, CIN = COUT and C and D held
+// low.
 // LVS reads net names without case, so no inner net may share a port's name in another case.
 module bowl_counter (
     input  wire A,
@@ -32,8 +32,6 @@ module bowl_counter (
     wire held_hi, held_lo;
     wire first_t1, first_t1_n, first_t2, first_t2_n, first_t, first_t_n;
     wire second_t1, second_t1_n, second_t2, second_t2_n, second_t, second_t_n;
-    wire second_a_late, second_a_late_n, second_c_late, second_c_late_n;
-    wire second_d_late, second_d_late_n, second_d_later, second_d_later_n;
     wire spare1, spare2, spare3, spare3_n, spare4;
 
     // input inverters
@@ -68,27 +66,17 @@ module bowl_counter (
     bowl_xor2dr_1 second_sum01 (.A(S), .A_N(S_N), .B(CO), .B_N(CO_N), .X(second_t1), .X_N(second_t1_n));
     bowl_xor2dr_1 second_sum23 (.A(held_lo), .A_N(held_hi), .B(held_lo), .B_N(held_hi), .X(second_t2),
                                 .X_N(second_t2_n));
-    bowl_dly_1 second_late_a (.A(S_N), .Y(second_a_late));
-    bowl_dly_1 second_late_a_n (.A(S), .Y(second_a_late_n));
-    bowl_dly_1 second_late_c (.A(held_hi), .Y(second_c_late));
-    bowl_dly_1 second_late_c_n (.A(held_lo), .Y(second_c_late_n));
-    bowl_dly_1 second_late_d (.A(held_hi), .Y(second_d_late));
-    bowl_dly_1 second_late_d_n (.A(held_lo), .Y(second_d_late_n));
 
     // second copy, second stage
     bowl_xor2dr_1 second_sum0123 (.A(second_t1), .A_N(second_t1_n), .B(second_t2), .B_N(second_t2_n), .X(second_t),
                                   .X_N(second_t_n));
-    bowl_ptm_1 second_carry_out (.A0(second_a_late_n), .A1(second_c_late_n), .S(second_t1), .S_N(second_t1_n),
-                                 .Y(COUT2));
-    bowl_ptm_1 second_carry_out_n (.A0(second_a_late), .A1(second_c_late), .S(second_t1), .S_N(second_t1_n),
-                                   .Y(COUT2_N));
-    bowl_dly_1 second_later_d (.A(second_d_late_n), .Y(second_d_later));
-    bowl_dly_1 second_later_d_n (.A(second_d_late), .Y(second_d_later_n));
+    bowl_ptm_1 second_carry_out (.A0(S_N), .A1(held_hi), .S(second_t1), .S_N(second_t1_n), .Y(COUT2));
+    bowl_ptm_1 second_carry_out_n (.A0(S), .A1(held_lo), .S(second_t1), .S_N(second_t1_n), .Y(COUT2_N));
 
     // second copy, third stage, on CIN = COUT
     bowl_xor2dr_1 second_sum (.A(COUT), .A_N(COUT_N), .B(second_t), .B_N(second_t_n), .X(S2), .X_N(S2_N));
-    bowl_ptm_1 second_carry (.A0(second_d_later_n), .A1(COUT_N), .S(second_t), .S_N(second_t_n), .Y(CO2));
-    bowl_ptm_1 second_carry_n (.A0(second_d_later), .A1(COUT), .S(second_t), .S_N(second_t_n), .Y(CO2_N));
+    bowl_ptm_1 second_carry (.A0(held_hi), .A1(COUT_N), .S(second_t), .S_N(second_t_n), .Y(CO2));
+    bowl_ptm_1 second_carry_n (.A0(held_lo), .A1(COUT), .S(second_t), .S_N(second_t_n), .Y(CO2_N));
 
     // The other row cells sit in a chain on the tie's high output, so SPARE is held at 0. The and cell's
     // X_N has no load, because the chain has one end.

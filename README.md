@@ -119,10 +119,13 @@ like-named pin labels into one net, and extracts it with the wiring's capacitanc
 `build/block/extracted/bowl_counter.spice`, is one subcircuit with the ports above and then VPWR and
 VGND, which also carry the wells and the substrate through the taps.
 
-`make counter` routes and extracts two benches for the deck outside CI, into `build/counter_a` and
-`build/counter_b`. Circuit A (`flow/counter_a`) is the same counter with no bowl_dly_1 in the copy
-under test, so COUT and CO take their data straight from the input inverters. Circuit B
-(`flow/counter_b`) is the block's own netlist. Both keep the block's die, load and spare cells.
+`make counter-bench`, a stage of `make check`, runs the counter deck (`bowl/counter.py`) on that netlist
+at tt and ss and prints the figures that the specification's counter rows read. `make counter` routes,
+extracts and runs two more benches outside CI, into `build/counter_a` and `build/counter_b`, and
+writes `doc/counter.csv` and the superimposed waveforms of `doc/counter.rst` into `build/doc`. Circuit A
+(`flow/counter_a`) is the same counter with no bowl_dly_1, so COUT and CO take their data straight from
+their inputs, and its load is a second copy of circuit A. Circuit B (`flow/counter_b`) is the block's
+own netlist. Both keep the block's die, input inverters and spare cells.
 
 ## Layout of the repository
 
@@ -135,4 +138,4 @@ under test, so COUT and CO take their data straight from the input inverters. Ci
 | flow/ | the OpenROAD platform of our cells, the counter bench, circuits A and B, and the extraction script |
 | signoff/ | bowl.toml, the locked bowl.limits.toml and the open items |
 | tests/ | unit tests, with tests/cases/ for inputs we write, tests/fixtures/ for files from elsewhere and tests/faults/ for planted faults |
-| doc/ | template, characterisation, cell figures, the fine-tuning study, the tuning loop and design review |
+| doc/ | template, characterisation, cell figures, the fine-tuning study, the tuning loop, the counter and design review |
