@@ -160,7 +160,6 @@ def group_figures(crossings, group, vectors=None):
     return Figures(first.time, last.time, first.rail, last.rail)
 
 
-
 # the deck
 BLOCK = "bowl_counter"
 RAMP = 100e-12              # 0 to 100 %
@@ -234,14 +233,13 @@ def measure(time, waves, run, vdd):
     for index in range(len(run.sequence) - 1):
         start, end = step_start(index), step_start(index + 1)
         origin = start + RAMP / 2
-        inside = (time >= start) & (time <= end)
+        span = np.nonzero((time >= start) & (time <= end))[0]
+        if len(span) < 2:
+            raise CounterError(f"step {index} holds {len(span)} time points")
+        first, last = span[0], span[-1]
         final = {}
         for rail in RAILS:
             wave = waves[rail]
-            span = np.nonzero(inside)[0]
-            if len(span) < 2:
-                raise CounterError(f"step {index} holds {len(span)} time points")
-            first, last = span[0], span[-1]
             for point in range(max(first, 1), last + 1):
                 low, high = wave[point - 1], wave[point]
                 if (low < half) != (high < half):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from bowl import spice
+from bowl import counter, spice
 from test_block import SOURCE, instances
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,24 +14,18 @@ VDD = 1.8
 # Magic gives an nfet narrower than 0.42 um as the special model, as in the cells' own extracted netlists
 KIT_DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
 
-INPUTS = ("A", "B", "C", "D")
-RAILS = ("S", "CO", "COUT", "S2", "CO2", "COUT2")
+INPUTS = counter.INPUTS
 PORTS = ["A", "A_N", "B", "B_N", "C", "C_N", "D", "D_N", "CIN", "CIN_N", "S", "S_N", "CO", "CO_N", "COUT",
          "COUT_N", "S2", "S2_N", "CO2", "CO2_N", "COUT2", "COUT2_N", "SPARE", "VPWR", "VGND"]
-
-
-def counter(a, b, c, d, cin):
-    t1 = a ^ b
-    t = t1 ^ c ^ d
-    return t ^ cin, cin if t else d, c if t1 else a
 
 
 def expected(a, b, c, d, cin):
     """Every output of the block: the first copy, the second on A = S, B = CO, CIN = COUT and C = D = 0, and
     the spare chain's 0."""
-    s, co, cout = counter(a, b, c, d, cin)
-    found = dict(zip(RAILS, (s, co, cout, *counter(s, co, 0, 0, cout))))
-    return found | {f"{name}_N": 1 - bit for name, bit in found.items()} | {"SPARE": 0}
+    first = counter.outputs(a << 3 | b << 2 | c << 1 | d, cin)
+    second = counter.outputs(first["S"] << 3 | first["CO"] << 2, first["COUT"])
+    renamed = {rail.replace("_N", "2_N") if rail.endswith("_N") else f"{rail}2": bit for rail, bit in second.items()}
+    return first | renamed | {"SPARE": 0}
 
 
 # netlist reading
