@@ -66,16 +66,24 @@ Circuit    Corner  Vectors  Group  Fastest  Slowest  Spread  Mean    Ratio
 A          tt      32       S CO   302.1    1242.3   940.2   772.2   1.218
 A          tt      32       COUT   356.6    901.2    544.6   628.9   0.866
 A          tt      256      S CO   301.9    1251.7   949.8   776.8   1.223
+A          tt      256      COUT   356.6    940.8    584.2   648.7   0.900
 A          ss      32       S CO   491.9    2031.7   1539.8  1261.8  1.220
 A          ss      32       COUT   572.3    1509.8   937.5   1041.0  0.901
 A          ss      256      S CO   491.7    2075.5   1583.8  1283.6  1.234
+A          ss      256      COUT   572.3    1563.3   991.1   1067.8  0.928
 B          tt      32       S CO   569.7    1246.4   676.7   908.1   0.745
-B          tt      32       COUT   530.6    944.8    414.2   737.7   0.562
+B          tt      32       COUT   530.6    944.8    414.2   737.7   0.561
 B          tt      256      S CO   569.5    1285.2   715.7   927.4   0.772
+B          tt      256      COUT   530.6    993.2    462.7   761.9   0.607
 B          ss      32       S CO   969.7    2045.0   1075.3  1507.3  0.713
 B          ss      32       COUT   857.6    1553.9   696.3   1205.8  0.578
 B          ss      256      S CO   969.6    2132.5   1162.9  1551.1  0.750
+B          ss      256      COUT   857.6    1651.5   793.9   1254.6  0.633
 =========  ======  =======  =====  =======  =======  ======  ======  ======
+
+The counter's own cells, without the bench's input inverters, load copy and spare cells, take
+81.02 um2 in circuit A (three bowl_xor2dr_1 and four bowl_ptm_1) and 133.57 um2 in circuit B, whose
+eight bowl_dly_1 add 52.55 um2 (the cells' LEF areas, as doc/cells.csv gives them).
 
 The report's table 2 gives, in a 0.8 um process and from its midpoint mean, 0.23 to 1.06 ns for
 circuit A, 0.62 to 1.02 ns for B and 0.69 to 0.85 ns for C. Those figures are context, not limits.
