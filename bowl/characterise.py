@@ -205,10 +205,12 @@ def fastest_transition(found):
 
 # decks
 def subckt_ports(netlist, name):
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", Path(netlist).read_text(), re.M | re.I)
+    """The ports of subcircuit `name` in order, its '+' lines included and any parameters left out."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
     if not match:
         raise spice.SpiceError(f"{netlist} has no subcircuit {name}")
-    return match[1].split()
+    return [word for word in match[1].split() if "=" not in word]
 
 
 def ramp(low, high, start, whole, back=None):

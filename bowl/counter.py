@@ -38,7 +38,7 @@ def outputs(value, cin):
     t1, t2 = a ^ b, c ^ d
     t = t1 ^ t2
     found = {"S": t ^ cin, "CO": cin if t else d, "COUT": c if t1 else a}
-    return found | {f"{name}_N": 1 - bit for name, bit in list(found.items())}
+    return found | {f"{name}_N": 1 - bit for name, bit in found.items()}
 
 
 # the vector sequences
@@ -268,18 +268,11 @@ LIMITS = Path("signoff/bowl.limits.toml")
 
 
 def ports(netlist):
-    """The block's ports in order, from its .subckt line and the '+' lines that carry it on."""
-    lines = Path(netlist).read_text().splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words[:2] == [".subckt", BLOCK]:
-            found = words[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                found += more[1:].split()
-            return [word for word in found if "=" not in word]
-    raise CounterError(f"{netlist} holds no subcircuit {BLOCK}")
+    """The block's ports in order."""
+    try:
+        return characterise.subckt_ports(netlist, BLOCK)
+    except spice.SpiceError as problem:
+        raise CounterError(str(problem)) from None
 
 
 def simulate(job):
@@ -322,18 +315,13 @@ def bench(netlist, corners, out, workers=None, max_step=MAX_STEP, runs=RUNS):
     jobs = [(run, netlist, corner, Path(out) / corner / run.name, max_step) for corner in corners for run in runs]
     # the exhaustive runs are eight times the others, so they start first
     jobs.sort(key=lambda job: -len(job[0].sequence))
-    with multiprocessing.Pool(figures_workers(len(jobs), workers)) as pool:
+    with multiprocessing.Pool(figures.workers(len(jobs), workers)) as pool:
         done = pool.map(simulate, jobs, chunksize=1)
     found = {}
     for corner in corners:
         results = {job[0].name: result for job, result in zip(jobs, done) if job[2] == corner}
         found[corner] = (corner_figures(results), wrong_values(results, runs))
     return found
-
-
-def figures_workers(jobs, requested=None):
-    cores = characterise.cores()
-    return max(1, min(jobs, cores, requested or cores))
 
 
 def rows(limits=LIMITS):

@@ -15,7 +15,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import describe, figures, spice, template, tune, variant
+from . import characterise, describe, figures, spice, template, tune, variant
 
 WORK = Path("build/check_tune")
 TABLE = Path("doc/tune.csv")
@@ -131,22 +131,13 @@ def read_deck(log, source):
 
 
 # running a deck
-def ports(netlist, name):
-    """The ports of the subcircuit `name` in a netlist, in order."""
-    text = Path(netlist).read_text()
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)\s*$", text, re.M | re.I)
-    if not match:
-        raise ProofError(f"{netlist} holds no subcircuit {name}")
-    return [word for word in match[1].split() if "=" not in word]
-
-
 def deck_text(deck, cell, candidate, netlist, load, corner, library_ports):
     """The plain deck with the models of the corner, its supply, the candidate's netlist under the library
     cell's name (a subcircuit that holds the candidate alone, where the names differ), and the load's netlist
     where the candidate is not its own load. The deck's title line gives way to one that names the candidate
     and the corner."""
     lines = Path(deck).read_text().splitlines()
-    own = ports(netlist, candidate)
+    own = characterise.subckt_ports(netlist, candidate)
     if sorted(own) != sorted(library_ports):
         raise ProofError(f"{candidate}'s ports ({' '.join(own)}) are not {cell}'s ({' '.join(library_ports)})")
     header = [f"* {lines[0].lstrip('* ')}: {candidate} at {corner.name}", spice.models(corner).rstrip(),
@@ -382,7 +373,7 @@ def prove(paths, table_path=TABLE, requested=None):
         if not cell.grid:
             raise ProofError(f"{cell.name} has no tuning grid")
         load = tune.load_for(cell, table_path)
-        library_ports = ports(Path("cells") / f"{cell.name}.spice", cell.name)
+        library_ports = characterise.subckt_ports(Path("cells") / f"{cell.name}.spice", cell.name)
         state[cell.name] = (path, cell, load, library_ports, tune.bounds(cell), [])
     judged = {name: judge(entry[1], rows, [], entry[4]) for name, entry in state.items()}
     for name, (_, cell, *_) in state.items():

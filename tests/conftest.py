@@ -12,7 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from bowl import describe, figures, layout, lef, proof, spice  # noqa: E402
+from bowl import characterise, describe, figures, layout, lef, proof, spice  # noqa: E402
 
 DRAWN = ("bowl_ptm_1", "bowl_xor2dr_1", "bowl_and2dr_1", "bowl_dly_1")
 
@@ -42,7 +42,7 @@ def fo4_deck(folder):
         if not (ROOT / "build/gds/bowl_ptm_1.gds").is_file():
             subprocess.run(["make", "drawing"], check=True, capture_output=True)
         netlist = figures.extracted(["bowl_ptm_1"])["bowl_ptm_1"]
-        library = proof.ports("cells/bowl_ptm_1.spice", "bowl_ptm_1")
+        library = characterise.subckt_ports("cells/bowl_ptm_1.spice", "bowl_ptm_1")
         return proof.run_deck(Path("benches/fo4_ptm.sp"), "bowl_ptm_1", "bowl_ptm_1", netlist, None,
                               spice.CORNERS["tt"], library, folder)
 
