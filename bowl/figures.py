@@ -481,7 +481,9 @@ def write(path, command, slew, rows, made=None, revision=None):
              f"# {CORNER.process}, {CORNER.vdd:.2f} V, {CORNER.temp} C; inputs are straight ramps of "
              f"{slew * 1e12:.2f} ps from 20 % to 80 % (the kit's third slew index); a data pin (one on a source or drain) "
              f"is driven by a fixed inverter of {DRIVER_N[1]:g}/{DRIVER_P[1]:g} um (nfet_01v8, pfet_01v8_hvt) with "
-             f"{NET_CAP * 1e15:g} fF on its net, and the ramp is at that inverter's input",
+             f"{NET_CAP * 1e15:g} fF on its net, and the ramp is at that inverter's input; the two rails of a pair "
+             "ramp at the same instant (at their drivers' inputs for a data pair), so skew between them is not in "
+             "these figures",
              f"# FO4 load: A0 of {LOAD_COUNT} {LOAD} with S = 0 and S_N = 1, on a supply of their own; delays "
              "from 50 % of the pin's swing to 50 % of the output's",
              "# fo4_spread_ps: the slowest less the fastest delay over every arc, edge and legal side state; "

@@ -42,15 +42,26 @@ sky130_fd_sc_hd__inv_1 for bowl_dly_1). We read only that tt file, so the
 ss tables use the tt index values too rather than those of the kit's own
 ss library. Inputs are straight ramps whose 20 to 80 % time is the index
 slew. Delays are taken at 50 % and transitions from 20 % to 80 %, as in the
-kit's libraries.
+kit's libraries. A data pin (one on a source or drain) is a lumped
+capacitance in the view, although its charge lies behind a transmission
+gate and the arc measured from a ramp at the pin counts that charge again.
+STA therefore gives arrivals through data pins late, which is pessimistic
+for the latest arrival and optimistic for the earliest, the bound that the
+next wave must clear, and the window of a wave pipeline must be taken from
+ngspice.
 
 The arcs come from the cell's function and its legal states. An input
 makes an arc in every legal side state where flipping it flips an output,
 and a complementary pair (S with S_N) is flipped together, one ramp rising
-while the other falls, so S_N has no arc of its own. The tables hold the
-slowest side state at each grid point, with that state's transition. A pin
-that moves the output both ways, such as S of bowl_ptm_1, gets a positive
-and a negative timing group, as in the kit's mux2i.
+while the other falls, so S_N has no arc of its own. STA therefore times a
+pair from its true rail alone, as if both rails switched at the same
+instant. A complement rail that arrives later holds the output back beyond
+the view's figure, and the logic that drives a complement rail is not timed
+at all, so the rails of a pair must be matched by design and their skew
+checked in ngspice. The tables hold the slowest side state at each grid
+point, with that state's transition. A pin that moves the output both ways,
+such as S of bowl_ptm_1, gets a positive and a negative timing group, as in
+the kit's mux2i.
 
 bowl_tie_1 has no input, so it has no arc, no table and no internal power.
 Its Liberty gives the area, the leakage of its one state and the constant

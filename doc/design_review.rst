@@ -5,9 +5,10 @@ The plan for Bowl (*Bowl architecture*) went through a design review before
 any cell was drawn, and each of the eight findings in *Design review of the
 architecture* changed the plan. The first table keeps those findings with the
 test or run that covers each one today. Where that test belongs to a part that
-is not built yet, the table names the part. The second table holds four cases
-that were filed later against the plan. Each one is decided by a stage count
-from the plan or by one short ngspice run. The third table holds the findings
+is not built yet, the table names the part. The second table holds five cases
+that were filed later against the plan or the views. The first four are
+decided by a stage count from the plan or by one short ngspice run, and the
+fifth by how the views are built. The third table holds the findings
 of the first review of what had landed, after the first cells, the Liberty
 views and the routed block, the fourth those of the second, after the
 fine-tuning study, and the fifth those of the third, at commit 8f31b92. The
@@ -291,6 +292,13 @@ Cases filed against the plan
        drivers and output loads. The every-cell block stays as signoff's
        routed check and gives no figure to the comparison.
      - routed block, comparison
+   * - 5
+     - STA times a pair by its true rail alone and data-pin arrivals late, and
+       Verilog never reads a complement rail.
+     - **Holds**, by construction.
+     - Match a pair's rails by design, and take skew and pipeline windows
+       from ngspice.
+     - characterisation
 
 Findings of the first review of the landed work
 -----------------------------------------------

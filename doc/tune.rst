@@ -34,8 +34,10 @@ while the description of bowl_ptm_1 differs from its chosen point. Every
 data pin (an input on a source or drain, so the AND's B and B_N as well as
 its A pair) is driven by a fixed inverter of 0.42/0.63 um (nfet_01v8,
 pfet_01v8_hvt) with 2 fF on its net, and every other pin by a straight
-ramp of 53.13 ps from 20 to 80 %. Every arc is run on both edges in every
-legal side state.
+ramp of 53.13 ps from 20 to 80 %. The two rails of a pair ramp at the same
+instant (at their drivers' inputs for a data pair), so skew between them is
+not in these figures. Every arc is run on both edges in every legal side
+state.
 
 ==================  ===========================================================
 Figure              Definition

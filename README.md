@@ -82,6 +82,9 @@ which CI prints after every run. The specification's part of the configuration,
 | bowl_tap_1 | ties the n-well to VPWR and the substrate to VGND | 1 |
 | bowl_fill_1, _2, _4 | wells, implants and rails | 1, 2, 4 |
 
+The Verilog models read the true rail of each pair (S, A and B) alone, so a gate-level simulation
+can't catch a complement rail wired to the wrong net.
+
 The row template (2.38 um rows on the 0.46 um `bowl_site`) is described in `doc/template.rst`,
 the Liberty views in `doc/characterisation.rst`, and the design review of the plan in
 `doc/design_review.rst`.
